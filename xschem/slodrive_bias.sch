@@ -85,19 +85,22 @@ C {devices/lab_pin.sym} 980 50 0 0 {name=l42 lab=vcas}
 C {devices/lab_pin.sym} 1020 80 0 0 {name=l43 lab=rs}
 C {devices/lab_pin.sym} 1020 50 0 0 {name=l44 lab=vss}
 T {1:20 copy of M2, gate on vcas: rs sits where s1 does} 1060 10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 50 0 0 {name=Rf W=1 L=2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 50 0 0 {name=Rf W=1.41 L=3.26 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 20 0 0 {name=l45 lab=vb}
 C {devices/lab_pin.sym} 2000 80 0 0 {name=l46 lab=vbr}
 C {devices/lab_pin.sym} 1980 50 0 0 {name=l47 lab=vss}
-T {about 1.0 kohm; with Cf a 86 MHz pole keeps RF on vb off MR (R8)} 2060 10 0 0 0.15 0.15 {}
+T {about 1.0 kohm (W=1.41, a drawable width); with Cf a 86 MHz pole keeps RF on vb off MR (R8)} 2060 10 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=Cf model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 0 {name=l48 lab=vbr}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l49 lab=vss}
 T {about 1.8 pF MIM to vss} 60 260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 300 0 0 {name=Cr model=cap_mim_m3_1 W=30 L=30 MF=50 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 300 0 0 {name=Cr1 model=cap_mim_m3_1 W=30 L=30 MF=25 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l50 lab=r}
 C {devices/lab_pin.sym} 1000 330 0 0 {name=l51 lab=vss}
-T {50 x 1.8 pF = 91 pF: replica loop crosses about 6 MHz, far below the FVF} 1060 260 0 0 0.15 0.15 {}
+T {Cr: 25 m3_1 units under 25 m3_2 units (stacked, half the footprint), about 91 pF: replica loop crosses about 6 MHz, far below the FVF} 1060 260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1500 300 0 0 {name=Cr2 model=cap_mim_m3_2 W=30 L=30 MF=25 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 270 0 0 {name=l50b lab=vss}
+C {devices/lab_pin.sym} 1500 330 0 0 {name=l51b lab=r}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 2000 300 0 0 {name=MF L=0.5 W=100 nf=10 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 270 0 0 {name=l52 lab=m}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l53 lab=r}
@@ -122,11 +125,11 @@ C {devices/lab_pin.sym} 1980 550 0 0 {name=l65 lab=vfc}
 C {devices/lab_pin.sym} 2020 580 0 0 {name=l66 lab=m}
 C {devices/lab_pin.sym} 2020 550 0 0 {name=l67 lab=vss}
 T {a second draw of MFC, in parallel} 2060 510 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=Rc W=1 L=23 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=Rc W=0.69 L=15.55 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 770 0 0 {name=l68 lab=vfc}
 C {devices/lab_pin.sym} 0 830 0 0 {name=l69 lab=vd}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l70 lab=vss}
-T {about 7.9 kohm} 60 760 0 0 0.15 0.15 {}
+T {about 7.9 kohm (W=0.69, a drawable width)} 60 760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 1000 800 0 0 {name=MD L=0.5 W=8 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 770 0 0 {name=l71 lab=vd}
 C {devices/lab_pin.sym} 980 800 0 0 {name=l72 lab=vd}
@@ -181,13 +184,13 @@ C {devices/lab_pin.sym} 980 1550 0 0 {name=l101 lab=vcas}
 C {devices/lab_pin.sym} 1020 1580 0 0 {name=l102 lab=vs}
 C {devices/lab_pin.sym} 1020 1550 0 0 {name=l103 lab=vss}
 T {M2 replica diode at M2 density (240 uA, 30 uA/um)} 1060 1510 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 1550 0 0 {name=Rt W=1 L=37.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 1550 0 0 {name=Rt W=0.69 L=25.62 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 1520 0 0 {name=l104 lab=vdd}
 C {devices/lab_pin.sym} 2000 1580 0 0 {name=l105 lab=vs}
 C {devices/lab_pin.sym} 1980 1550 0 0 {name=l106 lab=vss}
-T {about 12.6 kohm} 2060 1510 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=Rb W=1 L=50 model=res_high_po spiceprefix=X mult=1}
+T {about 12.6 kohm (W=0.69, a drawable width, as Rb)} 2060 1510 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=Rb W=0.69 L=34.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l107 lab=vs}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l108 lab=vss}
 C {devices/lab_pin.sym} -20 1800 0 0 {name=l109 lab=vss}
-T {about 16.6 kohm; vs = 0.57 vdd - 7.2 kohm x 60 uA: s1 0.47 V at 1.71 V, 0.55 at 1.8, 0.61 at 1.89} 60 1760 0 0 0.15 0.15 {}
+T {about 16.6 kohm (W=0.69); vs = 0.57 vdd - 7.2 kohm x 60 uA: s1 0.47 V at 1.71 V, 0.55 at 1.8, 0.61 at 1.89} 60 1760 0 0 0.15 0.15 {}
