@@ -3,7 +3,7 @@ Slodrive: cases from the second review of the plan
 
 The second review read the plan and the specification; nothing was simulated for it. Each case that
 held for the plan is entered here in the project's words, with what was done about it. The first
-review's findings (R1-R11) are in ``docs/review.md``.
+review's findings (R1-R11) are in ``doc/review.md``.
 
 Case 1: nothing that gates checks the model's memory behind the IMD3 symmetry row
 ----------------------------------------------------------------------------------
@@ -17,7 +17,7 @@ Held: yes. Done: the project row ``imd3_symmetry_transistors`` (``twotone.imd3_a
 1 dB, every corner, transistors) now gates in ``signoff/slodrive.toml``. The transistor two-tone run at
 spacings near the replica loop's bandwidth (the replica loop hands over to the follower near 5-8 MHz
 at tt in the first cut) is the recorded make target ``make twotone-spacing`` (1, 5 and 10 MHz at tt and
-ss_hot, output in ``docs/runs/twotone_spacing.txt``: at most 0.015 dB on the schematic). Still to do,
+ss_hot, output in ``doc/runs/twotone_spacing.txt``: at most 0.015 dB on the schematic). Still to do,
 with the model: the same spacings from the model, compared with that record; the model is listed in
 ``signoff/pending`` under ``model-bench``.
 

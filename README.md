@@ -66,12 +66,12 @@ behavioural model is not built yet, so its two rows are not measured.
 | imd3_symmetry_transistors (project): 20 MHz spacing | <= 1 dB | 0.023 dB | 0.033 dB (ff_hot) | twotone |
 
 A recorded sweep outside CI, `make twotone-spacing` (schematic, 2026-12-23, commit 7e27b87, output in
-`docs/runs/twotone_spacing.txt`), gives an IMD3 asymmetry of at most 0.012 dB at tt and 0.015 dB at ss_hot
+`doc/runs/twotone_spacing.txt`), gives an IMD3 asymmetry of at most 0.012 dB at tt and 0.015 dB at ss_hot
 for tone spacings of 1, 5 and 10 MHz, each tone near OP1dB - 6 dB.
 
 The rows s21, s11 and op1db are to hold on the extracted core; until it is drawn they are met on the
 schematic only. What is not met or not built yet is listed in `signoff/pending`; design failures and their
-fixes are in `docs/design-notes.md`, and the review findings with what covers each in `docs/review.md`.
+fixes are in `doc/design-notes.md`, and the review findings with what covers each in `doc/review.md`.
 
 ## Use
 
