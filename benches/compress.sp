@@ -4,6 +4,9 @@
 * The run is resampled on a uniform grid of 80 points a cycle (5.10 ps) and written as compress.raw; the post
 * (python3 -m slodrive.post compress) measures each step over its last 20 whole cycles and prints
 * op1db_dbm, ip1db_dbm, pae_pct, gain_ss_db and vmax_v (the device voltage at the 1 dB step).
+* The deck builds the top level itself, as slodrive.spice does (vbf joined to vb), so that the probes
+* inside the core (M1-M2's node s1, vcas) start at the core's own instance xcore and still reach their
+* nets once the core is extracted flat (design review R17).
 .include ../spice/slodrive.spice
 .include supply.inc
 
@@ -25,21 +28,23 @@ Rload_env env 0 1meg
 Bsrc src 0 v = v(env)*sin(2*pi*f0*time)
 Rs src rfin 50
 Rl rfout 0 50
-xdut rfin rfout vdd iref 0 slodrive
+xcore rfin g vb vb d rfout vdd iref 0 slodrive_core
+xlin g vb slodrive_lmatch_in
+xlout d vdd slodrive_lmatch_out
 
 .control
 set filetype=binary
-save v(src) v(rfout) i(Vsup) v(vsup) v(xdut.d) v(xdut.xcore.xcas.s1) v(xdut.g) v(xdut.xcore.vcas)
+save v(src) v(rfout) i(Vsup) v(vsup) v(d) v(xcore.xcas.s1) v(g) v(xcore.vcas)
 tran 5.102040816p 600n 0 5.102040816p
 linearize
 let vsrc = v(src)
 let vout = v(rfout)
 let idd = -i(Vsup)
 let vsup = v(vsup)
-let vd = v(xdut.d)
-let vs1 = v(xdut.xcore.xcas.s1)
-let vg = v(xdut.g)
-let vcas = v(xdut.xcore.vcas)
+let vd = v(d)
+let vs1 = v(xcore.xcas.s1)
+let vg = v(g)
+let vcas = v(xcore.vcas)
 write compress.raw vsrc vout idd vsup vd vs1 vg vcas
 .endc
 .end

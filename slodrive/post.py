@@ -4,10 +4,11 @@
     python3 -m slodrive.post compress --t0 T0 --window W [--f0 2.45e9] [--step 20e-9]
                                       [--first-dbm -25] [--flat-steps 3]
     python3 -m slodrive.post twotone [--f1 2.40e9] [--f2 2.42e9 | --spacing 20e6] [--periods 1]
+    python3 -m slodrive.post asymmetry [--f1 2.40e9] [--f2 2.42e9 | --spacing 20e6] [--periods 1]
 
 The run folder is $SIGNOFF_DIR (or --dir). Files: sparam sp_wide.raw and sp_band.raw; compress
-compress.raw; twotone tt_a.raw, tt_b.raw, tt_hi.raw. A missing, garbled or unusable input exits 1
-with one line on stderr and prints no figure.
+compress.raw; twotone tt_a.raw and tt_b.raw (the two low levels); asymmetry tt_hi.raw (the high
+level). A missing, garbled or unusable input exits 1 with one line on stderr and prints no figure.
 """
 
 import argparse
@@ -47,14 +48,28 @@ def run_compress(folder, args):
                   args.first_dbm, args.flat_steps)
 
 
-def run_twotone(folder, args):
-    """Figures of the twotone bench, at the spacing f2 - f1 (or --spacing)."""
-    f2 = args.f1 + args.spacing if args.spacing is not None else args.f2
-    levels = []
-    for level in ("a", "b", "hi"):
+def upper_tone(args):
+    """f2: f1 + --spacing where given, else --f2."""
+    return args.f1 + args.spacing if args.spacing is not None else args.f2
+
+
+def levels(folder, args, names):
+    """tone_levels of each named level's raw file tt_NAME.raw."""
+    f2, found = upper_tone(args), []
+    for level in names:
         vectors, path = load(folder, f"tt_{level}.raw")
-        levels.append(naming(path, twotone.tone_levels, vectors, path, args.f1, f2, args.periods))
-    return twotone.measure(*levels, spacing_hz=f2 - args.f1)
+        found.append(naming(path, twotone.tone_levels, vectors, path, args.f1, f2, args.periods))
+    return found
+
+
+def run_twotone(folder, args):
+    """Figures of the twotone bench: OIP3 and the IM3 slope from the two low levels."""
+    return twotone.intercept(*levels(folder, args, ("a", "b")))
+
+
+def run_asymmetry(folder, args):
+    """Figures of the asymmetry bench: IMD3 on each side at the high level, at the spacing f2 - f1."""
+    return twotone.asymmetry(*levels(folder, args, ("hi",)), spacing_hz=upper_tone(args) - args.f1)
 
 
 def parser():
@@ -71,19 +86,22 @@ def parser():
                    help="measured end of each step, s (rounded down to whole cycles of f0)")
     c.add_argument("--first-dbm", type=float, default=-25.0, help="first step's available input, dBm")
     c.add_argument("--flat-steps", type=int, default=3, help="steps that give the small-signal gain")
-    t = sub.add_parser("twotone", help="OIP3, IM3 slope, IMD3 at the high level and its asymmetry")
-    t.add_argument("--f1", type=float, default=2.40e9, help="lower tone, Hz")
-    upper = t.add_mutually_exclusive_group()
-    upper.add_argument("--f2", type=float, default=2.42e9, help="upper tone, Hz")
-    upper.add_argument("--spacing", type=float, help="tone spacing, Hz: the upper tone is f1 + spacing")
-    t.add_argument("--periods", type=int, default=1, help="whole beat periods in the FFT")
+    for name, about in (("twotone", "OIP3 and the IM3 slope from the two low levels"),
+                        ("asymmetry", "IMD3 on each side and its asymmetry at the high level")):
+        t = sub.add_parser(name, help=about)
+        t.add_argument("--f1", type=float, default=2.40e9, help="lower tone, Hz")
+        upper = t.add_mutually_exclusive_group()
+        upper.add_argument("--f2", type=float, default=2.42e9, help="upper tone, Hz")
+        upper.add_argument("--spacing", type=float, help="tone spacing, Hz: the upper tone is f1 + spacing")
+        t.add_argument("--periods", type=int, default=1, help="whole beat periods in the FFT")
     return p
 
 
 def main(argv=None):
     """Print the figures; on any unusable input, one line on stderr and exit 1."""
     args = parser().parse_args(argv)
-    run = {"sparam": run_sparam, "compress": run_compress, "twotone": run_twotone}[args.bench]
+    run = {"sparam": run_sparam, "compress": run_compress, "twotone": run_twotone,
+           "asymmetry": run_asymmetry}[args.bench]
     try:
         if not args.dir:
             raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")

@@ -1,4 +1,4 @@
-"""Two-tone intermodulation from an FFT over whole beat periods (the `twotone` bench).
+"""Two-tone intermodulation from an FFT over whole beat periods (the `twotone` and `asymmetry` benches).
 
 Tones at f1 < f2; third-order products at 2 f1 - f2 (lower) and 2 f2 - f1 (upper). Over K whole
 beat periods, K / (f2 - f1), every tone and product is a whole number of cycles and falls on a bin
@@ -101,25 +101,24 @@ def imd3_dbc(lv, side):
     return lv[side] - tone_out(lv)
 
 
-def measure(lv_a, lv_b, lv_hi, spacing_hz=20e6):
-    """All twotone figures from the three levels' tone_levels (see the module's docstring).
-
-    The asymmetry is named imd3_asym_20mhz_db at the bench's 20 MHz spacing; at any other spacing it
-    is imd3_asym_db, given with spacing_mhz."""
+def intercept(lv_a, lv_b):
+    """OIP3 and the IM3 slope from the two low levels' tone_levels (the `twotone` bench)."""
     slopes = im3_slopes(lv_a, lv_b)
     lo, hi = SLOPE_RANGE
     if not all(lo <= s <= hi for s in slopes):
         raise MeasureError(
             f"IM3 slope {slopes[0]:.2f} (lower), {slopes[1]:.2f} (upper) dB/dB, outside {lo}-{hi}: "
             "the low levels are not in the cubic region")
+    return {"oip3_dbm": oip3_dbm(lv_b), "im3_slope": float(np.mean(slopes))}
+
+
+def asymmetry(lv_hi, spacing_hz=20e6):
+    """Output per tone, IMD3 on each side and their asymmetry at the high level (the `asymmetry` bench).
+
+    The asymmetry is named imd3_asym_20mhz_db at the bench's 20 MHz spacing; at any other spacing it
+    is imd3_asym_db, given with spacing_mhz."""
     upper, lower = imd3_dbc(lv_hi, "im3_upper"), imd3_dbc(lv_hi, "im3_lower")
-    figures = {
-        "oip3_dbm": oip3_dbm(lv_b),
-        "im3_slope": float(np.mean(slopes)),
-        "pout_tone_hi_dbm": tone_out(lv_hi),
-        "imd3_upper_hi_dbc": upper,
-        "imd3_lower_hi_dbc": lower,
-    }
+    figures = {"pout_tone_hi_dbm": tone_out(lv_hi), "imd3_upper_hi_dbc": upper, "imd3_lower_hi_dbc": lower}
     if abs(spacing_hz - 20e6) <= 1.0:
         figures["imd3_asym_20mhz_db"] = abs(upper - lower)
     else:

@@ -114,27 +114,46 @@ def test_compress_prints_every_figure(compress_dir):
 def test_twotone_prints_every_figure(twotone_dir):
     code, fig, err = post(twotone_dir, "twotone", "--f1", "2.40e9", "--f2", "2.42e9", "--periods", "1")
     assert code == 0, err
-    assert list(fig) == ["oip3_dbm", "im3_slope", "pout_tone_hi_dbm", "imd3_upper_hi_dbc",
-                         "imd3_lower_hi_dbc", "imd3_asym_20mhz_db"]
+    assert list(fig) == ["oip3_dbm", "im3_slope"]
+    assert fig["im3_slope"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_twotone_needs_no_high_level(twotone_dir):
+    (twotone_dir / "tt_hi.raw").unlink()
+    code, fig, err = post(twotone_dir, "twotone")
+    assert code == 0, err
+
+
+def test_asymmetry_prints_every_figure(twotone_dir):
+    code, fig, err = post(twotone_dir, "asymmetry", "--f1", "2.40e9", "--f2", "2.42e9", "--periods", "1")
+    assert code == 0, err
+    assert list(fig) == ["pout_tone_hi_dbm", "imd3_upper_hi_dbc", "imd3_lower_hi_dbc", "imd3_asym_20mhz_db"]
+    assert fig["imd3_upper_hi_dbc"] > fig["imd3_lower_hi_dbc"]   # c > 0 raises the upper side
     assert fig["imd3_asym_20mhz_db"] == pytest.approx(20 * np.log10(4.2 / 3.8), abs=1e-6)
 
 
-def test_twotone_names_the_asymmetry_by_its_spacing(tmp_path):
+def test_asymmetry_needs_only_the_high_level(twotone_dir):
+    for name in ("tt_a.raw", "tt_b.raw"):
+        (twotone_dir / name).unlink()
+    code, fig, err = post(twotone_dir, "asymmetry")
+    assert code == 0, err
+
+
+def test_asymmetry_names_the_asymmetry_by_its_spacing(tmp_path):
     # 5 MHz spacing, given as --spacing: the 20 MHz name must not appear, and the memory term's known
     # asymmetry must come out as at 20 MHz (it does not depend on the spacing).
-    for name, amp in (("a", 0.01), ("b", 0.02), ("hi", 0.1)):
-        write_raw(tmp_path / f"tt_{name}.raw", twotone_vectors(amp, c=0.4, f2=2.405e9))
-    code, fig, err = post(tmp_path, "twotone", "--f1", "2.40e9", "--spacing", "5e6", "--periods", "1")
+    write_raw(tmp_path / "tt_hi.raw", twotone_vectors(0.1, c=0.4, f2=2.405e9))
+    code, fig, err = post(tmp_path, "asymmetry", "--f1", "2.40e9", "--spacing", "5e6", "--periods", "1")
     assert code == 0, err
     assert "imd3_asym_20mhz_db" not in fig
     assert fig["spacing_mhz"] == pytest.approx(5.0)
     assert fig["imd3_asym_db"] == pytest.approx(20 * np.log10(4.2 / 3.8), abs=1e-6)
 
 
-def test_twotone_spacing_longer_than_the_record_fails(twotone_dir):
+def test_asymmetry_spacing_longer_than_the_record_fails(twotone_dir):
     # the files hold one 50 ns beat period of 20 MHz spacing; told 5 MHz, a beat period is 200 ns,
     # longer than the record, so there is no whole period to analyse
-    code, fig, err = post(twotone_dir, "twotone", "--f1", "2.40e9", "--spacing", "5e6", "--periods", "1")
+    code, fig, err = post(twotone_dir, "asymmetry", "--f1", "2.40e9", "--spacing", "5e6", "--periods", "1")
     assert code != 0 and not fig and err
 
 
@@ -161,6 +180,7 @@ def put_nan(path, name):
     ("sparam", ["sparam"], "sp_band.raw", "y_2_1"),
     ("compress", COMPRESS_ARGS, "compress.raw", "idd"),
     ("twotone", ["twotone"], "tt_b.raw", "vout"),
+    ("twotone", ["asymmetry"], "tt_hi.raw", "vsrc"),
 ])
 @pytest.mark.parametrize("fault, message", [
     ("missing", "cannot read"), ("truncated", "truncated"), ("vector", "missing"), ("nan", "NaN"),

@@ -1,11 +1,14 @@
-"""twotone: polynomial amplifiers with known IM3, OIP3 and asymmetry; the bin and slope checks refuse."""
+"""twotone: polynomial amplifiers with known IM3, OIP3 and asymmetry; the bin and slope checks refuse.
+
+The twotone bench's two low levels give OIP3 and the slope (intercept); the asymmetry bench's high
+level gives IMD3 on each side (asymmetry). The tests join both on one amplifier."""
 
 import numpy as np
 import pytest
 
 from conftest import dbm_of_peak, twotone_vectors
 from slodrive import MeasureError
-from slodrive.twotone import measure, tone_levels
+from slodrive.twotone import asymmetry, intercept, tone_levels
 
 F1, F2 = 2.40e9, 2.42e9
 A1, A3 = 4.0, -16 / 3          # IIP3 amplitude sqrt(4 a1 / (3 |a3|)) = 1 V per tone (EMF)
@@ -16,7 +19,7 @@ def figures(c=0.0, a3=A3, a5=0.0, levels=LEVELS, **kw):
     """Figures of y = a1 x + a3 x^3 + a5 x^5 + c xq s at the three levels."""
     lv = [tone_levels(twotone_vectors(a, a3=a3, a5=a5, c=c, **kw), f"tt{a}", F1, F2, kw.get("periods", 1))
           for a in levels]
-    return measure(*lv)
+    return intercept(lv[0], lv[1]) | asymmetry(lv[2])
 
 
 def cubic_answer(amp, c=0.0, a1=A1, a3=A3):
@@ -86,3 +89,12 @@ def test_too_few_samples_for_the_periods_fail():
     v = twotone_vectors(0.01, periods=1, lead=0.0)
     with pytest.raises(MeasureError, match="fewer than 2 beat periods"):
         tone_levels(v, "few", F1, F2, 2)
+
+
+def test_asymmetry_is_named_by_its_spacing():
+    """At 20 MHz the row's name; at any other spacing imd3_asym_db with spacing_mhz, never the 20 MHz name."""
+    lv = tone_levels(twotone_vectors(0.1, c=0.4, f2=2.405e9), "hi5", F1, 2.405e9, 1)
+    fig = asymmetry(lv, spacing_hz=5e6)
+    assert "imd3_asym_20mhz_db" not in fig
+    assert fig["spacing_mhz"] == pytest.approx(5.0)
+    assert fig["imd3_asym_db"] == pytest.approx(20 * np.log10(4.2 / 3.8), abs=1e-6)

@@ -1,0 +1,577 @@
+# slodrive_core: the drawn core of Slodrive (cascode, replica bias with its follower, MIM network).
+# Magic Tcl, run by `make layout`:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/slodrive_core.tcl
+# Every device comes from the kit's generators (sky130::*); this script places them and writes the
+# straight metal and vias between them. It writes build/layout/slodrive_core.mag (with the generated
+# device cells beside it) and build/layout/slodrive_core.gds; neither is committed.
+#
+# Floor plan (um, origin at the lower left):
+#   y   0-167   Cvb (10 x 5 stacked units) and Cr (5 x 5), their signal bars on top
+#   y 172-183   lower row: NMOS mirror (L = 2), MS, MC, Mpd, the long poly resistors lying flat
+#   y 184-202   the channel: one met2 track a net; each terminal drops to its track on met3
+#   y 203-222   upper row: Rq, the gain array (M1, M2 with the replica MR, MRC inside), natives,
+#               PMOS mirror, Rd
+#   y 224-330   Cin, Cout, the small MIMs, and the stacks Cd, Cvdd, Ccas, their signal bars below
+# rfin enters at the left edge (Cin), rfout leaves at the right edge (from Cout along the top).
+
+drc off
+snap internal
+units microns
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+cd $out
+load slodrive_core -force
+select top cell
+erase *
+
+# ---------------------------------------------------------------- drawing primitives
+proc R {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+# a via of the given kind centred at (x, y), w by h, with both metals 0.1 um larger all round
+proc V {kind x y {w 0} {h 0}} {
+    array set lo {via1 metal1 via2 metal2 via3 metal3 via4 metal4}
+    array set hi {via1 metal2 via2 metal3 via3 metal4 via4 metal5}
+    array set mn {via1 0.26 via2 0.28 via3 0.32 via4 1.18}
+    if {$w < $mn($kind)} {set w $mn($kind)}
+    if {$h < $mn($kind)} {set h $mn($kind)}
+    set e [expr {$kind eq "via4" ? 0.2 : 0.1}]
+    set x0 [expr {$x - $w/2}]; set x1 [expr {$x + $w/2}]
+    set y0 [expr {$y - $h/2}]; set y1 [expr {$y + $h/2}]
+    R $lo($kind) [expr {$x0-$e}] [expr {$y0-$e}] [expr {$x1+$e}] [expr {$y1+$e}]
+    R $hi($kind) [expr {$x0-$e}] [expr {$y0-$e}] [expr {$x1+$e}] [expr {$y1+$e}]
+    R $kind $x0 $y0 $x1 $y1
+}
+# a stack of vias from metal a to metal b (1..5) at (x, y)
+proc VS {a b x y {w 0} {h 0}} {
+    for {set k $a} {$k < $b} {incr k} { V via$k $x $y $w $h }
+}
+proc place {gen name x y args} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::$gen $name {*}$args
+    select clear
+}
+
+# ---------------------------------------------------------------- MOS devices
+# A MOS from the kit's generator with its lower left at (x, y), w a finger, nf fingers. The script
+# adds: via1 on every source column (even columns, lower half) and drain column (odd, upper half),
+# a met2 bus over each half (S below, D above), and met1 bars joining the gate contacts at the top
+# and the bottom, closed by a met1 strap at the left (gs = l) or right (gs = r) end.
+# Geometry of the generated cell: S/D columns 0.23 um wide on met1, pitch l + 0.29 (0.48 at
+# L = 0.15, where the generator alternates the gate contacts), column 0 centred 0.145 um in
+# (0.325 for PMOS, inside its n-well).
+array set MOS {}
+proc mos {name type w l nf x y {gs l}} {
+    global MOS
+    switch $type {
+        n   {set gen sky130_fd_pr__nfet_01v8;     set c0 0.145; set cy 0.44; set h [expr {$w + 0.88}]}
+        nat {set gen sky130_fd_pr__nfet_03v3_nvt; set c0 0.145; set cy 0.44; set h [expr {$w + 0.88}]}
+        p   {set gen sky130_fd_pr__pfet_01v8;     set c0 0.325; set cy 0.50; set h [expr {$w + 1.00}]}
+    }
+    set pitch [expr {$l < 0.2 ? 0.48 : $l + 0.29}]
+    place $gen $name $x $y w $w l $l nf $nf guard 0
+    set xl [expr {$x + $c0 - 0.115}]
+    set xr [expr {$x + $c0 + $nf*$pitch + 0.115}]
+    set ym [expr {$y + $h/2.0}]
+    set ylo [expr {$y + $cy}]; set yhi [expr {$y + $h - $cy}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx [expr {$x + $c0 + $k*$pitch}]
+        if {$k % 2 == 0} { set a $ylo; set b [expr {$ym - 0.15}] } else { set a [expr {$ym + 0.15}]; set b $yhi }
+        R metal1 [expr {$cx-0.16}] $a [expr {$cx+0.16}] $b
+        R via1 [expr {$cx-0.13}] [expr {$a+0.06}] [expr {$cx+0.13}] [expr {$b-0.06}]
+    }
+    # the two buses 0.3 um apart (met2.3b: a bus over 3 um wide wants 0.28 um to the next)
+    R metal2 [expr {$xl-0.1}] $ylo [expr {$xr+0.1}] [expr {$ym - 0.15}]
+    R metal2 [expr {$xl-0.1}] [expr {$ym + 0.15}] [expr {$xr+0.1}] $yhi
+    # gate bars over the contact rows, then the end strap
+    set gx0 [expr {$x + $c0 + 0.1}]; set gx1 [expr {$x + $c0 + $nf*$pitch - 0.1}]
+    set bb0 [expr {$y - 0.15}]; set bb1 [expr {$y + 0.29}]
+    set tb0 [expr {$y + $h - 0.29}]; set tb1 [expr {$y + $h + 0.15}]
+    if {$gs eq "l"} { set sx0 [expr {$xl - 0.5}]; set sx1 [expr {$xl - 0.2}]; set gx0 $sx0
+    } else { set sx0 [expr {$xr + 0.2}]; set sx1 [expr {$xr + 0.5}]; set gx1 $sx1 }
+    R metal1 $gx0 $bb0 $gx1 $bb1
+    R metal1 $gx0 $tb0 $gx1 $tb1
+    R metal1 $sx0 $bb0 $sx1 $tb1
+    set MOS($name) [dict create x0 $xl x1 $xr y0 $y y1 [expr {$y+$h}] ym $ym \
+        s [list [expr {($ylo + $ym - 0.15)/2}]] d [list [expr {($yhi + $ym + 0.15)/2}]] \
+        gx [expr {($sx0+$sx1)/2}] gb [expr {($bb0+$bb1)/2}] gt [expr {($tb0+$tb1)/2}] \
+        gbo [expr {$bb0-0.05}] gto [expr {$tb1+0.05}] \
+        bar [list $bb0 $bb1 $tb0 $tb1]]
+    return [expr {$xr + 0.5}]
+}
+proc mget {name key} { global MOS; return [dict get $MOS($name) $key] }
+
+# ---------------------------------------------------------------- taps
+# substrate (psub) or n-well (nsub) tap strip, x0..x1 at y0..y0+0.6, with li and met1 over it
+proc tap {kind x0 x1 y0} {
+    set y1 [expr {$y0 + 0.6}]
+    switch $kind {
+        p   { set d psubdiff;   set c psubdiffcont }
+        n   { set d nsubdiff;   set c nsubdiffcont }
+        mvp { set d mvpsubdiff; set c mvpsubdiffcont }
+    }
+    R $d $x0 $y0 $x1 $y1
+    R $c [expr {$x0+0.12}] [expr {$y0+0.215}] [expr {$x1-0.12}] [expr {$y1-0.215}]
+    R locali [expr {$x0+0.04}] [expr {$y0+0.135}] [expr {$x1-0.04}] [expr {$y1-0.135}]
+    R viali [expr {$x0+0.2}] [expr {$y0+0.215}] [expr {$x1-0.2}] [expr {$y1-0.215}]
+    R metal1 [expr {$x0+0.1}] [expr {$y0+0.15}] [expr {$x1-0.1}] [expr {$y1-0.15}]
+}
+
+# ---------------------------------------------------------------- resistors
+# res_high_po of a drawable width (0.35, 0.69, 1.41, 2.85, 5.73 um) from the kit's generator, turned
+# to lie along x with its lower left at (x, y); returns the centres of its two end contacts, where a
+# via1 lands on its met1 (the generator's heads are 2.16 um long).
+proc resx {name w l x y} {
+    set wn [string map {. p} [format %.2f $w]]
+    place sky130_fd_pr__res_high_po_$wn $name 0 0 w $w l $l guard 0
+    select cell $name
+    what -list
+    clockwise 90
+    set bb [box values]
+    set dx [expr {$x - [lindex $bb 0]}]; set dy [expr {$y - [lindex $bb 1]}]
+    if {$dx >= 0} { move e ${dx}um } else { move w [expr {-$dx}]um }
+    if {$dy >= 0} { move n ${dy}um } else { move s [expr {-$dy}]um }
+    select clear
+    set yc [expr {$y + $w/2.0}]
+    return [list [list [expr {$x + 1.08}] $yc] [list [expr {$x + $l + 3.08}] $yc]]
+}
+# the same, standing (along y), lower left at (x, y); returns its bottom and top contact centres
+proc resy {name w l x y} {
+    set wn [string map {. p} [format %.2f $w]]
+    place sky130_fd_pr__res_high_po_$wn $name $x $y w $w l $l guard 0
+    set xc [expr {$x + $w/2.0}]
+    return [list [list $xc [expr {$y + 1.08}]] [list $xc [expr {$y + $l + 3.08}]]]
+}
+
+# ---------------------------------------------------------------- stacked MIM blocks
+# nx by ny units of cap_mim_m3_1 (30 x 30 um) under a mirrored cap_mim_m3_2 (29.6 x 30 um; the
+# narrower top cap keeps the m3_1 unit's own bottom-plate contact, a met4 strip at its right,
+# 1.56 um from cap2m, and the two cap contacts coincide). Middle plate (met4) = the signal net;
+# met3 below and met5 above = vss. Per column: the met4 plates made one, the m3_2 units' met5
+# contact strips joined into a rail (signal), the met5 top plates joined (vss). A 3.2 um met5 bar
+# on side `side` joins the rails (signal), one on the other side joins the top plates (vss) and
+# drops to the met3 sheet beside the block. Unit pitch 35.2 x 31.4 um (met4.5b, met5.2, cap2m.11).
+set PX 35.2; set PY 31.4
+array set STK {}
+proc stack {name nx ny X0 Y0 side} {
+    global PX PY STK
+    for {set i 0} {$i < $nx} {incr i} {
+        set X [expr {$X0 + $i*$PX}]
+        for {set j 0} {$j < $ny} {incr j} {
+            set Y [expr {$Y0 + $j*$PY}]
+            place sky130_fd_pr__cap_mim_m3_1 ${name}a${i}_${j} [expr {$X-15.93}] [expr {$Y-15.2}] w 30 l 30 ccov +98.649
+            place sky130_fd_pr__cap_mim_m3_2 ${name}b${i}_${j} [expr {$X-18.93}] [expr {$Y-15.405}] w 29.6 l 30
+            select cell ${name}b${i}_${j}
+            what -list
+            sideways
+            select clear
+        }
+        set Yt [expr {$Y0 + ($ny-1)*$PY}]
+        R metal4 [expr {$X-18.82}] [expr {$Y0-15.4}] [expr {$X+14.27}] [expr {$Yt+15.4}]
+        if {$side eq "top"} {
+            R metal5 [expr {$X-18.93}] [expr {$Y0-15.405}] [expr {$X-17.33}] [expr {$Yt+19.0}]
+            R metal5 [expr {$X-15.65}] [expr {$Y0-19.0}] [expr {$X+13.79}] [expr {$Yt+14.92}]
+        } else {
+            R metal5 [expr {$X-18.93}] [expr {$Y0-19.0}] [expr {$X-17.33}] [expr {$Yt+15.405}]
+            R metal5 [expr {$X-15.65}] [expr {$Y0-14.92}] [expr {$X+13.79}] [expr {$Yt+19.0}]
+        }
+    }
+    set Xl [expr {$X0 - 18.93}]; set Xr [expr {$X0 + ($nx-1)*$PX + 15.93}]
+    set Yt [expr {$Y0 + ($ny-1)*$PY}]
+    if {$side eq "top"} { set yn [expr {$Yt+17.4}]; set yv [expr {$Y0-20.6}] } else { set yn [expr {$Y0-20.6}]; set yv [expr {$Yt+17.4}] }
+    R metal5 $Xl $yn [expr {$Xr-2.14}] [expr {$yn+3.2}]
+    R metal5 $Xl $yv [expr {$Xr-2.14}] [expr {$yv+3.2}]
+    # the vss sheet, reaching under the vss bar, and the bar's drop to it at both ends of the bar
+    if {$side eq "top"} { R metal3 $Xl $yv $Xr [expr {$Yt+15.2}] } else { R metal3 $Xl [expr {$Y0-15.2}] $Xr [expr {$yv+3.2}] }
+    foreach xc [list [expr {$Xl+1.0}] [expr {$Xr-3.5}]] {
+        V via4 $xc [expr {$yv+1.6}] 1.18 1.18
+        V via3 $xc [expr {$yv+1.6}] 1.2 1.2
+    }
+    set STK($name) [dict create x0 $Xl x1 $Xr yn [expr {$yn+1.6}] yv [expr {$yv+1.6}]]
+}
+
+# ---------------------------------------------------------------- single MIM units
+# cap_mim_m3_1 with its lower left at (x, y): top plate on met4 over the cap, bottom plate on met3
+# with its contact strip (met4) at the right. Returns the cap's met4 top and the strip's centre.
+proc mim1 {name w x y} {
+    place sky130_fd_pr__cap_mim_m3_1 $name $x $y w $w l $w
+    # internal: met3 [-w/2-0.2-0.73, w/2+0.2+0.73 ... ]: measured on the 20, 27.9 and 30 um units
+    set hw [expr {$w/2.0}]
+    set cx [expr {$x + $hw + 0.2}]; set cy [expr {$y + $hw + 0.2}]
+    return [dict create cx $cx cy $cy capx1 [expr {$cx + $hw}] strip [expr {$cx + $hw + 1.4}]]
+}
+
+
+# ---------------------------------------------------------------- drops and tracks
+# The channel (y 184-201) holds one met2 track a net. A terminal drops to its net's track on met3
+# (0.46 um wide), with a via2 at each end; a drop crosses other tracks and buses with no via. The
+# drops are recorded so that two that would touch stop the script instead of shorting two nets.
+array set TRK {vbr 184.5 vfc 185.5 vbf 186.5 x 187.5 xg 188.5 vss 189.5 iref 190.5 vs 191.5
+               q 192.5 vd 193.5 m 194.5 r 195.5 pg 196.5 vcas 197.5 vb 198.5 vdd 199.5 vdamp 200.5}
+array set TX {}
+set DROPS {}
+proc drop {net x y {from m2} {w 0.46}} {
+    global TRK TX DROPS
+    set yt $TRK($net)
+    set a [expr {min($y, $yt) - 0.24}]; set b [expr {max($y, $yt) + 0.24}]
+    foreach d $DROPS {
+        lassign $d n2 x2 a2 b2 w2
+        if {abs($x - $x2) < 0.34 + ($w + $w2)/2 && $a < $b2 + 0.3 && $a2 < $b + 0.3} {
+            global CLASH
+            lappend CLASH "drop $net at $x ($y) would touch drop $n2 at $x2"
+        }
+    }
+    lappend DROPS [list $net $x $a $b $w]
+    R metal3 [expr {$x-$w/2}] $a [expr {$x+$w/2}] $b
+    if {$from eq "m1"} { V via1 $x $y }
+    if {$from ne "m3"} { V via2 $x $y }
+    V via2 $x $yt
+    if {![info exists TX($net)]} { set TX($net) [list $x $x] }
+    lassign $TX($net) lo hi
+    set TX($net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+}
+# drops for a device's terminals: s, d on their buses, g on the gate strap (bottom or top end)
+proc mdrop {dev term net dx {gend b}} {
+    set x0 [mget $dev x0]
+    switch $term {
+        s { drop $net [expr {$x0 + $dx}] [lindex [mget $dev s] 0] }
+        d { drop $net [expr {$x0 + $dx}] [lindex [mget $dev d] 0] }
+        g { drop $net [mget $dev gx] [mget $dev g$gend] m1 }
+    }
+}
+# a diode-connected device: its gate strap joined to its drain bus on met2
+# (the via1 sits on the strap's top end, clear of the columns; returns that point)
+proc diode {dev} {
+    set gx [mget $dev gx]; set yv [expr {[mget $dev gto] - 0.25}]
+    set yb [expr {[mget $dev y1] - 0.95}]
+    V via1 $gx $yv
+    if {$gx < [mget $dev x0]} { R metal2 [expr {$gx-0.24}] $yb [mget $dev x0] [expr {$yv+0.24}]
+    } else { R metal2 [mget $dev x1] $yb [expr {$gx+0.24}] [expr {$yv+0.24}] }
+    return [list $gx $yv]
+}
+# a dummy (all terminals on one rail): a met1 sheet over it, joining its columns, gate and strap
+proc dummy_fill {dev y0 y1} {
+    R metal1 [expr {min([mget $dev gx],[mget $dev x0]) - 0.15}] $y0 [expr {max([mget $dev gx],[mget $dev x1]) + 0.15}] $y1
+}
+
+# ================================================================= the gain array (upper row, left)
+# M1 (240/0.15, 2 um fingers) as M1a + M1b, 60 fingers each, with the replica MR (6 fingers) between
+# them; M2 (480/0.15) as two rows of M2a + M2b, with MRC (6 + 6 fingers) in line with MR. Same finger
+# width, L and orientation everywhere, so the replica sees M1/M2's gradient and temperature; a
+# dummy finger at each end of each row. Rows at y 207 (M1), 210.5, 214 (M2); straps on met3, a
+# 2.4 um period of vss (M1 source), s1 (M1 drain to M2 source) and d (M2 drain) straps; vss rail
+# (met4) below the array, d rail (met4) above it.
+set ya 207.0; set yb 210.5; set yc 214.0
+set xA 41.6
+foreach {row y} [list 1 $ya 2 $yb 3 $yc] {
+    mos dl$row n 2 0.15 1 [expr {$xA-2.0}] $y l
+}
+mos m1a  n 2 0.15 60 $xA $ya l
+mos xmr  n 2 0.15 6 [expr {$xA+30.4}] $ya l
+mos m1b  n 2 0.15 60 [expr {$xA+34.6}] $ya r
+foreach {row y} [list 2 $yb 3 $yc] {
+    mos m2a$row  n 2 0.15 60 $xA $y r
+    mos mrc$row  n 2 0.15 6 [expr {$xA+30.4}] $y r
+    mos m2b$row  n 2 0.15 60 [expr {$xA+34.6}] $y r
+    # one gate (vcas) along the row: the three devices' bars joined across the gaps
+    lassign [mget m2a$row bar] b0 b1 t0 t1
+    R metal1 [mget m2a$row x1] $b0 [expr {[mget m2b$row x0]+0.5}] $b1
+    R metal1 [mget m2a$row x1] $t0 [expr {[mget m2b$row x0]+0.5}] $t1
+}
+foreach {row y} [list 1 $ya 2 $yb 3 $yc] {
+    mos dr$row n 2 0.15 1 [expr {$xA+65.0}] $y r
+}
+# the two M2 rows' gate straps joined (vcas)
+R metal1 [expr {[mget m2b2 gx]-0.15}] [lindex [mget m2b2 bar] 3] [expr {[mget m2b2 gx]+0.15}] [lindex [mget m2b3 bar] 0]
+# substrate tap under the array and the vss rail (met4) under that
+set xa0 [expr {$xA - 3.2}]; set xa1 [expr {$xA + 67.4}]
+tap p $xa0 $xa1 206.0
+R metal4 [expr {$xa0-1.0}] 203.6 [expr {$xa1+1.0}] 206.6
+VS 1 4 [expr {$xa1-0.6}] 206.3
+# dummies: one met1 sheet over each end column of dummies, down to the tap
+dummy_fill dl1 206.2 [lindex [mget dl3 bar] 3]
+R metal1 [expr {[mget dl1 gx]-0.15}] 206.2 [expr {[mget dl1 x1]+0.15}] [lindex [mget dl3 bar] 3]
+R metal1 [expr {[mget dr1 x0]-0.15}] 206.2 [expr {[mget dr1 gx]+0.15}] [lindex [mget dr3 bar] 3]
+# g: M1a's and M1b's top gate bars joined on met2 over the row (MR's gate stays apart)
+set gy [expr {([lindex [mget m1a bar] 2] + [lindex [mget m1a bar] 3])/2}]
+R metal2 [mget m1a x0] [expr {$gy-0.2}] [mget m1b x1] [expr {$gy+0.2}]
+foreach dev {m1a m1b} {
+    for {set k 0} {$k < 6} {incr k} {
+        V via1 [expr {[mget $dev x0] + 2.0 + 5.0*$k}] $gy
+    }
+}
+# d rail above the array
+R metal4 [expr {$xa0-1.0}] 218.0 [expr {$xa1+1.0}] 221.0
+# straps: per 2.4 um of M1/M2, vss (M1 S bus down to the rail), s1 (M1 D, M2 S buses), d (M2 D buses up)
+proc straps {xs xe} {
+    global ya yb yc
+    for {set x [expr {$xs + 0.6}]} {$x + 1.6 < $xe - 0.3} {set x [expr {$x + 2.4}]} {
+        set xv $x; set xs1 [expr {$x + 0.8}]; set xd [expr {$x + 1.6}]
+        # vss
+        set ys [lindex [mget m1a s] 0]
+        R metal3 [expr {$xv-0.23}] 204.6 [expr {$xv+0.23}] [expr {$ys+0.24}]
+        V via2 $xv $ys; V via3 $xv 205.0
+        # s1
+        set y1 [lindex [mget m1a d] 0]; set y2 [lindex [mget m2a2 s] 0]; set y3 [lindex [mget m2a3 s] 0]
+        R metal3 [expr {$xs1-0.23}] [expr {$y1-0.24}] [expr {$xs1+0.23}] [expr {$y3+0.24}]
+        V via2 $xs1 $y1; V via2 $xs1 $y2; V via2 $xs1 $y3
+        # d
+        set y4 [lindex [mget m2a2 d] 0]; set y5 [lindex [mget m2a3 d] 0]
+        R metal3 [expr {$xd-0.23}] [expr {$y4-0.24}] [expr {$xd+0.23}] 219.8
+        V via2 $xd $y4; V via2 $xd $y5; V via3 $xd 219.5
+    }
+}
+straps [mget m1a x0] [mget m1a x1]
+straps [mget m1b x0] [mget m1b x1]
+# s1 of the two halves joined on met4 across the replica column (via3 on the s1 straps)
+R metal4 [expr {[mget m1a x0]+1.0}] 211.4 [expr {[mget m1b x1]-1.0}] 212.0
+foreach x0 [list [mget m1a x0] [mget m1b x0]] {
+    for {set k 0} {$k < 12} {incr k} { V via3 [expr {$x0 + 1.4 + 2.4*$k}] 211.7 }
+}
+# the replica column: MR source to vss, rs (MR D to MRC S), r (MRC D) down to the channel
+set xm [mget xmr x0]
+set ys [lindex [mget xmr s] 0]
+R metal3 [expr {$xm+0.37}] 204.6 [expr {$xm+0.83}] [expr {$ys+0.24}]
+V via2 [expr {$xm+0.6}] $ys; V via3 [expr {$xm+0.6}] 205.0
+set y1 [lindex [mget xmr d] 0]; set y2 [lindex [mget mrc2 s] 0]; set y3 [lindex [mget mrc3 s] 0]
+R metal3 [expr {$xm+1.17}] [expr {$y1-0.24}] [expr {$xm+1.63}] [expr {$y3+0.24}]
+foreach y [list $y1 $y2 $y3] { V via2 [expr {$xm+1.4}] $y }
+V via2 [expr {$xm+2.2}] [lindex [mget mrc2 d] 0]
+drop r [expr {$xm+2.2}] [lindex [mget mrc3 d] 0]
+# MR's gate (vbr), the M2 rows' gate (vcas) and M1's gate (g)
+drop vbr [mget xmr gx] [expr {[mget xmr gb] - 0.15}] m1
+drop vcas [mget m2b2 gx] 210.45 m1
+# the array's vss rail down to the vss track
+drop vss [expr {$xa0+2.0}] 205.0 m3
+V via3 [expr {$xa0+2.0}] 205.0
+
+# ================================================================= Rq, Cin, Cout (the RF ports)
+# Rq (243 ohm, 5.73 x 3) standing left of the array: top end g, bottom end vb
+lassign [resy xrq 5.73 3 30.5 203.4] rqb rqt
+V via1 [lindex $rqt 0] [lindex $rqt 1] 1.0 1.0
+drop vb [lindex $rqb 0] [lindex $rqb 1] m1
+# g: Rq's top to M1a's gate strap on met3
+VS 1 3 [lindex $rqt 0] [expr {[lindex $rqt 1]+0.3}]
+set ygv [expr {[mget m1a gb] - 0.15}]
+VS 1 3 [mget m1a gx] $ygv
+R metal3 [lindex $rqt 0] [expr {$ygv-0.24}] [mget m1a gx] [expr {$ygv+0.24}]
+R metal3 [expr {[lindex $rqt 0]-0.24}] [expr {$ygv-0.24}] [expr {[lindex $rqt 0]+0.24}] [expr {[lindex $rqt 1]+0.54}]
+# Cin (0.81 pF, 20 x 20): top plate g, bottom plate rfin, at the left edge
+set cin [mim1 cin 20 12.0 224.0]
+R metal1 33.0 [lindex $rqt 1] 33.8 222.8
+VS 1 4 33.4 222.3
+R metal4 24.0 221.8 34.19 222.8
+R metal4 24.0 221.8 26.0 224.8
+R metal3 0.0 232.0 12.4 236.0
+# Cout (3.15 pF, two 27.9 x 27.9 units): top plates d, bottom plates rfout
+mim1 cout1 27.9 42.0 224.0
+mim1 cout2 27.9 72.2 224.0
+R metal3 70.0 224.0 72.3 252.3
+R metal4 45.0 220.5 68.0 224.8
+R metal4 75.0 220.5 98.0 224.8
+# rfout: from Cout's bottom-plate contact strip up and along the top edge to the right edge
+R metal4 101.2 240.0 102.2 333.0
+R metal4 101.2 331.0 536.0 333.0
+
+# ================================================================= upper row: natives, PMOS, Rd
+set yu 205.5
+# natives (nfet_03v3_nvt, L 0.5, at most 100 um a device): MD, MF, MFb, MFC, MFCb in one row,
+# one thick-oxide native region, its own MV substrate tap below
+mos xmd   nat 8  0.5 1  113.0 $yu r
+lassign [diode xmd] xv yv
+mos xmf   nat 10 0.5 10 115.6 $yu l
+mos xmfb  nat 10 0.5 10 124.8 $yu l
+mos xmfc  nat 10 0.5 10 134.0 $yu l
+mos xmfcb nat 10 0.5 10 143.2 $yu l
+tap mvp 112.5 152.0 203.8
+mdrop xmd s vbf 0.115
+drop vd $xv $yv
+foreach dev {xmf xmfb} { mdrop $dev g r 0 bo; mdrop $dev s vbf 0.55; mdrop $dev d m 1.4 }
+foreach dev {xmfc xmfcb} { mdrop $dev g vfc 0 bo; mdrop $dev s m 0.55; mdrop $dev d x 1.4 }
+# the native tap joins the array's vss rail on met1 (no LV tap inside the native region)
+R metal1 109.4 203.95 112.8 204.25
+VS 1 4 109.8 204.1
+# PMOS mirror (L 1, 10 um fingers): MP1 (Ir), MP3 (vcas), MP0 (the diode), MP4 (vfc) interdigitated
+# in one row with a dummy at each end; MP2 (L 0.5, 7 um fingers) in the same well with its dummies
+set x 156.0
+set PROW {dpl 1 - mp1a 12 r mp3a 6 vcas mp0a 2 pg mp1b 13 r mp0b 3 pg mp3b 6 vcas mp1c 12 r mp4 1 vfc dpr 1 -}
+foreach {dev nf dn} $PROW {
+    set x [mos x$dev p 10 1 $nf $x $yu l]
+    set x [expr {$x + 0.56}]
+}
+set x [expr {$x + 0.6}]
+foreach {dev nf dn} {dp2l 1 - mp2 24 x dp2r 1 -} {
+    set x [mos x$dev p 7 0.5 $nf $x $yu l]
+    set x [expr {$x + 0.56}]
+}
+set xpe $x
+R nwell 154.9 205.0 [expr {$xpe + 0.6}] 218.2
+tap n 156.0 [expr {$xpe - 0.3}] 216.9
+foreach {dev nf dn} [concat $PROW {dp2l 1 - mp2 24 x dp2r 1 -}] {
+    if {$dn eq "-"} {
+        # dummy: all on vdd, its met1 joined up to the n-well tap
+        R metal1 [expr {[mget x$dev gx]-0.15}] [lindex [mget x$dev bar] 0] [expr {[mget x$dev x1]+0.15}] 217.3
+        continue
+    }
+    mdrop x$dev s vdd 0.55
+    if {$dn eq "pg"} { diode x$dev; mdrop x$dev d pg 1.4; continue }
+    mdrop x$dev g pg 0 bo
+    mdrop x$dev d $dn 1.4
+}
+VS 1 2 [expr {$xpe - 0.8}] 217.2
+drop vdd [expr {$xpe - 0.8}] 217.2
+# Rd: 20 units of 5.73 x 1 in parallel (vdamp to vdd), standing; top ends joined (vdd), bottom
+# ends joined (vdamp)
+set xr0 [expr {$xpe + 3.5}]
+for {set k 0} {$k < 20} {incr k} { resy xrd$k 5.73 1 [expr {$xr0 + 7.2*$k}] $yu }
+set xr1 [expr {$xr0 + 7.2*19 + 5.73}]
+R metal1 $xr0 [expr {$yu + 4.3}] $xr1 [expr {$yu + 5.1}]
+R metal1 $xr0 [expr {$yu + 0.06}] $xr1 [expr {$yu + 0.9}]
+for {set k 0} {$k < 4} {incr k} {
+    drop vdamp [expr {$xr0 + 1.5 + 36.0*$k}] [expr {$yu + 0.48}] m1
+    drop vdd   [expr {$xr0 + 4.0 + 36.0*$k}] [expr {$yu + 4.7}] m1
+}
+
+# ================================================================= lower row: NMOS mirror, MS, MC, Mpd
+set yl 176.0
+tap p 20.5 155.0 174.0
+set x 47.5
+set NROW {dnl 1 - mn2a 4 vs mn0a 2 iref mn1a 2 pg mn3 1 xg mn2b 4 vs mn5 1 q mn1b 2 pg mn0b 2 iref mn2c 4 vs dnr 1 -}
+foreach {dev nf dn} $NROW {
+    set x [mos x$dev n 5 2 $nf $x $yl l]
+    set x [expr {$x + 0.56}]
+}
+foreach {dev nf dn} $NROW {
+    if {$dn eq "-"} {
+        R metal1 [expr {[mget x$dev gx]-0.15}] 174.1 [expr {[mget x$dev x1]+0.15}] [lindex [mget x$dev bar] 3]
+        continue
+    }
+    mdrop x$dev s vss 0.55
+    if {$dn eq "iref"} { diode x$dev; mdrop x$dev d iref 1.4; continue }
+    mdrop x$dev g iref 0 to
+    mdrop x$dev d $dn 1.4
+}
+set x 118.6
+# MS (shunt of the follower, 120/0.15 in 2 um fingers), MC (M2 replica diode), Mpd (power-down)
+mos xms  n 2 0.15 60 $x $yl l
+mdrop xms g xg 0 to; mdrop xms s vss 2.0; mdrop xms d vb 3.0
+mdrop xms s vss 13.0; mdrop xms d vb 14.0
+mos xmc  n 2 0.15 4 [expr {[mget xms x1] + 1.0}] $yl l
+diode xmc
+mdrop xmc s vs 0.55; mdrop xmc d vcas 1.4
+mos xmpd n 2 0.15 1 [expr {[mget xmc x1] + 1.0}] $yl l
+set xp1 [mget xmpd x1]
+R metal2 $xp1 [expr {[lindex [mget xmpd d] 0]-0.3}] [expr {$xp1+0.9}] [expr {[lindex [mget xmpd d] 0]+0.3}]
+R metal2 $xp1 [expr {[lindex [mget xmpd s] 0]-0.3}] [expr {$xp1+1.8}] [expr {[lindex [mget xmpd s] 0]+0.3}]
+mdrop xmpd g q 0 to
+drop r [expr {$xp1+0.6}] [lindex [mget xmpd d] 0]
+drop vss [expr {$xp1+1.5}] [lindex [mget xmpd s] 0]
+# the lower tap to the vss track
+VS 1 2 37.0 174.3
+drop vss 37.0 174.3
+
+# ---- the long poly resistors, lying along x in two lines
+set ya1 176.5; set yb1 179.5
+foreach {nm w l x nets} {
+    xrpd 0.35 100   161.0 {q vdd}
+    xrx  0.35 65    267.0 {x vdd}
+} {
+    lassign [resx $nm $w $l $x $ya1] e1 e2
+    drop [lindex $nets 0] [lindex $e1 0] [lindex $e1 1] m1
+    drop [lindex $nets 1] [lindex $e2 0] [lindex $e2 1] m1
+}
+foreach {nm w l x nets} {
+    xrb  0.69 34.17 159.0 {vss vs}
+    xrt  0.69 25.62 199.0 {vs vdd}
+    xrls 0.35 24.3  230.5 {xg x}
+    xrc  0.69 15.55 260.5 {vd vfc}
+    xrf  1.41 3.26  282.5 {vbr vb}
+} {
+    lassign [resx $nm $w $l $x $yb1] e1 e2
+    drop [lindex $nets 0] [lindex $e1 0] [lindex $e1 1] m1
+    drop [lindex $nets 1] [lindex $e2 0] [lindex $e2 1] m1
+}
+
+# ================================================================= MIM stacks
+# Cvb (182 pF, 50 + 50 units) and Cr (91 pF, 25 + 25) below the rows, their signal bars on top;
+# Cd (65 pF, 18 + 18), Cvdd (33 pF, 9 + 9), Ccas (22 pF, 6 + 6) above, their signal bars below
+stack cvb 10 5 19.5 21.0 top
+stack cr   5 5 374.0 21.0 top
+stack cd   6 3 130.0 245.0 bottom
+stack cvdd 3 3 342.0 245.0 bottom
+stack ccas 3 2 449.0 245.0 bottom
+# vss: the two lower sheets joined, the three upper sheets joined, the spine from the lower sheet
+# to the array's vss rail and the lower tap; the upper sheets down to the vss track
+R metal3 351.0 10.0 356.0 150.0
+R metal3 320.0 235.0 324.5 300.0
+R metal3 427.0 235.0 431.5 300.0
+R metal3 21.0 150.0 26.0 206.4
+foreach y {204.2 205.4} { V via3 23.5 $y 3.0 0.6 }
+VS 1 3 23.5 174.3
+drop vss 440.0 230.0 m3
+# signal bars to their tracks
+foreach {stk net x} {cvb vb 156.5 cr r 400.0 cd vdamp 300.0 cvdd vdd 330.0 ccas vcas 436.0} {
+    set yb [dict get $STK($stk) yn]
+    V via4 $x $yb 1.18 1.18
+    V via3 $x $yb 1.0 1.0
+    drop $net $x $yb m3 1.2
+}
+
+# ================================================================= Cf, Cc, Cls at the top left
+# Cf (vbr over vss, 30 x 30), Cc (vfc over vbf, 20 x 20), Cls (x over xg, 20 x 20). Their nets run
+# down the left edge on met4 to the channel's first five tracks, joined on met5 at the caps.
+mim1 cf 30 12.0 256.0
+R metal4 9.8 269.5 12.8 272.5
+R metal3 42.0 258.0 112.0 284.0
+mim1 cc 20 12.0 290.0
+R metal4 9.8 298.5 12.8 301.5
+mim1 cls 20 40.0 290.0
+R metal4 37.4 293.5 40.8 296.5
+R metal4 33.1 308.0 34.7 310.1
+R metal4 61.1 303.0 62.7 305.1
+foreach {net xl ylink xcap} {vbr 1.0 271.0 11.0  vfc 3.0 300.0 11.0  vbf 5.0 309.0 33.9  x 7.0 295.0 38.6  xg 9.0 304.0 61.9} {
+    set yt $TRK($net)
+    R metal4 [expr {$xl-0.5}] [expr {$yt-0.3}] [expr {$xl+0.5}] [expr {$ylink+0.8}]
+    R metal4 [expr {$xl-0.5}] [expr {$yt-0.3}] 12.8 [expr {$yt+0.3}]
+    V via3 12.5 $yt; V via2 12.5 $yt
+    V via4 $xl $ylink 1.18 1.18
+    V via4 $xcap $ylink 1.18 1.18
+    R metal5 [expr {$xl-0.8}] [expr {$ylink-0.8}] [expr {$xcap+0.8}] [expr {$ylink+0.8}]
+    lassign $TX($net) lo hi
+    set TX($net) [list 12.5 $hi]
+}
+
+# ================================================================= the tracks
+foreach net [array names TX] {
+    lassign $TX($net) lo hi
+    R metal2 [expr {$lo-0.3}] [expr {$TRK($net)-0.25}] [expr {$hi+0.3}] [expr {$TRK($net)+0.25}]
+}
+
+# ================================================================= ports (in the schematic's order)
+proc pin {name layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c $layer
+    port make
+}
+set xv [lindex $TX(vb) 0]
+pin rfin metal3 0.0 232.0 1.0 236.0
+pin g metal1 33.0 215.0 33.8 216.0
+pin vb metal2 [expr {$xv-0.3}] [expr {$TRK(vb)-0.25}] [expr {$xv+0.7}] [expr {$TRK(vb)+0.25}]
+pin vbf metal2 12.2 [expr {$TRK(vbf)-0.25}] 13.2 [expr {$TRK(vbf)+0.25}]
+pin d metal4 [expr {$xa0}] 219.0 [expr {$xa0+1.0}] 220.0
+pin rfout metal4 535.0 331.0 536.0 333.0
+set xd [lindex $TX(vdd) 1]
+pin vdd metal2 [expr {$xd-0.7}] [expr {$TRK(vdd)-0.25}] [expr {$xd+0.3}] [expr {$TRK(vdd)+0.25}]
+set xi [lindex $TX(iref) 0]
+pin iref metal2 [expr {$xi-0.3}] [expr {$TRK(iref)-0.25}] [expr {$xi+0.7}] [expr {$TRK(iref)+0.25}]
+pin vss metal3 2.0 60.0 4.0 62.0
+
+# ================================================================= write
+if {[info exists CLASH]} { error "[llength $CLASH] drops would touch:\n[join $CLASH \n]" }
+select top cell
+puts "slodrive_core: [llength $DROPS] drops; bbox [box values]"
+save slodrive_core
+writeall force
+gds write slodrive_core.gds
+quit -noprompt
