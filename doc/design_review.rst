@@ -1,36 +1,181 @@
-Slodrive: cases from the second review of the plan
-===================================================
+Slodrive: the review table
+==========================
 
-The second review read the plan and the specification; nothing was simulated for it. Each case that
-held for the plan is entered here in the project's words, with what was done about it. The first
-review's findings (R1-R11) are in ``doc/review.md``.
+Every finding of the design reviews, in one table: the plan's first review (R1-R11), the second
+review's cases (C1, C2) and the review of the first circuit (R12-R22). Each row gives the failing
+case, its severity (high: a row or sign-off would be void or wrong; medium: a margin, a record or a
+check is missing; low: readability), the fix, and the bench, row, test or recorded run that covers
+it. "Row" means a row of ``signoff/slodrive.toml`` (with the locked limits it includes) or
+``signoff/slodrive_core.toml``; whether a row is met is in the last ``signoff run`` report and in
+``signoff/pending``. Recorded runs are in ``doc/runs/``, each with the line that generated it.
 
-Case 1: nothing that gates checks the model's memory behind the IMD3 symmetry row
-----------------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 22 6 25 25
 
-The row ``imd3_symmetry`` judges the behavioural model alone, and the only gating check of the model,
-``model_gain``, compares a single-tone compression curve at the typical corner, which says nothing of
-memory. A fit that lost the bias's envelope response, or got its phase wrong, would print a near-zero
-asymmetry and pass both rows while the transistors are asymmetric at some corner.
-
-Held: yes. Done: the project row ``imd3_symmetry_transistors`` (``twotone.imd3_asym_20mhz_db`` at most
-1 dB, every corner, transistors) now gates in ``signoff/slodrive.toml``. The transistor two-tone run at
-spacings near the replica loop's bandwidth (the replica loop hands over to the follower near 5-8 MHz
-at tt in the first cut) is the recorded make target ``make twotone-spacing`` (1, 5 and 10 MHz at tt and
-ss_hot, output in ``doc/runs/twotone_spacing.txt``: at most 0.015 dB on the schematic). Still to do,
-with the model: the same spacings from the model, compared with that record; the model is listed in
-``signoff/pending`` under ``model-bench``.
-
-Case 2: a stage that never starts passes the start-up row
-----------------------------------------------------------
-
-``settle_us`` measured against the stage current's own final value passes a stage that hangs at
-leakage or at a wrong current; the other benches start from ngspice's solved operating point and
-would not show it either. The bench also never switched iref on again with the supply held up,
-although iref is the on/off control.
-
-Held: yes. Done: ``benches/startup.sp`` takes the reference stage current from an operating point
-solved with everything on, before the transient; a window that ends outside 2% of it is 'never'
-(1000 us) and fails the row. It switches iref off at 3 us and on again at 6 us with the supply held,
-and prints the worse of the two switch-on times as ``settle_us``; ``off_us`` is held by the project
-row ``switch_off``.
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Cvb of 10 pF cannot hold the gate-bias impedance to 20 MHz
+     - with Cvb dominant, Zout ~ 1/(2 pi f_c Cvb): about 94 ohm at a safe crossover
+     - high
+     - Cvb 181.8 pF, stacked (cap_mim_m3_1 30 x 30 m=50 under cap_mim_m3_2 29.6 x 30 m=50) in
+       ``slodrive_mimnet``; the follower's crossover and node-X pole set in ``slodrive_bias``
+     - bench ``zbias``, rows ``zbias`` and ``zbias_mismatch`` (30 samples, every corner); bench
+       ``loop``, row ``bias_pm``
+   * - R2
+     - the loop bench could break neither loop
+     - MR's gate and the follower output joined inside the bias cell
+     - high
+     - the bias brings MF's source out as ``vbf``; ``spice/slodrive.spice`` joins vbf to vb; the
+       drawn core keeps vb and vbf two pins
+     - bench ``loop`` (Tian's probe in the vbf-vb wire), row ``bias_pm``; the probe's formula
+       checked on a loop of known gain (design note N6)
+   * - R3
+     - Cout of 1-2 pF gives too high a load line
+     - R_L 71-134 ohm, OP1dB about 3.8 dBm at tt
+     - high
+     - Cout 3.15 pF, Ld 5.5 nH, I(M1) about 14.5 mA
+     - bench ``compress``, row ``op1db`` at every corner, on the extracted core
+   * - R4
+     - the cascode-node window is nearly empty
+     - d peaks about 2.76 V at ff; M2 over 1.95 V
+     - high
+     - M2 twice M1; vcas from an M2 replica with a vdd-tracking offset; Cout at the low end
+       (design note N2)
+     - project row ``device_voltage`` (compress.vmax_v <= 1.95 V, every corner); ``make crossings``
+       (doc/runs/crossings.txt)
+   * - R5
+     - the replica branch needs more than 1.71 V at ss_cold
+     - Ir collapses with MF an nfet_01v8_lvt
+     - high
+     - MF the native nfet_03v3_nvt, cascoded (design notes N1, N7)
+     - bench ``function`` (idd_ma, gain), rows ``function``, ``op1db``, ``s21`` at ss_cold;
+       ``make crossings``
+   * - R6
+     - K and delta at 10 MHz are rounding noise
+     - 1 - abs(S11)^2 about 6e-6; K takes a random sign with 6-7 digits
+     - medium
+     - S and Y written in double precision; K from Y parameters
+     - ``slodrive/stability.py`` and ``tests/test_stability.py``; rows ``k``, ``delta``
+   * - R7
+     - the gate-bias budget did not add up at the worst case
+     - worst sample about 23.5 of 25 ohm
+     - medium
+     - follower budget at ss_hot; Lg 4.5 nH
+     - rows ``zbias``, ``zbias_mismatch``; ``make mismatch`` (doc/runs/mismatch.txt)
+   * - R8
+     - RF on vb is rectified by the replica
+     - up to about 1 dB of asymmetry a linear gate model misses
+     - medium
+     - kit RC filter Rf-Cf at MR's gate; the model takes the bias's envelope response (next issue)
+     - bench ``asymmetry``, project row ``imd3_symmetry_transistors`` (every corner);
+       ``make twotone-spacing`` (doc/runs/twotone_spacing.txt); the model: ``signoff/pending``
+   * - R9
+     - the gate impedance barely moves IMD3 symmetry
+     - a model fault in the bias would not fail imd3_symmetry
+     - medium
+     - the model's memory on the drain, supply and bias-loop paths (next issue)
+     - the model bench and the model fault: listed in ``signoff/pending``
+   * - R10
+     - C-only extraction leaves out gate and strap resistance
+     - 1 ohm in M1's source costs about 0.5 dB
+     - medium
+     - 2 um fingers; gate bars at both ends of every row, joined at the row's end; source and drain
+       straps on met3 every 2.4 um to met4 rails (layout/slodrive_core.tcl)
+     - ``make rc-extraction`` (doc/runs/rc_extraction.txt): C only against RC at tt and ss_hot
+   * - R11
+     - vb is not discharged when iref turns off
+     - the stage stays on for milliseconds
+     - medium
+     - the power-down MN5, Rpd, Mpd pulls vb to vss without iref
+     - bench ``startup``, project row ``switch_off``
+   * - C1
+     - nothing that gates checks the model's memory behind the IMD3 symmetry row
+     - a model that lost the bias's envelope response passes both model rows
+     - medium
+     - the transistor asymmetry gates at every corner
+     - project row ``imd3_symmetry_transistors`` (bench ``asymmetry``); ``make twotone-spacing``;
+       the model comparison: ``signoff/pending`` (model-bench)
+   * - C2
+     - a stage that never starts passes the start-up row
+     - settle_us measured against the stage's own final value
+     - medium
+     - the reference value from an operating point with everything on; iref off and on again
+     - bench ``startup``, rows ``startup``, ``switch_off``
+   * - R12
+     - the K sweep is too coarse
+     - 20 points a decade miss a narrow dip of K near 5.6-6.3 GHz
+     - medium
+     - the wide sweep at 200 points a decade, 10 MHz-10 GHz
+     - bench ``sparam``, rows ``k``, ``delta``; ``make crossings``
+   * - R13
+     - four resistors cannot be drawn
+     - res_high_po at W = 1 um
+     - high
+     - drawable widths, lengths refitted (design note N10)
+     - LVS of the drawn core (``signoff/slodrive_core.toml``)
+   * - R14
+     - the sheets cannot be read
+     - grids of symbols joined by labels
+     - low
+     - every leaf sheet redrawn with wires, signal left to right, supply up, mirrors side by side;
+       netlists compared before and after (design note N17)
+     - the sheets in ``xschem/``
+   * - R15
+     - thin margins at the crossings
+     - zbias 23.2 ohm at fs 85 C 1.71 V; K 1.13 at ff -40 C 1.89 V passives high; device voltage
+       1.916 V
+     - medium
+     - recorded crossings and mismatch; the plan's budgets as stretch rows there
+     - ``make crossings``, ``make mismatch``
+   * - R16
+     - the gate-bias impedance barely moves IMD3 symmetry (R9 measured)
+     - 0.023 dB with the follower against 0.031 dB with a 2 kohm feed
+     - medium
+     - the model's memory on the drain, supply and bias-loop paths; the A/B in the datasheet (next
+       issue)
+     - listed in ``signoff/pending`` (model-bench, datasheet)
+   * - R17
+     - inner probes break on the extracted core
+     - compress probed through the hand-written top level
+     - high
+     - compress builds the top level itself and probes ``xcore.xcas.s1``, ``xcore.vcas`` (design
+       note N18)
+     - bench ``compress`` on the extracted core, rows ``op1db``, ``device_voltage``, ``pae``
+   * - R18
+     - CI time on the extracted core
+     - twotone 255 s a corner on the schematic, ten to twenty times more extracted
+     - high
+     - settling shown (``make twotone-settling``); the one-level bench ``asymmetry`` at every corner;
+       twotone at tt only
+     - CI time in the closing note; doc/runs/twotone_settling.txt
+   * - R19
+     - Cr: plan and schematic disagree
+     - 50 m3_1 units alone
+     - medium
+     - 25 m3_1 under 25 m3_2 (design note N11)
+     - LVS; rows ``bias_pm``, ``startup``
+   * - R20
+     - the crossing list left out the thinnest cases
+     - ff -40 C 1.89 V passives high; ss 85 C 1.71 V passives low
+     - medium
+     - eleven crossings, sparam at the dense sweep
+     - ``make crossings`` (sweeps/crossings.toml)
+   * - R21
+     - a finger-width slip passes LVS
+     - a replica of 3 x 4 um matches 6 x 2 um
+     - medium
+     - the layout fault is a dropped replica finger, which LVS sees
+     - [[fault]] ``replica_finger_dropped`` in ``signoff/slodrive_core.toml``
+   * - R22
+     - under mismatch the gate-bias impedance fails at a crossing
+     - 21.5-25.9 ohm at fs 85 C 1.71 V; a tt-only mismatch row hides it
+     - high
+     - more follower gain or bandwidth at 20 MHz at the hot corners (design notes); the locked
+       row ``zbias_mismatch`` at every corner
+     - row ``zbias_mismatch``; ``make mismatch`` (doc/runs/mismatch.txt)

@@ -370,6 +370,17 @@ mim1 cout2 27.9 72.2 224.0
 R metal3 70.0 224.0 72.3 252.3
 R metal4 45.0 220.5 68.0 224.8
 R metal4 75.0 220.5 98.0 224.8
+# Rsn (100 ohm, 5.73 x 0.67) and Csn (0.21 pF, 10 x 10): the output damping branch above Cout1,
+# d from Cout1's top plate on met4, dsn on met4 into Csn's top plate, Csn's bottom plate to the vss
+# strap (met3) below it
+lassign [resy xrsn 5.73 0.67 62.0 263.0] snb snt
+R metal4 62.5 251.5 67.2 264.5
+VS 1 4 [lindex $snb 0] [lindex $snb 1]
+VS 1 4 [lindex $snt 0] [lindex $snt 1]
+R metal4 [expr {[lindex $snt 0]-0.79}] [expr {[lindex $snt 1]-0.75}] 71.0 [expr {[lindex $snt 1]+0.75}]
+mim1 csn 10 70.0 263.0
+R metal4 81.1 258.5 82.1 263.5
+V via3 81.6 259.0 0.6 0.6
 # rfout: from Cout's bottom-plate contact strip up and along the top edge to the right edge
 R metal4 101.2 240.0 102.2 333.0
 R metal4 101.2 331.0 536.0 333.0
@@ -523,7 +534,7 @@ foreach {stk net x} {cvb vb 156.5 cr r 400.0 cd vdamp 300.0 cvdd vdd 330.0 ccas 
 # down the left edge on met4 to the channel's first five tracks, joined on met5 at the caps.
 mim1 cf 30 12.0 256.0
 R metal4 9.8 269.5 12.8 272.5
-R metal3 42.0 258.0 112.0 284.0
+R metal3 42.0 256.5 112.0 260.5
 mim1 cc 20 12.0 290.0
 R metal4 9.8 298.5 12.8 301.5
 mim1 cls 20 40.0 290.0

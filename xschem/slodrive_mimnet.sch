@@ -11,6 +11,9 @@ N -700 -400 -580 -400 {lab=rfin}
 N -520 -400 -400 -400 {lab=g}
 N 100 -400 220 -400 {lab=d}
 N 280 -400 400 -400 {lab=rfout}
+N 160 -400 160 -370 {lab=d}
+N 160 -310 160 -300 {lab=dsn}
+N 140 -340 120 -340 {lab=vss}
 N -700 -240 -580 -240 {lab=vb}
 N -580 -240 -380 -240 {lab=vb}
 N -580 -240 -580 -200 {lab=vb}
@@ -65,8 +68,9 @@ R_L = 50 (1 + (X/50)^2) = 58.5 ohm (R3: 55-64); the low end of
 the window keeps d - s1 <= 1.95 V at ff at the 1 dB step; DC block} 500 -415 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -580 -170 0 0 {name=Cvb1 model=cap_mim_m3_1 W=30 L=30 MF=50 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_2.sym} -380 -170 2 1 {name=Cvb2 model=cap_mim_m3_2 W=29.6 L=30 MF=50 spiceprefix=X}
-T {Cvb 181.8 pF: m3_1 30 x 30 m=50 under m3_2 29.6 x 30 m=50 (29.6: the drawn stack keeps cap2m 1.34 um from the m3_1 unit's bottom-plate strip);
-below the follower's crossover it holds vb (R1)} -240 -185 0 0 0.2 0.2 {}
+T {Cvb 181.8 pF: m3_1 30 x 30 m=50 under m3_2 29.6 x 30 m=50
+(29.6: the drawn stack keeps cap2m 1.34 um from the m3_1 unit's
+bottom-plate strip); below the follower's crossover it holds vb (R1)} -340 -75 0 0 0.2 0.2 {}
 C {devices/gnd.sym} -640 -100 0 0 {name=l2 lab=vss global=false}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -580 90 0 0 {name=Ccas1 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_2.sym} -380 90 2 1 {name=Ccas2 model=cap_mim_m3_2 W=29.6 L=30 MF=6 spiceprefix=X}
@@ -90,3 +94,13 @@ C {sky130_fd_pr/cap_mim_m3_2.sym} 500 430 2 1 {name=Cd2 model=cap_mim_m3_2 W=29.
 T {Cd 65.4 pF = 2 x Cvdd: m3_1 m=18 under m3_2 m=18;
 blocks DC in the damping branch} 630 415 0 0 0.2 0.2 {}
 C {devices/gnd.sym} -640 520 0 0 {name=l6 lab=vss global=false}
+C {sky130_fd_pr/res_high_po.sym} 160 -340 0 0 {name=Rsn W=5.73 L=0.67 model=res_high_po spiceprefix=X mult=1}
+C {devices/gnd.sym} 120 -340 0 0 {name=l7 lab=vss global=false}
+C {devices/lab_wire.sym} 160 -305 0 0 {name=l8 lab=dsn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 -270 0 0 {name=Csn model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/gnd.sym} 160 -240 0 0 {name=l9 lab=vss global=false}
+T {Rsn ~100 ohm (5.73 x 0.67) and Csn 0.21 pF (10 x 10): output damping
+above the band. The drawn M2's drain-source coupling (~125 fF, extracted)
+with the cascode node's capacitance gives the stage a negative output
+conductance above ~5 GHz (K -0.38 at 10 GHz, tt); at 2.45 GHz the branch
+costs ~0.6 dB of S21} 200 -355 0 0 0.2 0.2 {}

@@ -105,3 +105,88 @@ the source from here on.
   large-signal level when IMD3 was read (it gave 0.023 dB of asymmetry at tt all the same).
 - Fix: each level now settles for 1 us and one whole beat period follows; the same deck, with the
   tone spacing df as a parameter, serves the recorded sweep `make twotone-spacing` (1, 5, 10 MHz).
+
+## Issue 6: corners and mismatch closed, the core drawn
+
+### N10. Four resistors at a width the kit cannot draw (design review R13)
+- What failed: Rf, Rc, Rt and Rb were res_high_po at W = 1 um; the kit's generators draw 0.35, 0.69,
+  1.41, 2.85 and 5.73 um only, so the layout could not match the schematic.
+- Fix: Rf W 1.41 L 3.26, Rc W 0.69 L 15.55, Rt W 0.69 L 25.62, Rb W 0.69 L 34.17 (Rt and Rb at one
+  width, for their ratio). The lengths come from the kit model's resistance at tt, fitted as head plus
+  body per width from two lengths (one-resistor ngspice operating points, 2026-12-23): 1029, 7851,
+  12593 and 16621 ohm as before. function, sparam, zbias, loop and startup at tt gave the same
+  figures to four digits (schematic, `signoff sim`, 2026-12-23).
+
+### N11. Cr drawn flat while the plan stacks every MIM (design review R19)
+- Fix: Cr is 25 cap_mim_m3_1 units under 25 cap_mim_m3_2 units (r on the middle plate). loop and
+  startup at tt unchanged (schematic, 2026-12-23).
+
+### N12. Stacked MIM units: the kit's two generators do not stack as drawn
+- What failed: a cap_mim_m3_1 unit laid under a cap_mim_m3_2 unit of the same size gave Magic DRC
+  errors cap2m.8 (the m3_2 contact crosses the m3_1 contact), cap2m.11 (cap2m within 1.34 um of the
+  m3_1 unit's own bottom-plate contact strip, a met4 strip at its right on vss) and met4 shorts
+  between that strip and the m3_2 bottom plate (scratch Magic runs, 2026-12-23).
+- Cause: each generator brings its bottom plate up beside the cap (m3_1 to a met4 strip, m3_2 to a
+  met5 strip) on the same side, and their pitches differ (33.06 and 35.49 um).
+- Fix: the m3_2 unit is mirrored (its strip to the left, where it joins the column's met5 rail of
+  the middle net) and drawn 29.6 x 30 um, left-aligned with the 30 x 30 m3_1 cap, so cap2m keeps
+  1.56 um from the m3_1 strip; the m3_1 contact is narrowed to match the m3_2 contact exactly
+  (ccov +98.649). Unit pitch 35.2 x 31.4 um (met4.5b, met5.2). The schematic's m3_2 halves are
+  29.6 x 30 um too (Cvb2, Ccas2, Cvdd2, Cd2, Cr2): LVS refused the 1.3 % area difference until they
+  were. The stacks lose 0.7 % of their capacitance.
+
+### N13. First LVS of the drawn core
+- What failed: `signoff extract signoff/slodrive_core.toml slodrive_core` (2026-12-23): 16 nfet_01v8
+  groups in the layout against 12 in the schematic, 26 nets against 23.
+- Cause: (a) the met1 bar that joins M2a's, MRC's and M2b's gates stopped at M2b's first column,
+  0.2 um short of M2b's own gate bars, so each M2 half had its own gate net; (b) M1/M2's middle node
+  s1 was joined only within each half of the array, on either side of the replica column.
+- Fix: the bar reaches 0.5 um into M2b; a met4 bar across the array joins the s1 straps of both
+  halves over the replica column. Then LVS matched.
+
+### N14. The layout script flipped some MIM units back
+- What failed: 75 of 108 m3_2 units in Cvb and Cr came out unmirrored (Magic DRC, 2026-12-23).
+- Cause: the two stacks were placed twice (a leftover early call); the kit's gencell with an
+  instance name that exists changes that instance instead of placing a new one, and the second
+  `sideways` flipped it back.
+- Fix: each stack placed once. Magic's `sideways` on a gencell instance also needs `what` before it
+  in a batch run, or it is not applied.
+
+### N15. Drawing rules met on the way to zero DRC errors (Magic full rules)
+- met2.3b: a source or drain bus over 3 um wide (the 10 um fingers) wants 0.28 um to the next
+  met2; the buses are 0.3 um apart.
+- met1.2: the via patches on the 0.23 um source/drain columns are 0.32 um wide, so a gate strap
+  sits 0.2 um beyond the last column, not 0.14.
+- met2.2: a via stack on a gate strap next to a bus end keeps 0.15 um clear of the bus (on the
+  strap's far end for the L = 0.15 um devices, beyond the bar for the others).
+- capm.11: a met3 bridge between Cout's two bottom plates spans the plates' full height (a notch
+  within 1.34 um of a cap counts as unrelated metal).
+- Vias onto a cap's top plate: via4 cannot sit over the m3_1 cap contact; the plate's met4 is
+  carried out beside the cap for the via4.
+- Every drop in the channel is checked by the script against every other drop (it stops on two
+  that would touch), which found eight such pairs in the first placement.
+
+### N16. The coil fault's patch no longer applied
+- What failed: tests/faults/coil_q_slip.patch did not apply after the sheets were redrawn (R14).
+- Fix: the patch made again against the redrawn coil sheet (the same slip, the same row).
+
+### N17. The xschem sheets redrawn with wires (design review R14)
+- What failed: the first redraw of the cascode used the ground symbol devices/gnd.sym for vss, and
+  the netlist gained a `.GLOBAL vss` line, making vss a global net instead of a subcircuit port.
+- Cause: xschem's gnd.sym and vdd.sym carry `global=true`.
+- Fix: every gnd/vdd label instance in the leaf sheets sets `global=false`; each sheet's netlist
+  equals the one before the redraw (`.subckt` line and sorted device lines compared, scratch,
+  2026-12-23, schematic).
+
+### N18. Bench faults found while preparing the benches for the extracted core
+- `make sim` never stopped on a failed bench: `signoff sim ... | tee FILE || exit 1` takes tee's exit
+  status. Fix: `set -o pipefail` in the target.
+- compress probed inside the core through the hand-written top level (design review R17):
+  `v(xdut.xcore.xcas.s1)` would vanish on the drawn core. Fix: the deck builds the top level itself
+  and probes `v(xcore.xcas.s1)` and `v(xcore.vcas)`; at tt the figures are unchanged (op1db
+  8.4899 dBm, vmax 1.7797 V; schematic, 2026-12-23).
+- twotone took about 255 s a corner with three 1 us transients (R18). `make twotone-settling`
+  (schematic, 2026-12-23, doc/runs/twotone_settling.txt) shows every settling from 1 us down to
+  50 ns within 0.005 dB of the 1 us figure at all five corners (0.00021 dB at 100 ns). Fix: the
+  every-corner row has its own one-level bench `asymmetry` with 100 ns of settling; twotone keeps
+  the two slope levels at tt only.
