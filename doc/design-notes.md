@@ -190,3 +190,19 @@ the source from here on.
   50 ns within 0.005 dB of the 1 us figure at all five corners (0.00021 dB at 100 ns). Fix: the
   every-corner row has its own one-level bench `asymmetry` with 100 ns of settling; twotone keeps
   the two slope levels at tt only.
+
+### N19. K below zero on the extracted core
+- What failed: the first `signoff sim signoff/slodrive.toml sparam --corner tt` on the extracted core
+  (2026-12-23, commit e2c6d00) gave k_min -0.38 at 10 GHz (1.70 on the schematic without wire loads);
+  S22 rose above 0 dB beyond 8 GHz. K fell below 1.2 from 3.2 GHz up.
+- Cause: the drawn M2's drain-source coupling, 125 fF between d and s1 (the alternating source and
+  drain columns of 480 fingers, their buses and straps), which the schematic's device model does not
+  carry. With M2 in common gate and the cascode node's capacitance Cs, a coupling Cx gives the drain
+  an admittance of about -w^2 Cx Cs / (gm2 + jw Cs): a negative conductance of a few mS at 10 GHz.
+  Scratch runs on the extracted netlist (ngspice with signoff's start-up file): deleting that one
+  coupling capacitor gave K 0.98, deleting every coupling to nets other than vss 1.15.
+- Fix: a damping branch at d, Rsn 100 ohm (res_high_po 5.73 x 0.67) in series with Csn 0.21 pF
+  (cap_mim_m3_1 10 x 10), in slodrive_mimnet and drawn above Cout. Scratch runs chose it from
+  100 ohm / 0.15-0.3 pF and 60-200 ohm: 100 ohm with 0.2 pF gave K 1.94 at tt for 0.57 dB of S21.
+  On the extracted core with the branch drawn: k_min 1.76 (ff_cold) to 2.19 (ss_hot), S21 15.05 dB
+  at ss_hot, S11 -12.4 dB at ss_hot (`signoff sim ... sparam`, five corners, commit 2e5d68a).
