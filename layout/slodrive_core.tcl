@@ -448,7 +448,7 @@ for {set k 0} {$k < 4} {incr k} {
 set yl 176.0
 tap p 20.5 155.0 174.0
 set x 47.5
-set NROW {dnl 1 - mn2a 4 vs mn0a 2 iref mn1a 2 pg mn3 1 xg mn2b 4 vs mn5 1 q mn1b 2 pg mn0b 2 iref mn2c 4 vs dnr 1 -}
+set NROW {dnl 1 - mn2a 4 vs mn0a 2 iref mn1a 2 pg mn2b 4 vs mn5 1 q mn1b 2 pg mn0b 2 iref mn2c 4 vs dnr 1 -}
 foreach {dev nf dn} $NROW {
     set x [mos x$dev n 5 2 $nf $x $yl l]
     set x [expr {$x + 0.56}]
@@ -496,8 +496,9 @@ foreach {nm w l x nets} {
     xrb  0.69 34.17 159.0 {vss vs}
     xrt  0.69 25.62 199.0 {vs vdd}
     xrls 0.35 24.3  230.5 {xg x}
-    xrc  0.69 15.55 260.5 {vd vfc}
-    xrf  1.41 3.26  282.5 {vbr vb}
+    xrg  0.35 29    260.5 {xg vss}
+    xrc  0.69 15.55 295.5 {vd vfc}
+    xrf  1.41 3.26  317.5 {vbr vb}
 } {
     lassign [resx $nm $w $l $x $yb1] e1 e2
     drop [lindex $nets 0] [lindex $e1 0] [lindex $e1 1] m1
@@ -530,18 +531,18 @@ foreach {stk net x} {cvb vb 156.5 cr r 400.0 cd vdamp 300.0 cvdd vdd 330.0 ccas 
 }
 
 # ================================================================= Cf, Cc, Cls at the top left
-# Cf (vbr over vss, 30 x 30), Cc (vfc over vbf, 20 x 20), Cls (x over xg, 20 x 20). Their nets run
+# Cf (vbr over vss, 30 x 30), Cc (vfc over vbf, 12 x 12), Cls (x over xg, 30 x 30). Their nets run
 # down the left edge on met4 to the channel's first five tracks, joined on met5 at the caps.
 mim1 cf 30 12.0 256.0
 R metal4 9.8 269.5 12.8 272.5
 R metal3 42.0 256.5 112.0 260.5
-mim1 cc 20 12.0 290.0
-R metal4 9.8 298.5 12.8 301.5
-mim1 cls 20 40.0 290.0
-R metal4 37.4 293.5 40.8 296.5
-R metal4 33.1 308.0 34.7 310.1
-R metal4 61.1 303.0 62.7 305.1
-foreach {net xl ylink xcap} {vbr 1.0 271.0 11.0  vfc 3.0 300.0 11.0  vbf 5.0 309.0 33.9  x 7.0 295.0 38.6  xg 9.0 304.0 61.9} {
+mim1 cc 12 12.0 290.0
+R metal4 9.8 291.5 12.8 294.5
+mim1 cls 30 30.0 290.0
+R metal4 27.5 304.5 30.8 307.5
+R metal4 25.1 300.0 26.7 302.1
+R metal4 61.1 316.0 62.7 320.1
+foreach {net xl ylink xcap} {vbr 1.0 271.0 11.0  vfc 3.0 293.0 11.0  vbf 5.0 301.0 25.9  x 7.0 306.0 28.6  xg 9.0 318.0 61.9} {
     set yt $TRK($net)
     R metal4 [expr {$xl-0.5}] [expr {$yt-0.3}] [expr {$xl+0.5}] [expr {$ylink+0.8}]
     R metal4 [expr {$xl-0.5}] [expr {$yt-0.3}] 12.8 [expr {$yt+0.3}]

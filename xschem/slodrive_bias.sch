@@ -7,7 +7,7 @@ E {}
 T {slodrive_bias: replica-mirror bias of M1 buffered by a flipped voltage follower (FVF), and vcas.
 iref (100 uA in) -> MN0 -> MN1 -> MP0 -> PMOS mirrors: Ir 0.72 mA (MP1), FVF top (MP2), vcas (MP3), vfc (MP4).
 Replica MR+MRC = M1+M2 / 20; MR's gate on vb through Rf-Cf. Replica drain r drives the follower MF (native);
-MF's source is the port vbf (the level above joins it to vb). MF+MFC (native cascode) drive node X; X - 0.6 V (Rls, MN3)
+MF's source is the port vbf (the level above joins it to vb). MF+MFC (native cascode) drive node X; X divided by Rls:Rg
 drives the shunt device MS on vb. Loops: FVF (vbf, MF, MFC, X, xg, MS, vb) and replica (vb, Rf, MR, r, MF, vbf).
 Headroom measured (tt / ss -40 C): nfet_01v8_lvt body-tied W=160-400 at 0.8 mA has Vgs 0.59-0.64 / 0.69-0.72 V,
 so r = vb + Vgs reaches 1.53-1.58 / 1.68-1.71 V (fails 1.55 V); the native nfet_03v3_nvt gives r = 1.02 / 1.19 V.
@@ -46,18 +46,15 @@ C {devices/vdd.sym} 3520 -30 0 0 {name=l8 lab=vdd global=false}
 N -20 840 330 840 {lab=iref}
 N 330 840 680 840 {lab=iref}
 N 680 840 1380 840 {lab=iref}
-N 1380 840 4060 840 {lab=iref}
 C {devices/lab_wire.sym} 200 840 0 0 {name=l9 lab=iref}
 N -20 760 -20 840 {lab=iref}
 N 330 760 330 840 {lab=iref}
 N 680 760 680 840 {lab=iref}
 N 1380 760 1380 840 {lab=iref}
-N 4060 760 4060 840 {lab=iref}
 N 20 760 20 790 {lab=vss}
 N 370 760 370 790 {lab=vss}
 N 720 760 720 790 {lab=vss}
 N 1420 760 1420 790 {lab=vss}
-N 4100 760 4100 790 {lab=vss}
 C {devices/gnd.sym} 20 790 0 0 {name=l10 lab=vss global=false}
 C {devices/gnd.sym} 370 790 0 0 {name=l11 lab=vss global=false}
 C {devices/gnd.sym} 720 790 0 0 {name=l12 lab=vss global=false}
@@ -220,8 +217,9 @@ native Vth} 2935 405 0 0 0.15 0.15 {}
 N 2800 450 2800 560 {lab=vbf}
 N 3200 260 3200 380 {lab=vfc}
 N 3200 440 3200 560 {lab=vbf}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 410 0 0 {name=Cc model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-T {0.8 pF: vfc follows vbf at high frequency too} 3100 575 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 410 0 0 {name=Cc model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {0.3 pF (12 x 12): vfc follows vbf at high frequency too;
+12 x 12 gave the best least phase margin over the cold crossings} 3100 575 0 0 0.15 0.15 {}
 N 3520 30 3520 130 {lab=x}
 N 3520 130 3720 130 {lab=x}
 N 3520 130 3520 230 {lab=x}
@@ -298,12 +296,13 @@ does not lower the loop gain} 4015 65 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 4100 200 0 0 {name=Rls W=0.35 L=24.3 model=res_high_po spiceprefix=X mult=1}
 N 4080 200 4060 200 {lab=vss}
 C {devices/gnd.sym} 4060 200 0 0 {name=l47 lab=vss global=false}
-T {about 25 kohm x 25 uA = 0.6 V:
-X sits 0.33-0.42 V above vb,
-room for MF and MFC} 4215 185 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4480 200 0 0 {name=Cls model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-T {0.8 pF bypass: xg follows X
-above 8 MHz} 4600 185 0 0 0.15 0.15 {}
+T {about 25 kohm, with Rg a divider of two
+matched resistors: xg = X Rg/(Rls + Rg), so X's
+headroom tracks no resistor's absolute value} 4215 185 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4480 200 0 0 {name=Cls model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {1.8 pF bypass (30 x 30): xg follows X
+above a few MHz, the gain the divider
+takes below 10 MHz} 4600 185 0 0 0.15 0.15 {}
 N 4100 230 4100 270 {lab=xg}
 N 4100 270 4480 270 {lab=xg}
 N 4480 230 4480 270 {lab=xg}
@@ -311,9 +310,11 @@ N 4100 270 4100 420 {lab=xg}
 N 4100 420 4660 420 {lab=xg}
 N 4100 420 4100 730 {lab=xg}
 C {devices/lab_wire.sym} 4300 420 0 0 {name=l48 lab=xg}
-C {sky130_fd_pr/nfet_01v8.sym} 4080 760 0 0 {name=MN3 L=2 W=5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {25 uA through Rls: the X to xg
-level shift} 4215 745 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 4100 760 0 0 {name=Rg W=0.35 L=29 model=res_high_po spiceprefix=X mult=1}
+N 4080 760 4060 760 {lab=vss}
+C {devices/gnd.sym} 4060 760 0 0 {name=l14b lab=vss global=false}
+T {about 29 kohm (0.35 x 29, Rls's width): the
+lower arm of the X to xg divider} 4215 745 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4680 420 0 0 {name=MS L=0.15 W=120 nf=60 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 4700 420 4700 450 {lab=vss}
 C {devices/gnd.sym} 4700 450 0 0 {name=l49 lab=vss global=false}
