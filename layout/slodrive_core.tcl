@@ -287,7 +287,8 @@ R metal1 [expr {[mget m2b2 gx]-0.15}] [lindex [mget m2b2 bar] 3] [expr {[mget m2
 # substrate tap under the array and the vss rail (met4) under that
 set xa0 [expr {$xA - 3.2}]; set xa1 [expr {$xA + 67.4}]
 tap p $xa0 $xa1 206.0
-R metal4 [expr {$xa0-1.0}] 203.6 [expr {$xa1+1.0}] 206.6
+# (6.6 um tall, over the channel's upper tracks: the stage's return current runs along it)
+R metal4 [expr {$xa0-1.0}] 200.0 [expr {$xa1+1.0}] 206.6
 VS 1 4 [expr {$xa1-0.6}] 206.3
 # dummies: one met1 sheet over each end column of dummies, down to the tap
 dummy_fill dl1 206.2 [lindex [mget dl3 bar] 3]
@@ -295,10 +296,24 @@ R metal1 [expr {[mget dl1 gx]-0.15}] 206.2 [expr {[mget dl1 x1]+0.15}] [lindex [
 R metal1 [expr {[mget dr1 x0]-0.15}] 206.2 [expr {[mget dr1 gx]+0.15}] [lindex [mget dr3 bar] 3]
 # g: M1a's and M1b's top gate bars joined on met2 over the row (MR's gate stays apart)
 set gy [expr {([lindex [mget m1a bar] 2] + [lindex [mget m1a bar] 3])/2}]
-R metal2 [mget m1a x0] [expr {$gy-0.2}] [mget m1b x1] [expr {$gy+0.2}]
+set gb0 [expr {$gy-0.2}]; set gb1 [expr {[lindex [mget m2a2 bar] 0] + 0.43}]
+R metal2 31.0 $gb0 [expr {[mget m1b x1]-0.2}] $gb1
 foreach dev {m1a m1b} {
-    for {set k 0} {$k < 6} {incr k} {
-        V via1 [expr {[mget $dev x0] + 2.0 + 5.0*$k}] $gy
+    for {set x [expr {[mget $dev x0] + 1.0}]} {$x < [mget $dev x1] - 0.5} {set x [expr {$x + 1.0}]} {
+        V via1 $x $gy
+    }
+}
+# and under M1's bottom gate bars (the fingers contacted there, every other one at L = 0.15): one bus
+# for M1a, fed with the top one from the left end, one for M1b, fed from its right strap; MR's gate
+# (vbr) stays between them
+lassign [mget m1a bar] bb0 bb1
+R metal2 31.0 $bb0 [expr {[mget xmr gx] - 0.85}] $bb1
+R metal2 31.0 $bb0 33.0 $gb1
+R metal2 [expr {[mget m1b x0] - 0.2}] $bb0 [expr {[mget m1b gx] + 0.24}] $bb1
+V via1 [mget m1b gx] [mget m1b gb]
+foreach dev {m1a m1b} {
+    for {set x [expr {[mget $dev x0] + 1.0}]} {$x < [mget $dev x1] - 0.5} {set x [expr {$x + 1.0}]} {
+        V via1 $x [mget $dev gb]
     }
 }
 # d rail above the array
@@ -311,15 +326,15 @@ proc straps {xs xe} {
         # vss
         set ys [lindex [mget m1a s] 0]
         R metal3 [expr {$xv-0.23}] 204.6 [expr {$xv+0.23}] [expr {$ys+0.24}]
-        V via2 $xv $ys; V via3 $xv 205.0
+        V via2 $xv $ys 0.28 0.6; V via3 $xv 205.0 0.32 0.8
         # s1
         set y1 [lindex [mget m1a d] 0]; set y2 [lindex [mget m2a2 s] 0]; set y3 [lindex [mget m2a3 s] 0]
         R metal3 [expr {$xs1-0.23}] [expr {$y1-0.24}] [expr {$xs1+0.23}] [expr {$y3+0.24}]
-        V via2 $xs1 $y1; V via2 $xs1 $y2; V via2 $xs1 $y3
+        V via2 $xs1 $y1 0.28 0.6; V via2 $xs1 $y2 0.28 0.6; V via2 $xs1 $y3 0.28 0.6
         # d
         set y4 [lindex [mget m2a2 d] 0]; set y5 [lindex [mget m2a3 d] 0]
         R metal3 [expr {$xd-0.23}] [expr {$y4-0.24}] [expr {$xd+0.23}] 219.8
-        V via2 $xd $y4; V via2 $xd $y5; V via3 $xd 219.5
+        V via2 $xd $y4 0.28 0.6; V via2 $xd $y5 0.28 0.6; V via3 $xd 219.5 0.32 0.8
     }
 }
 straps [mget m1a x0] [mget m1a x1]
@@ -359,10 +374,13 @@ R metal3 [lindex $rqt 0] [expr {$ygv-0.24}] [mget m1a gx] [expr {$ygv+0.24}]
 R metal3 [expr {[lindex $rqt 0]-0.24}] [expr {$ygv-0.24}] [expr {[lindex $rqt 0]+0.24}] [expr {[lindex $rqt 1]+0.54}]
 # Cin (0.81 pF, 20 x 20): top plate g, bottom plate rfin, at the left edge
 set cin [mim1 cin 20 12.0 224.0]
-R metal1 33.0 [lindex $rqt 1] 33.8 222.8
-VS 1 4 33.4 222.3
-R metal4 24.0 221.8 34.19 222.8
-R metal4 24.0 221.8 26.0 224.8
+# (the RF input path: a 2 um met1 line, via arrays of 1.6 x 1.6 um, and a via1 array from Rq's top
+# end onto the g bus, so no single cut sits in it)
+R metal1 32.4 [lindex $rqt 1] 34.4 222.5
+VS 1 4 33.4 221.5 1.6 1.6
+R metal4 18.0 220.6 34.3 222.4
+R metal4 18.0 220.6 26.0 224.8
+V via1 33.6 [expr {([lindex [mget m1a bar] 2] + 210.45)/2}] 4.6 0.5
 R metal3 0.0 232.0 12.4 236.0
 # Cout (3.15 pF, two 27.9 x 27.9 units): top plates d, bottom plates rfout
 mim1 cout1 27.9 42.0 224.0
@@ -519,7 +537,10 @@ R metal3 351.0 10.0 356.0 150.0
 R metal3 320.0 235.0 324.5 300.0
 R metal3 427.0 235.0 431.5 300.0
 R metal3 21.0 150.0 26.0 206.4
-foreach y {204.2 205.4} { V via3 23.5 $y 3.0 0.6 }
+# the array's vss rail (met4) carried left over the spine, with a via3 array between them: the
+# stage's 15 mA returns this way (an RC extraction found the rail joined only through the vss track)
+R metal4 20.0 200.0 [expr {$xa0-1.0}] 206.6
+V via3 23.5 205.1 4.0 2.4
 VS 1 3 23.5 174.3
 drop vss 440.0 230.0 m3
 # signal bars to their tracks
@@ -559,6 +580,26 @@ foreach net [array names TX] {
     lassign $TX($net) lo hi
     R metal2 [expr {$lo-0.3}] [expr {$TRK($net)-0.25}] [expr {$hi+0.3}] [expr {$TRK($net)+0.25}]
 }
+# vb, vbf and vss also run on a 2 um met4 strap over their tracks (the follower's output and the
+# gate-bias node want ohms, not tens of ohms, of wiring: a 0.5 um met2 track of 100 um is 25 ohm),
+# joined to the track by via2-via3 stacks every 4 um where no drop crosses
+proc strap4 {net x0 x1} {
+    global TRK DROPS
+    set y $TRK($net)
+    R metal4 $x0 [expr {$y-1.0}] $x1 [expr {$y+1.0}]
+    for {set x [expr {$x0+0.6}]} {$x < $x1-0.5} {set x [expr {$x+4.0}]} {
+        # clear of the vss spine (met3, x 21-26) and of every drop that crosses the track
+        set free [expr {$x < 20.2 || $x > 26.9}]
+        foreach d $DROPS {
+            lassign $d n2 x2 a2 b2 w2
+            if {abs($x - $x2) < 0.9 + $w2/2 && $a2 < $y + 0.6 && $b2 > $y - 0.6} { set free 0; break }
+        }
+        if {$free} { V via2 $x $y; V via3 $x $y }
+    }
+}
+lassign $TX(vb) lo hi;  strap4 vb  [expr {max($lo, 14.0)}] $hi
+lassign $TX(vbf) lo hi; strap4 vbf 14.0 $hi
+lassign $TX(vss) lo hi; strap4 vss 14.0 $hi
 
 # ================================================================= ports (in the schematic's order)
 proc pin {name layer x0 y0 x1 y1} {
@@ -566,18 +607,20 @@ proc pin {name layer x0 y0 x1 y1} {
     label $name c $layer
     port make
 }
-set xv [lindex $TX(vb) 0]
+
 pin rfin metal3 0.0 232.0 1.0 236.0
-pin g metal1 33.0 215.0 33.8 216.0
-pin vb metal2 [expr {$xv-0.3}] [expr {$TRK(vb)-0.25}] [expr {$xv+0.7}] [expr {$TRK(vb)+0.25}]
-pin vbf metal2 12.2 [expr {$TRK(vbf)-0.25}] 13.2 [expr {$TRK(vbf)+0.25}]
+pin g metal1 32.6 215.0 34.2 216.0
+# vb and vbf side by side at the follower (MF's sources, MS's drain), where the level above joins them
+pin vb metal4 118.0 [expr {$TRK(vb)-0.8}] 119.0 [expr {$TRK(vb)+0.8}]
+pin vbf metal4 118.0 [expr {$TRK(vbf)-0.8}] 119.0 [expr {$TRK(vbf)+0.8}]
 pin d metal4 [expr {$xa0}] 219.0 [expr {$xa0+1.0}] 220.0
 pin rfout metal4 535.0 331.0 536.0 333.0
 set xd [lindex $TX(vdd) 1]
 pin vdd metal2 [expr {$xd-0.7}] [expr {$TRK(vdd)-0.25}] [expr {$xd+0.3}] [expr {$TRK(vdd)+0.25}]
 set xi [lindex $TX(iref) 0]
 pin iref metal2 [expr {$xi-0.3}] [expr {$TRK(iref)-0.25}] [expr {$xi+0.7}] [expr {$TRK(iref)+0.25}]
-pin vss metal3 2.0 60.0 4.0 62.0
+# vss on the gain array's rail, beside M1's sources
+pin vss metal4 70.0 201.0 71.0 202.0
 
 # ================================================================= write
 if {[info exists CLASH]} { error "[llength $CLASH] drops would touch:\n[join $CLASH \n]" }

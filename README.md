@@ -10,27 +10,42 @@ lower third-order products stay equal over tone spacing. The bias has no trim.
 ## Block diagram
 
 ```
-             Cin 0.81 pF (mimnet)                           Cout 3.15 pF (mimnet)
- rfin ─────────┤├────────┬── g ────────┐                 ┌── d ───────┤├────────── rfout
- 50 ohm                  │  Rq 243 ohm └──► M1 ─ s1 ─ M2 ─┤                          50 ohm
-                   Lg 4.5 nH (coil)       240/0.15  480/0.15 (gate vcas, Ccas 21.8 pF)
-                         │                               Ld 5.5 nH (coil, drain choke)
-   Cvb 182 pF ─── vb ────┤                                │
-   (stacked MIM)         │ vbf (joined to vb in slodrive)  vdd ── Cvdd 32.7 pF + damping ── supply
-                         │
+             Cin 0.81 pF                                     Cout 3.15 pF
+ rfin ─────────┤├────────┬── g ────────┐                 ┌── d ──┬────┤├────────── rfout
+ 50 ohm                  │  Rq 243 ohm └──► M1 ─ s1 ─ M2 ─┤       │               50 ohm
+                   Lg 4.5 nH (coil)       240/0.15  480/0.15      Rsn 100 ohm ─ Csn 0.21 pF ─ vss
+                         │                (gate vcas, Ccas 21.8 pF)  (damping above the band)
+   Cvb 182 pF ─── vb ────┤                               Ld 5.5 nH (coil, drain choke)
+   (stacked MIM)         │ vbf (joined to vb in slodrive)  │
+                         │                                vdd ── Cvdd 32.7 pF + Rd-Cd damping ── supply
         slodrive_bias: replica MR+MRC (1:20 of M1+M2), Rf-Cf at MR's gate, follower MF (native,
-        cascoded), shunt MS, vcas from an M2 replica with a vdd-tracking offset, power-down
+        cascoded), X divided by Rls:Rg onto the shunt MS, vcas from an M2 replica with a
+        vdd-tracking offset, power-down
                          ▲
                         iref (100 uA from the chip's reference)
+```
+
+The drawn core (`layout/slodrive_core.tcl`, Magic; `doc/slodrive_core_layout.png`), 536 x 333 um,
+as it lies (pins: rfin left edge, rfout right edge, the others on the channel's tracks and rails):
+
+```
+  ┌────────────────────────────────────────────────────────────────── rfout (met4, top edge) ─┐
+  │ Cc Cls Cf  Cout Rsn Csn │ Cd (18 + 18 stacked) │ Cvdd (9 + 9) │ Ccas (6 + 6)            │
+  │ Cin (rfin ◄ left edge)                                                                     │
+  │ Rq │ gain array: M1a MR M1b / M2a MRC M2b x 2 │ natives MD MF MFb MFC MFCb │ PMOS mirror │ Rd │
+  │ ═══════════ channel: one met2 track a net, met3 drops ═════════════════════════════════   │
+  │     NMOS mirror (L 2) │ MS MC Mpd │ poly resistors Rpd RX / Rb Rt Rls Rg Rc Rf            │
+  │ Cvb (50 + 50 stacked units)                          │ Cr (25 + 25)                       │
+  └────────────────────────────────────────────────────────────────────────────────────────────┘
 ```
 
 | cell | block | written as |
 |---|---|---|
 | `slodrive` | top level; joins vbf to vb | hand-written SPICE, `spice/slodrive.spice` |
-| `slodrive_core` | the core to be drawn: cascode, bias, MIM network | hand-written SPICE, `spice/slodrive_core.spice` |
+| `slodrive_core` | the drawn core: cascode, bias, MIM network | hand-written SPICE, `spice/slodrive_core.spice`; layout `layout/slodrive_core.tcl` |
 | `slodrive_cascode` | M1, M2, Rq | xschem, `xschem/slodrive_cascode.sch` |
 | `slodrive_bias` | replica bias, follower, vcas, power-down | xschem, `xschem/slodrive_bias.sch` |
-| `slodrive_mimnet` | Cin, Cout, Cvb, Ccas, Cvdd and its damping | xschem, `xschem/slodrive_mimnet.sch` |
+| `slodrive_mimnet` | Cin, Cout, Rsn-Csn, Cvb, Ccas, Cvdd and its damping | xschem, `xschem/slodrive_mimnet.sch` |
 | `slodrive_lmatch_in`, `slodrive_lmatch_out` | Lg; Ld, the drain choke | xschem |
 | `slodrive_coil` | the one coil model: l in series with 2 pi 2.45 GHz l / 10 (Q = 10) | xschem |
 
@@ -75,12 +90,14 @@ fixes are in `doc/design-notes.md`, and the review findings with what covers eac
 
 ## Use
 
-Tools the project needs: ngspice, xschem, the SKY130 kit under `$PDK_ROOT` (`$PDK` = sky130A), Python 3.11
-with the packages of `requirements.txt`, and the sign-off command `signoff`, which is the project's
-sign-off. Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
-everything that failed is on the pending list.
+Tools the project needs: ngspice, xschem, Magic, KLayout (for sign-off's DRC), the SKY130 kit under
+`$PDK_ROOT` (`$PDK` = sky130A), Python 3.11 (`make` builds a venv in `build/venv` from
+`requirements.txt`), and the sign-off command `signoff`, which is the project's sign-off. Only a
+`signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
+that failed is on the pending list.
 
-Run every bench once at the typical corner and print the results table:
+Run every bench once at the typical corner (on the drawn core's extraction) and print the results
+table, four significant digits, each mismatch row as its worst sample, mean and sigma:
 
     make sim
 
@@ -89,5 +106,8 @@ pending list):
 
     make test
 
-`make netlist` writes the leaf cells' netlists to `build/netlist/`; `.ci/run` installs what the project
-uses and runs `make test` on a clean clone.
+Both build what they need first: the venv, the leaf netlists (`make netlist`, to `build/netlist/`)
+and the layout (`make layout`, Magic, to `build/layout/`). `.ci/run` installs what the project uses
+and runs `make test` on a clean clone. Recorded runs outside CI, each writing its output to
+`doc/runs/` with the line that generated it: `make crossings`, `make mismatch`, `make rc-extraction`,
+`make twotone-spacing`, `make twotone-settling`; `make layout-png` draws `doc/slodrive_core_layout.png`.

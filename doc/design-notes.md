@@ -206,3 +206,42 @@ the source from here on.
   100 ohm / 0.15-0.3 pF and 60-200 ohm: 100 ohm with 0.2 pF gave K 1.94 at tt for 0.57 dB of S21.
   On the extracted core with the branch drawn: k_min 1.76 (ff_cold) to 2.19 (ss_hot), S21 15.05 dB
   at ss_hot, S11 -12.4 dB at ss_hot (`signoff sim ... sparam`, five corners, commit 2e5d68a).
+
+### N20. The follower's headroom at 1.71 V rested on a resistor's absolute value (design review R22)
+- What failed: the gate-bias impedance's worst mismatch sample was 19.97 ohm at ss_hot, 21.54 at ss,
+  85 C, 1.71 V, passives low, and 21.11 at ff, 85 C, 1.71 V, passives high (the plan's budget 20 ohm,
+  the limit 25), with a spread of sigma 0.67-0.82 ohm against 0.05 at tt (schematic, 30 fixed-seed
+  samples, `make mismatch` and scratch zbias runs at every corner, 2026-12-23, e2c6d00-dirty).
+- Cause: node X sat at Vgs(MS) plus a fixed 25 uA from MN3 times Rls. That drop (0.53-0.70 V) moves
+  about 0.09 V with the resistor corner, while at 1.71 V the window between the native cascode's
+  saturation and MP2's is only about 0.05 V wide: with resistors high MP2 reached triode (Vsd 0.279 V
+  against Vdsat 0.276 V at ss_hot), with resistors low the natives did (MFC Vds 0.11 V against
+  Vdsat 0.14 V). X's resistance, and with it the follower's gain above the replica loop's bandwidth,
+  collapsed, and mismatch pushed devices across the edge.
+- Attempts (schematic, scratch, nominal zbias at ss_hot / ss 85 C 1.71 V passives low / fs 85 C
+  1.71 V, against 18.6 / 20.0 / 15.8 ohm before): (1) Rls's length alone, L 21: 15.5 / 34.7 / 16.7,
+  L 27: 29.0 / 15.6 / 21.1 (one resistor corner always fails); (2) MS at W 240: 15.4 / 29.7 / 15.4,
+  MP2 at W 252: 20.5 / 21.8 / 18.0; (3) a divider, Rg from MS's gate to vss in place of MN3, Rg's
+  length swept: L 29 gave 15.8 / 16.6 / 16.4.
+- Fix: MN3 replaced by Rg (res_high_po W 0.35 L 29, Rls's width, drawn beside Rls as a pair), so X is
+  set by the ratio of two matched resistors; Cls from 20 x 20 to 30 x 30 restores the gain the divider
+  takes below about 10 MHz, and Cc from 20 x 20 to 12 x 12 for phase margin (Cc swept over none, 8 to
+  30 um: 12 x 12 gave the best least margin over the cold crossings). Schematic, scratch: worst sample
+  18.72 ohm over all sixteen corners and crossings, least phase margin 62.8 deg (was 55.8), DC power,
+  stage current and RF figures unchanged.
+
+### N21. The bias loop's phase margin on the extracted core: plan budget missed
+- What failed: on the extracted core with the mend of N20 the least phase margin is 57.3 deg at
+  ff_cold and 56.8 deg at ss, -40 C, 1.89 V, passives high (`signoff sim ... loop`, 2026-12-23,
+  extracted, C only); the plan's budget is 60 deg (the limit 45 deg). On the schematic it was 62.8.
+- Cause: the extraction's capacitance on the follower's inner nodes (X, xg, vfc) lowers the node-X
+  pole; the crossover at ff_cold is 157 MHz.
+- Attempts (scratch runs of the extracted netlist with Cc and Cls changed, ngspice with signoff's
+  start-up file): Cc 12, Cls 30 (as built): 56.8 deg, zbias 18.74 ohm at sf 85 C 1.71 V; Cc 12, Cls 24:
+  58.0 deg, 19.43 ohm; Cc 10, Cls 24: 59.1 deg, 19.46 ohm; Cc 8, Cls 24: 59.5 deg, 19.48 ohm; Cc 12,
+  Cls 20: 59.2 deg, 20.25 ohm; Cc 10, Cls 20: 60.2 deg, 20.29 ohm (least margin over ss -40 C 1.89 V
+  passives high, ff -40 C 1.89 V passives high and ff_cold; zbias nominal at the worst crossing).
+  With these two capacitors the 60 deg and the 20 ohm budgets cannot both hold.
+- Decision: the gate-bias impedance is the technique's figure, so its budget is kept (Cc 12, Cls 30)
+  and the phase margin budget is missed, best figure 56.8 deg, 11.8 deg above the limit. The loop
+  bench's row bias_pm (at least 45 deg) gates at every corner.
