@@ -245,3 +245,36 @@ the source from here on.
 - Decision: the gate-bias impedance is the technique's figure, so its budget is kept (Cc 12, Cls 30)
   and the phase margin budget is missed, best figure 56.8 deg, 11.8 deg above the limit. The loop
   bench's row bias_pm (at least 45 deg) gates at every corner.
+
+### N22. The first RC extraction: the stage's return and the follower's output ran through thin tracks
+- What failed: the one RC extraction (design review R10; Magic's resistance and capacitance, scratch
+  `signoff sim sweeps/rc.toml`, 2026-12-23, layout of b099d90) gave S21 -2.9 dB at tt (16.6 dB on the
+  C-only extraction) and a gate-bias impedance of 88.7 ohm (11.8 ohm), so s21 and zbias would fail
+  there while sign-off's C-only extraction met them.
+- Cause: resistances the C-only extraction leaves out, found by solving the RC netlist's wiring for the
+  resistance from each port to its device terminals (scratch numpy, /tmp): about 29 ohm from M1's
+  sources to the vss pin, because the array's vss rail (met4) stopped short of the vss spine and the
+  via3 array meant to join them sat beside it, so the 15 mA returned through the 0.5 um vss track;
+  about 32 ohm from the vbf pin to the follower's sources, and as much on vb, because both pins sat at
+  the far left end of 0.5 um met2 tracks about 100 um long; about 23 ohm from the g pin to M1's gates,
+  through single-cut via stacks into Cin and a 0.4 um g bus.
+- Fix: the rail carried over the spine with a via3 array, 6.6 um tall, and the vss pin on it beside
+  M1; 2 um met4 straps over the vb, vbf and vss tracks, joined by via stacks every 4 um, and the vb
+  and vbf pins side by side at the follower; a 2 um met1 line with 1.6 um via arrays from Cin, a via1
+  array onto a 1.2 um g bus over M1's top gate bars, a second g bus under the bottom gate bars (at
+  L = 0.15 um the generator contacts every other finger at the bottom only), and two-cut vias on every
+  strap. Then (same scratch runs, commit d9ebd76): S21 13.4 dB, S11 -9.3 dB, K 1.34, zbias 12.3 ohm at
+  tt on the RC extraction; port to terminals 2.2 ohm (vss to M1's sources), 7.5 ohm (g to M1's
+  gates), 0.86 ohm (d). What remains on g is mostly the gate poly and its contacts: each finger has one
+  poly contact (about 150 ohm) at one end, which the generator alternates at L = 0.15 um; a poly strap
+  at both ends of the fingers is the next step. The recorded run is `make rc-extraction`
+  (doc/runs/rc_extraction.txt).
+
+### N23. Core area over the plan's budget
+- What failed: slodrive_core.area_um2 = 178,274 um^2 (536.0 x 332.6 um; `signoff run
+  signoff/slodrive_core.toml`, 2026-12-23), against the plan's 150,000 um^2 (0.15 mm^2).
+- Cause: 108 stacked MIM units at a pitch of 35.2 x 31.4 um (the two kit generators' contact strips
+  and cap2m.11 set it; 30 x 30 um of cap in 1,105 um^2) are 0.119 mm^2 before any bar, device or wire;
+  the floor plan keeps each stack whole and next to its node, and the device band is 55 um tall.
+- Not fixed in this issue: a tighter plan (the three upper stacks in two rows, the small caps into the
+  device band's free right end) could save about 0.02 mm^2. The figure is reported as it is.
