@@ -85,8 +85,9 @@ it. "Row" means a row of ``signoff/slodrive.toml`` (with the locked limits it in
      - C-only extraction leaves out gate and strap resistance
      - 1 ohm in M1's source costs about 0.5 dB
      - medium
-     - 2 um fingers; gate bars at both ends of every row, joined at the row's end; source and drain
-       straps on met3 every 2.4 um to met4 rails (layout/slodrive_core.tcl)
+     - 2 um fingers; gate bars at both ends of every row on two g buses, source and drain straps on
+       met3 every 2.4 um to met4 rails, the vss pin on the rail beside M1; the first RC extraction
+       found 29 ohm in the stage's return and 32 ohm on vbf, mended (design note N22)
      - ``make rc-extraction`` (doc/runs/rc_extraction.txt): C only against RC at tt and ss_hot
    * - R11
      - vb is not discharged when iref turns off
@@ -131,7 +132,8 @@ it. "Row" means a row of ``signoff/slodrive.toml`` (with the locked limits it in
      - zbias 23.2 ohm at fs 85 C 1.71 V; K 1.13 at ff -40 C 1.89 V passives high; device voltage
        1.916 V
      - medium
-     - recorded crossings and mismatch; the plan's budgets as stretch rows there
+     - recorded crossings and mismatch; the plan's budgets as stretch rows there; K raised by the
+       output damping branch Rsn-Csn (design note N19)
      - ``make crossings``, ``make mismatch``
    * - R16
      - the gate-bias impedance barely moves IMD3 symmetry (R9 measured)
@@ -176,6 +178,7 @@ it. "Row" means a row of ``signoff/slodrive.toml`` (with the locked limits it in
      - under mismatch the gate-bias impedance fails at a crossing
      - 21.5-25.9 ohm at fs 85 C 1.71 V; a tt-only mismatch row hides it
      - high
-     - more follower gain or bandwidth at 20 MHz at the hot corners (design notes); the locked
-       row ``zbias_mismatch`` at every corner
+     - X set by a divider of two matched resistors (Rls:Rg) in place of a fixed current through
+       Rls; Cls 30 x 30, Cc 12 x 12 (design note N20); the locked row ``zbias_mismatch`` at every
+       corner; the phase-margin budget then missed on the extracted core (design note N21)
      - row ``zbias_mismatch``; ``make mismatch`` (doc/runs/mismatch.txt)
