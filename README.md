@@ -51,42 +51,57 @@ as it lies (pins: rfin left edge, rfout right edge, the others on the channel's 
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/slodrive.toml` on 2026-12-23 (commit
-7e27b87), on the **schematic** netlists (xschem, with junction areas from the kit's symbols and estimated
-wire loads; the core is not drawn yet, so nothing here is extracted) with the kit's models from
-`libs.tech/combined`. Corners: tt (1.8 V, 27 C); ss_cold and ss_hot (ss, 1.71 V, -40 and 85 C, resistors and
-capacitors high); ff_cold and ff_hot (ff, 1.89 V, -40 and 85 C, resistors and capacitors low). The
-behavioural model is not built yet, so its two rows are not measured.
+All figures below come from one run of `.ci/run` (which runs `signoff run` on each configuration in
+`signoff/`) on a clean clone of commit 6ad3494, 2026-12-23, 1234 s on this machine's 8 cores, with
+other jobs running beside it. Every row was simulated on the drawn core's **extraction** (C only,
+Magic, from `layout/slodrive_core.tcl`) with the coils' cells from their schematics; signoff's table
+words each row "met on the schematic" because those coil cells, which are never drawn, come from
+their netlists (the run's `cells.spice` begins with "slodrive_core, extracted by Magic"). Kit models
+from `libs.tech/combined`. Corners: tt (1.8 V, 27 C); ss_cold and ss_hot (ss, 1.71 V, -40 and 85 C,
+resistors and capacitors high); ff_cold and ff_hot (ff, 1.89 V, -40 and 85 C, resistors and
+capacitors low). The behavioural model is not built yet, so its two rows are not measured.
 
 | row | limit | tt | worst (corner) | bench |
 |---|---|---|---|---|
-| function_tt: gain, 2.45 GHz at -20 dBm | >= 9 dB | 16.86 dB | - | function |
-| function: the same at every corner | >= 9 dB | 16.86 dB | 15.45 dB (ss_hot) | function |
-| s21, least over 2.40-2.50 GHz | >= 9 dB | 16.87 dB | 15.49 dB (ss_hot) | sparam |
-| s11, greatest over 2.40-2.50 GHz | <= -7 dB | -21.6 dB | -14.6 dB (ff_cold) | sparam |
-| k, Rollett K, least over 10 MHz-10 GHz | > 1 | 1.73 | 1.31 (ff_cold) | sparam |
-| delta, greatest over 10 MHz-10 GHz | < 1 | 0.999964 | 0.999972 (ff_cold) | sparam |
-| op1db | >= 4 dBm | 8.49 dBm | 6.01 dBm (ss_hot) | compress |
-| zbias, 1 kHz-20 MHz at g | <= 25 ohm | 11.4 ohm | 18.6 ohm (ss_hot) | zbias |
-| zbias_mismatch, 30 samples at tt | <= 25 ohm | - | 11.6 ohm (sample 21) | zbias |
-| pdc, no RF, reference included | <= 45 mW | 29.9 mW | - | function |
-| bias_pm, loop broken in the vbf-vb wire | >= 45 deg | 62.6 deg | 59.9 deg (ff_cold) | loop |
-| startup, stage current within 2% | <= 2 us | 0.44 us | 0.53 us (ss_cold) | startup |
+| function_tt: gain, 2.45 GHz at -20 dBm | >= 9 dB | 16.56 dB | - | function |
+| function: the same at every corner | >= 9 dB | 16.56 dB | 15.00 dB (ss_hot) | function |
+| s21, least over 2.40-2.50 GHz | >= 9 dB | 16.55 dB | 14.98 dB (ss_hot) | sparam |
+| s11, greatest over 2.40-2.50 GHz | <= -7 dB | -13.59 dB | -11.48 dB (ss_hot) | sparam |
+| k, Rollett K, least over 10 MHz-10 GHz (200 points a decade) | > 1 | 1.841 | 1.613 (ff_cold) | sparam |
+| delta, greatest over 10 MHz-10 GHz | < 1 | 0.99996 | 0.99997 (ff_cold) | sparam |
+| op1db | >= 4 dBm | 8.407 dBm | 6.028 dBm (ss_hot) | compress |
+| zbias, 1 kHz-20 MHz at g | <= 25 ohm | 11.81 ohm | 15.73 ohm (ss_hot) | zbias |
+| zbias_mismatch, 30 samples at every corner | <= 25 ohm | - | 15.97 ohm (ss_hot, sample 10) | zbias |
+| pdc, no RF, reference included | <= 45 mW | 29.90 mW | - | function |
+| bias_pm, loop broken in the vbf-vb wire | >= 45 deg | 61.14 deg | 57.04 deg (ff_cold) | loop |
+| startup, stage current within 2% | <= 2 us | 0.457 us | 0.552 us (ss_hot) | startup |
 | imd3_symmetry (model) | <= 1 dB | not measured: the model is not built | | model |
 | model_gain (model against transistors) | <= 0.5 dB | not measured: the model is not built | | model |
-| oip3 (stretch) | >= 13 dBm | 18.7 dBm | - | twotone |
-| pae at OP1dB (stretch) | >= 10 % | 21.0 % | - | compress |
-| device_voltage (project): at the 1 dB step | <= 1.95 V | 1.78 V | 1.86 V (ff_cold) | compress |
-| switch_off (project): iref off | <= 2 us | 0.14 us | 0.18 us (ss_hot) | startup |
-| imd3_symmetry_transistors (project): 20 MHz spacing | <= 1 dB | 0.023 dB | 0.033 dB (ff_hot) | twotone |
+| oip3 (stretch) | >= 13 dBm | 18.50 dBm | - | twotone |
+| pae at OP1dB (stretch) | >= 10 % | 20.22 % | - | compress |
+| device_voltage (project): at the 1 dB step | <= 1.95 V | 1.747 V | 1.841 V (ff_cold) | compress |
+| switch_off (project): iref off | <= 2 us | 0.141 us | 0.186 us (ss_hot) | startup |
+| imd3_symmetry_transistors (project): 20 MHz spacing | <= 1 dB | 0.0489 dB | 0.0489 dB (tt) | asymmetry |
+| core_idd (project, `signoff/slodrive_core.toml`): the core alone, idle | 14-19 mA | 16.61 mA | 16.41-16.83 mA (ss_hot, ff_cold) | core |
 
-A recorded sweep outside CI, `make twotone-spacing` (schematic, 2026-12-23, commit 7e27b87, output in
-`doc/runs/twotone_spacing.txt`), gives an IMD3 asymmetry of at most 0.012 dB at tt and 0.015 dB at ss_hot
-for tone spacings of 1, 5 and 10 MHz, each tone near OP1dB - 6 dB.
+The drawn core (`signoff run signoff/slodrive_core.toml` in the same CI run): zero DRC errors in
+KLayout's deck and Magic's full rules, an LVS match, area 178,274 um^2 (536.0 x 332.6 um; plan
+0.15 mm^2, design note N23), the layout fault caught by LVS: SIGNOFF PASS. `signoff run
+signoff/slodrive.toml` ends SIGNOFF OPEN with only the two model rows open (`signoff/pending`), and
+its circuit fault caught.
 
-The rows s21, s11 and op1db are to hold on the extracted core; until it is drawn they are met on the
-schematic only. What is not met or not built yet is listed in `signoff/pending`; design failures and their
-fixes are in `doc/design-notes.md`, and the review findings with what covers each in `doc/review.md`.
+Recorded runs outside CI, in `doc/runs/` (each with its generating line):
+- `make crossings` (eleven crossings of process, supply, temperature and passives, extracted core):
+  every row met; the plan's budgets met but the bias loop's 60 deg (least 56.8 deg; design note N21).
+- `make mismatch` (30 samples of zbias and function at ss_hot and at fs, 85 C, 1.71 V, and of zbias at
+  every crossing, extracted core).
+- `make rc-extraction` (the one RC extraction against C only at tt and ss_hot; design note N22).
+- `make twotone-spacing`, `make twotone-settling` (schematic, before the core was drawn): IMD3
+  asymmetry at most 0.012 dB at tt and 0.014 dB at ss_hot for 1, 5 and 10 MHz spacing; any settling
+  from 50 ns to 1 us within 0.005 dB of 1 us.
+
+What is not met or not built yet is listed in `signoff/pending`; design failures and their fixes are
+in `doc/design-notes.md`, and every review finding with what covers it in `doc/design_review.rst`.
 
 ## Use
 
