@@ -68,6 +68,8 @@ sim: netlist layout venv
 	@for b in $(BENCHES); do tail -n +2 -q build/signoff/slodrive.sim.$$b/spec/values.csv >> build/sim/results.csv; done
 	@echo "== results at tt"; set -o pipefail; \
 	  $(PYTHON) -m slodrive.results signoff/slodrive.toml $(BENCHES:%=build/signoff/slodrive.sim.%/spec/values.csv) | tee build/sim/results.txt
+	@echo "(netlist is signoff's word: it says schematic while any cell of the bench, here the coils', has no layout;"
+	@echo " the core in every run is its C-only extraction, as each run's cells.spice shows)"
 
 # A recorded sweep, too long for CI: IMD3 asymmetry on transistors at 1, 5 and 10 MHz tone spacing
 # (the replica loop hands over to the follower near 5-8 MHz), at tt and ss_hot, from the asymmetry

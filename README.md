@@ -94,7 +94,9 @@ Recorded runs outside CI, in `doc/runs/` (each with its generating line):
 - `make crossings` (eleven crossings of process, supply, temperature and passives, extracted core):
   every row met; the plan's budgets met but the bias loop's 60 deg (least 56.8 deg; design note N21).
 - `make mismatch` (30 samples of zbias and function at ss_hot and at fs, 85 C, 1.71 V, and of zbias at
-  every crossing, extracted core).
+  every crossing, extracted core, 2026-12-23, commit d9ebd76): worst gate-bias impedance 19.39 ohm
+  (sf, 85 C, 1.71 V, sample 16; plan budget 20, limit 25), 15.97 ohm at ss_hot, 17.73 ohm at the fs-hot
+  crossing; supply current sigma 0.29-0.32 mA on 16.4-16.5 mA, gain sigma 0.05 dB.
 - `make rc-extraction` (the one RC extraction against C only at tt and ss_hot; design note N22).
 - `make twotone-spacing`, `make twotone-settling` (schematic, before the core was drawn): IMD3
   asymmetry at most 0.012 dB at tt and 0.014 dB at ss_hot for 1, 5 and 10 MHz spacing; any settling
@@ -112,7 +114,8 @@ Tools the project needs: ngspice, xschem, Magic, KLayout (for sign-off's DRC), t
 that failed is on the pending list.
 
 Run every bench once at the typical corner (on the drawn core's extraction) and print the results
-table, four significant digits, each mismatch row as its worst sample, mean and sigma:
+table, four significant digits, each mismatch row as its worst sample, mean and sigma (7 min 18 s from
+a fresh clone with an empty HOME on this machine's 8 cores, venv included, 2026-12-23):
 
     make sim
 
