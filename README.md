@@ -91,8 +91,10 @@ signoff/slodrive.toml` ends SIGNOFF OPEN with only the two model rows open (`sig
 its circuit fault caught.
 
 Recorded runs outside CI, in `doc/runs/` (each with its generating line):
-- `make crossings` (eleven crossings of process, supply, temperature and passives, extracted core):
-  every row met; the plan's budgets met but the bias loop's 60 deg (least 56.8 deg; design note N21).
+- `make crossings` (eleven crossings of process, supply, temperature and passives, extracted core,
+  2026-12-23, commit d9ebd76): every row met, the worst S21 14.87 dB, S11 -10.99 dB, K 1.44, OP1dB
+  6.66 dBm, gate-bias impedance 18.76 ohm, device voltage 1.856 V; the plan's budgets met but the bias
+  loop's 60 deg (least 56.5 deg at ss, -40 C, 1.89 V, passives high; design note N21).
 - `make mismatch` (30 samples of zbias and function at ss_hot and at fs, 85 C, 1.71 V, and of zbias at
   every crossing, extracted core, 2026-12-23, commit d9ebd76): worst gate-bias impedance 19.39 ohm
   (sf, 85 C, 1.71 V, sample 16; plan budget 20, limit 25), 15.97 ohm at ss_hot, 17.73 ohm at the fs-hot

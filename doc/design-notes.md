@@ -243,8 +243,9 @@ the source from here on.
   passives high, ff -40 C 1.89 V passives high and ff_cold; zbias nominal at the worst crossing).
   With these two capacitors the 60 deg and the 20 ohm budgets cannot both hold.
 - Decision: the gate-bias impedance is the technique's figure, so its budget is kept (Cc 12, Cls 30)
-  and the phase margin budget is missed, best figure 56.8 deg, 11.8 deg above the limit. The loop
-  bench's row bias_pm (at least 45 deg) gates at every corner.
+  and the phase margin budget is missed, best figure 56.8 deg, 11.8 deg above the limit; the recorded
+  `make crossings` on the layout of d9ebd76 gives 56.5 deg there. The loop bench's row bias_pm (at
+  least 45 deg) gates at every corner.
 
 ### N22. The first RC extraction: the stage's return and the follower's output ran through thin tracks
 - What failed: the one RC extraction (design review R10; Magic's resistance and capacitance, scratch
