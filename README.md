@@ -99,7 +99,11 @@ Recorded runs outside CI, in `doc/runs/` (each with its generating line):
   every crossing, extracted core, 2026-12-23, commit d9ebd76): worst gate-bias impedance 19.39 ohm
   (sf, 85 C, 1.71 V, sample 16; plan budget 20, limit 25), 15.97 ohm at ss_hot, 17.73 ohm at the fs-hot
   crossing; supply current sigma 0.29-0.32 mA on 16.4-16.5 mA, gain sigma 0.05 dB.
-- `make rc-extraction` (the one RC extraction against C only at tt and ss_hot; design note N22).
+- `make rc-extraction` (the one RC extraction against C only at tt and ss_hot, extracted core, commit
+  d9ebd76; design note N22): with wire resistance S21 13.39 dB at tt and 11.55 dB at ss_hot (C only
+  16.55, 14.98), S11 -9.30 dB, K 1.34, gate-bias impedance 12.33 ohm at tt and 21.57 ohm at ss_hot (C
+  only 15.73); OP1dB not measured there: the RC compress transient had not ended after 120 minutes
+  (the target records that and fails).
 - `make twotone-spacing`, `make twotone-settling` (schematic, before the core was drawn): IMD3
   asymmetry at most 0.012 dB at tt and 0.014 dB at ss_hot for 1, 5 and 10 MHz spacing; any settling
   from 50 ns to 1 us within 0.005 dB of 1 us.

@@ -279,3 +279,7 @@ the source from here on.
   the floor plan keeps each stack whole and next to its node, and the device band is 55 um tall.
 - Not fixed in this issue: a tighter plan (the three upper stacks in two rows, the small caps into the
   device band's free right end) could save about 0.02 mm^2. The figure is reported as it is.
+- Recorded afterwards (`make rc-extraction`, commit d9ebd76): at ss_hot with resistance S21 11.55 dB
+  (C only 14.98), S11 -9.61 dB, zbias 21.57 ohm (C only 15.73; limit 25, over the plan's 20 ohm
+  budget); OP1dB on the RC extraction not measured: its compress transient (12,359 resistors) had not
+  ended after 120 minutes at either corner.
