@@ -186,5 +186,8 @@ signoff: netlist layout venv
 test: netlist pytest signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
+# Recorded sweeps of their own (make stress, spacing, follower-ab, datasheet-plots): one file each in mk/.
+include $(wildcard mk/*.mk)
+
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 * Slodrive zbias bench: the gate-bias impedance seen at the gain device's gate g, through its feed Lg,
 * from 1 kHz to 20 MHz (20 points a decade). An AC current of 1 A into xdut.g: v(xdut.g) is the impedance.
-* Both ports are terminated in 50 ohm; the supply and reference are up. Prints zmax_ohm.
+* Both ports are terminated in 50 ohm; the supply and reference are up. Prints zmax_ohm;
+* writes the sweep as zbias.raw.
 .include ../spice/slodrive.spice
 .include supply.inc
 
@@ -15,5 +16,9 @@ let zmag = mag(v(xdut.g))
 meas ac zmax_ohm max zmag
 meas ac zmin_ohm min zmag
 meas ac z20meg_ohm find zmag at=20meg
+* the sweep, for the datasheet's plot (make datasheet-plots)
+let zg = v(xdut.g)
+set filetype=binary
+write zbias.raw frequency zg
 .endc
 .end

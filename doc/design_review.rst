@@ -72,15 +72,24 @@ it. "Row" means a row of ``signoff/slodrive.toml`` (with the locked limits it in
      - RF on vb is rectified by the replica
      - up to about 1 dB of asymmetry a linear gate model misses
      - medium
-     - kit RC filter Rf-Cf at MR's gate; the model takes the bias's envelope response (next issue)
-     - bench ``asymmetry``, project row ``imd3_symmetry_transistors`` (every corner);
-       ``make twotone-spacing`` (doc/runs/twotone_spacing.txt); the model: ``signoff/pending``
+     - kit RC filter Rf-Cf at MR's gate; the model takes the bias's envelope response to RF at g
+       from a block simulation (``benches/model/bias_envelope.sp``: vb's step response, transformed
+       with a fitted tail into Hb(f)); with Cvb on vb the response is microvolts with or without the
+       filter (design note N26)
+     - bench ``asymmetry``, project row ``imd3_symmetry_transistors`` (every corner); bench ``model``,
+       rows ``imd3_symmetry`` (every corner) and ``model_gain``; ``make spacing``
+       (doc/runs/spacing.txt: transistors at 1, 5, 10, 20 MHz beside the model)
    * - R9
      - the gate impedance barely moves IMD3 symmetry
      - a model fault in the bias would not fail imd3_symmetry
      - medium
-     - the model's memory on the drain, supply and bias-loop paths (next issue)
-     - the model bench and the model fault: listed in ``signoff/pending``
+     - the model's memory: the 2 x 2 baseband impedance at g and d (choke, Cvdd and its damping, the
+       supply lead, Lg, Rq, the follower, Cvb; ``benches/model/baseband.sp``) driven by the drain's
+       rectified current and the gate's capacitive current, and the bias's envelope response; the
+       model fault chosen from the model's sensitivities
+     - bench ``model``, rows ``imd3_symmetry``, ``model_gain``; tests/test_model.py; the model fault:
+       no slip that leaves the bias stable moves imd3_asym_db past 0.015 dB against the 1 dB limit
+       (attempts in design note N26), so it stays in ``signoff/pending`` (fault-model)
    * - R10
      - C-only extraction leaves out gate and strap resistance
      - 1 ohm in M1's source costs about 0.5 dB
@@ -100,8 +109,10 @@ it. "Row" means a row of ``signoff/slodrive.toml`` (with the locked limits it in
      - a model that lost the bias's envelope response passes both model rows
      - medium
      - the transistor asymmetry gates at every corner
-     - project row ``imd3_symmetry_transistors`` (bench ``asymmetry``); ``make twotone-spacing``;
-       the model comparison: ``signoff/pending`` (model-bench)
+     - project row ``imd3_symmetry_transistors`` (bench ``asymmetry``); the model against the
+       transistors at 1, 5, 10 and 20 MHz at tt and 1 and 10 MHz at ss_hot: ``make spacing``
+       (doc/runs/spacing.txt), printed and recorded, not gating (the bench ``model`` runs the
+       transistors' compress transient, not their two-tone)
    * - C2
      - a stage that never starts passes the start-up row
      - settle_us measured against the stage's own final value
@@ -139,9 +150,10 @@ it. "Row" means a row of ``signoff/slodrive.toml`` (with the locked limits it in
      - the gate-bias impedance barely moves IMD3 symmetry (R9 measured)
      - 0.023 dB with the follower against 0.031 dB with a 2 kohm feed
      - medium
-     - the model's memory on the drain, supply and bias-loop paths; the A/B in the datasheet (next
-       issue)
-     - listed in ``signoff/pending`` (model-bench, datasheet)
+     - the model's memory on the drain, supply and bias-loop paths; the A/B on transistors and the
+       model, and the datasheet says what the follower buys (an 18-fold lower gate-bias impedance)
+       and what it does not (IMD3 symmetry, which no feed moves by more than 0.006 dB here)
+     - ``make follower-ab`` (doc/runs/follower_ab.txt); doc/datasheet.md and doc/plot_spacing.png
    * - R17
      - inner probes break on the extracted core
      - compress probed through the hand-written top level

@@ -283,3 +283,57 @@ the source from here on.
   (C only 14.98), S11 -9.61 dB, zbias 21.57 ohm (C only 15.73; limit 25, over the plan's 20 ohm
   budget); OP1dB on the RC extraction not measured: its compress transient (12,359 resistors) had not
   ended after 120 minutes at either corner.
+
+### N24. The follower A/B's resistive feed first cut the bias (design review R16)
+- What failed: a bench variant of the top level that fed vb from the follower's output vbf through
+  2 kohm left vb at 34 mV and the stage off (pout -46 dBm a tone; scratch, tt, extracted core,
+  2026-12-23, helper run).
+- Cause: the follower's shunt device MS sinks the follower's current at vb inside the core, so that
+  current crossed the 2 kohm.
+- Fix: vbf stays joined to vb, and the variant feeds Lg's cold end from vb through 2 kohm with 30.9 pF
+  (spice/slodrive_rfeed.spice; the model's feed_rfeed.inc wires it the same way). Rq stays in parallel
+  inside the core, so g sees 164-217 ohm against 6.8-11.8 ohm with the follower (`make follower-ab`).
+
+### N25. 100 ns of settling is short at 1 MHz tone spacing
+- What failed: the transistor asymmetry at 1 MHz with the deck's 100 ns of settling, 0.0225 dB at tt,
+  is 0.0085 dB above the settled value (scratch runs, tt, extracted core, 2026-12-23: 0.0140 dB after
+  1 us, 0.0138 dB after 2 us); the rule of the settling study is 0.005 dB.
+- Cause: the settling study (doc/runs/twotone_settling.txt) covered 20 MHz spacing only; over a 1 us
+  window the bias loop is still drifting after 100 ns.
+- Fix: the recorded 1 MHz runs of `make spacing` and `make follower-ab` take `--at tsettle=1e-6`. The
+  sign-off row at 20 MHz keeps 100 ns, which that study shows enough.
+
+### N26. No slip that leaves the bias stable moves the model's IMD3 asymmetry to the limit
+- What failed: the model fault. The issue asks for a slip a designer could make that the model picks
+  up until imd3_symmetry (1 dB) fails. Attempts, each the model bench's blocks on a patched schematic
+  netlist at tt (scratch, /tmp, 2026-12-23), greatest |upper - lower| over 100 kHz-20 MHz:
+  the product 0.0102 dB; 1) the RF filter Rf-Cf at MR's gate left out: 0.0102 dB (vb's step response
+  to RF at g stays about 10 uV); 2) Cvb drawn as 5 + 5 units instead of 50 + 50: 0.0112 dB (the
+  response grows to about 0.6 mV a unit of drive at 10-20 MHz); 3) Cvb returned to vdd instead of vss:
+  0.0142 dB; 4) Cvb left out: the bias oscillates (tens of millivolts on vb near 50-100 MHz), the
+  model refuses to fit a growing step response and prints no figure.
+- Cause: the design does what it claims. IM3 is about -31 dBc at OP1dB - 6 dB; one dB of asymmetry
+  needs a memory term near 6 % of the IM3 in quadrature, about 1.2 mV of gate baseband voltage at the
+  tone spacing (the gain's sensitivity kg is about 1.4 /V), or some 10 ohm of reactance at the drain at
+  baseband. Cvb holds vb's RF to millivolts, the gate draws almost no envelope current (design review
+  R9), and the drain's baseband impedance is Ld's 8.5 ohm and the supply lead, with no reactance near
+  the spacings. The slips above reach a hundredth of that.
+- Not done: case 4 fails imd3_symmetry only by voiding the model (the loop bench's bias_pm sees the
+  same oscillation); it is not planted as the model fault, which stays in signoff/pending with these
+  figures. The design is not weakened so that a fault is caught.
+
+### N27. An 11 MHz ripple in the bias's step response was the sampling, not the bias
+- What failed: the first bias_envelope runs showed vb ringing at about 11 MHz, +-7 uV, undamped over
+  1 us, which the tail fit read as a pole in the right half plane (scratch, schematic, tt).
+- Cause: the deck wrote 5 ps steps, 81.6 a carrier cycle; each "cycle mean" averaged 82 samples and
+  aliased the 2.45 GHz carrier to 2.45 GHz - 1/(82 x 5 ps) = 11 MHz. A run without RF showed no ripple.
+- Fix: the model's transients (stage.sp, bias_envelope.sp) write 80 points a cycle (5.102 ps), as
+  compress.sp does; the step response then settles to 2.5 uV with a -1.2 MHz pole, and a 250 ns run
+  gives the same Hb(f) as a 1 us one (within 1 %).
+
+### N28. The model bench's own compress run lost its inner probes on the extracted core
+- What failed: the model bench at tt on the extracted core ended with `RHS "v(xcore.xcas.s1)"
+  invalid` (signoff sim model --corner tt, 2026-12-23).
+- Cause: the command runs the compress deck itself; signoff renames an inner probe x1.n to the flat
+  net x1_n in the decks it runs, but not in a command's.
+- Fix: the model renames xcore.A.B to xcore.A_B where the corner's cells hold the flat net A_B.
