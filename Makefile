@@ -3,6 +3,7 @@
 #   make layout    the drawn core from layout/slodrive_core.tcl (Magic) to build/layout/
 #   make sim       each bench once at tt through `signoff sim`, then the results table
 #   make test      Python tests, then `signoff run` whole on each configuration, then signoff/pending
+#   recorded sweeps (mk/*.mk): make linearity, spacing, follower-ab, stress, datasheet-plots, model-plots
 SHELL := /bin/bash
 # Python: a venv from requirements.txt, made by the first target that needs it; every Python step,
 # and signoff's posts (python3 -m slodrive.post), run from it.
@@ -12,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 LEAVES := slodrive_coil slodrive_cascode slodrive_bias slodrive_mimnet slodrive_lmatch_in slodrive_lmatch_out
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/slodrive_core.spice
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BENCHES := function sparam compress twotone asymmetry zbias loop startup
+BENCHES := function sparam compress twotone asymmetry zbias loop startup model
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # runs at once: ngspice runs within one signoff sim (JOBS), benches side by side in make sim (SIM_JOBS)

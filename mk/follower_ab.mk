@@ -35,9 +35,9 @@ follower-ab: netlist layout venv
 	@$(call MODEL_SWEEP,$(AB_RECORD),follower_ab.model_rfeed,tt,rfeed=1)
 	@{ echo; echo "== The model at tt across 100 kHz-20 MHz with each feed (python3 -m slodrive.model.report spacing)"; \
 	  echo "== the product's feed (follower):"; \
-	  $(PYTHON) -m slodrive.model.report spacing build/signoff/follower_ab.model/spec build/signoff/follower_ab_transistors.twotone_spacing.*/spec \
+	  $(PYTHON) -m slodrive.model.report spacing build/signoff/follower_ab.model/spec build/signoff/follower_ab.twotone_spacing.*/spec \
 	    || echo "== VOID: the model report (follower)"; \
 	  echo "== the resistive feed (Lg's cold end through 2 kohm with 30 pF; feed_rfeed.inc):"; \
-	  $(PYTHON) -m slodrive.model.report spacing build/signoff/follower_ab.model_rfeed/spec build/signoff/follower_ab_transistors.asymmetry_rfeed.*/spec \
+	  $(PYTHON) -m slodrive.model.report spacing build/signoff/follower_ab.model_rfeed/spec build/signoff/follower_ab.asymmetry_rfeed.*/spec \
 	    || echo "== VOID: the model report (resistive feed)"; } >> $(AB_RECORD) 2>&1
 	@$(call SWEEP_VERDICT,$(AB_RECORD))

@@ -35,6 +35,6 @@ linearity: netlist layout venv
 model-plots: venv
 	$(PYTHON) doc/plot_model.py --linearity build/signoff/linearity.model/spec \
 	  --compress build/signoff/linearity.compress/spec/compress/tt \
-	  --spacing build/signoff/spacing.model/spec --spacing-transistors build/signoff/spacing_transistors \
+	  --spacing build/signoff/spacing.model/spec --spacing-transistors build/signoff/spacing.twotone_spacing \
 	  --ab-model build/signoff/follower_ab.model/spec build/signoff/follower_ab.model_rfeed/spec \
-	  --ab-transistors build/signoff/follower_ab_transistors --commit $$(git describe --always --dirty) --out doc
+	  --ab-transistors build/signoff/follower_ab --commit $$(git describe --always --dirty) --out doc

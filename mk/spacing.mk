@@ -41,6 +41,6 @@ spacing: netlist layout venv
 	@$(call MODEL_SWEEP,$(SPACING_RECORD),spacing.model,$(MODEL_CORNERS))
 	@{ echo; echo "== The model against spacing at every corner, the transistor runs above beside it"; \
 	  echo "== (python3 -m slodrive.model.report spacing)"; \
-	  $(PYTHON) -m slodrive.model.report spacing build/signoff/spacing.model/spec build/signoff/spacing_transistors.*/spec \
+	  $(PYTHON) -m slodrive.model.report spacing build/signoff/spacing.model/spec build/signoff/spacing.twotone_spacing.*/spec \
 	    || echo "== VOID: the spacing report"; } >> $(SPACING_RECORD) 2>&1
 	@$(call SWEEP_VERDICT,$(SPACING_RECORD))

@@ -1,0 +1,148 @@
+# Slodrive datasheet
+
+Slodrive is a class-A 2.4 GHz driver amplifier for the transmit chain of an 802.11b radio on SKY130
+(sky130A): an nfet_01v8 cascode on a 1.8 V supply, matched to 50 ohm at both ports by lumped L-sections,
+driving the chip's power amplifier (a 50 ohm load). Its gate bias is a replica mirror buffered by a
+flipped voltage follower (FVF): the gain device's gate sees 7-16 ohm from 1 kHz to 20 MHz at every
+corner. No trim.
+
+Every figure below names the run that made it and what it was simulated on: **extracted** (the drawn
+core `slodrive_core`, Magic's C-only extraction, with the coils' schematic models), **model** (the
+behavioural model of `slodrive/model/`, whose parameters come from block simulations of the extracted
+core at the same corner), or **schematic**. No figure here is from silicon.
+
+## Block diagram
+
+```
+          Cin 0.81 pF                                            Cout 3.15 pF
+rfin ──────┤├──────┬── g ───────────┐                  ┌── d ───┬────┤├──────── rfout
+50 ohm             │   Rq 243 ohm   └──► M1 ──── M2 ───┤        Rsn-Csn        50 ohm
+              Lg 4.5 nH (coil)       240/0.15  480/0.15  Ld 5.5 nH (coil, drain choke)
+                   │                   vcas ─► M2 (Ccas 21.8 pF)  │
+   Cvb 182 pF ──── vb ─┬── MS drain, MR gate (through Rf-Cf)     vdd ── Cvdd + Rd-Cd ── supply
+                       │   vbf: the follower's output, joined to vb
+             bias: replica MR+MRC (1:20), FVF (MF, MS), vcas, power-down  ◄── iref 100 uA
+```
+
+The core as drawn: `doc/slodrive_core_layout.png` (536.0 x 332.6 um, 0.178 mm^2; DRC clean in
+KLayout's deck and Magic's full rules, LVS match).
+
+## Pins
+
+| pin | function | rating (the kit's 1.8 V devices) |
+|---|---|---|
+| rfin | RF input, 50 ohm, DC blocked by Cin | 2.45 GHz; the recorded overdrive test went to IP1dB + 4 dB (-3.2 dBm at tt) |
+| rfout | RF output, 50 ohm, DC blocked by Cout | into 50 ohm; stable into any passive load (K > 1, \|delta\| < 1); 2:1 VSWR at 8 phases recorded |
+| vdd | supply, 1.71-1.89 V | device voltages <= 1.95 V at the 1 dB step (project row device_voltage) |
+| iref | reference current in, 100 uA | iref off powers the stage down: vb pulled to vss (row switch_off) |
+| vss | ground, the substrate tap | |
+| g, vb, vbf, d | inner nodes brought out of the core for the level above and the benches | vbf joins vb in the top level |
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 1.71 to 1.89 V, through the package lead (benches: 1 nH, 0.2 ohm) |
+| temperature | -40 to 85 C |
+| reference | 100 uA, from a source of 1 Mohm and 1 pF |
+| frequency | 2.40 to 2.50 GHz |
+| source and load | 50 ohm |
+| corners | tt 1.8 V 27 C; ss_cold, ss_hot: ss 1.71 V -40 / 85 C, passives high; ff_cold, ff_hot: ff 1.89 V -40 / 85 C, passives low |
+
+## Every row at every corner
+
+@TABLE@
+
+## Model
+
+The model (`slodrive/model/envelope.py`; its docstring holds its equations) is a complex-envelope
+stage: AM/AM and AM/PM F(A) of the cascode with its output network, measured with the gate held stiff
+(`benches/model/stage.sp`); the gate's large-signal admittance and the coils' two-ports (scikit-rf) map
+the source to the gate; the memory is the 2 x 2 baseband impedance at g and d, 1 kHz-1 GHz
+(`baseband.sp`: choke, Cvdd and its damping, the supply lead, Lg, Rq, the follower, Cvb), driven by the
+drain's rectified current and the gate's capacitive current, and the bias's envelope response to RF at
+the gate (`bias_envelope.sp`). Nothing is fitted to the whole amplifier's compression or two-tone runs.
+
+| corner | OP1dB model (dBm) | IMD3 upper less lower, greatest over 100 kHz-20 MHz (dB) | NF (dB) | output noise (nV/sqrt(Hz)) |
+|---|---|---|---|---|
+| tt | 8.34 | 0.051 (20 MHz) | 4.01 | 4.92 |
+| ss_cold | 7.52 | 0.054 (20 MHz) | 3.55 | 4.34 |
+| ss_hot | 5.88 | 0.049 (20 MHz) | 3.79 | 4.39 |
+| ff_cold | 9.38 | 0.047 (20 MHz) | 4.50 | 5.27 |
+| ff_hot | 8.64 | 0.042 (20 MHz) | 4.56 | 5.71 |
+
+(`signoff sim signoff/slodrive.toml model` at each corner, 2026-12-23, the code of commit ba10893;
+model, its blocks simulated on the extracted core. At every corner the asymmetry grows with the
+spacing, upper below lower, and is greatest at 20 MHz.)
+
+Noise is the model's `.noise` of the whole amplifier at idle (`benches/model/noise.sp`, the default
+solver), the greatest over 2.40-2.50 GHz; the same deck checks that the kit's poly resistor makes
+4kTR (ratio 1.000 at every corner).
+
+The model against the transistors (extracted core), at tt:
+- compression: the model's gain follows the transistors' compress run (the same 1 dB staircase of 20 ns
+  steps) within 0.026 dB from -20 dBm input to the transistors' IP1dB of -7.18 dBm (row model_gain,
+  limit 0.5 dB); the model's steady-tone IP1dB is -7.31 dBm and OP1dB 8.34 dBm, the transistors'
+  -7.18 and 8.41 dBm (model bench at tt, extracted, 2026-12-23).
+- IMD3 asymmetry (upper less lower, each tone OP1dB - 6 dB; transistors from the asymmetry deck, 1 MHz
+  after 1 us of settling, the others after 100 ns; `make spacing`, doc/runs/spacing.txt):
+
+| spacing | transistors, upper less lower (dB) | model (dB) |
+|---|---|---|
+| 1 MHz | -0.0140 (1 us settling, scratch run, design note N25); -0.0225 after 100 ns | -0.0021 |
+| 5 MHz | -0.0093 | -0.0123 |
+| 10 MHz | -0.0302 | -0.0249 |
+| 20 MHz | -0.0489 | -0.0508 |
+
+Transistors: the asymmetry deck on the extracted core at tt (helper runs of `make spacing`, 2026-12-23,
+commit 5b7ce79 with this issue's files uncommitted: doc/runs/spacing_transistors.txt). The sign agrees
+at every spacing and the magnitude within 0.006 dB from 5 to 20 MHz; at 1 MHz the model is 0.012 dB
+low, where the transistor figure itself needs 1 us of settling. All are fifty times inside the
+1 dB limit, at ss_hot too (transistors -0.0123 dB at 1 MHz and -0.0247 dB at 10 MHz).
+
+## What the follower buys, and what it does not
+
+`make follower-ab` (transistors: doc/runs/follower_ab_transistors.txt, extracted core, tt, helper run
+2026-12-23) compares the product's feed with a
+bench variant (`spice/slodrive_rfeed.spice`, never a product configuration) whose Lg takes its bias
+from vb through 2 kohm with 30 pF:
+
+| feed | gate-bias impedance, 1 kHz-20 MHz (ohm) | upper less lower at 1 MHz (dB) | at 20 MHz (dB) |
+|---|---|---|---|
+| follower (the product) | 6.8-11.8 | -0.0225 (-0.0140 after 1 us) | -0.0489 |
+| 2 kohm + 30 pF (bench variant) | 164-217 | -0.0228 (-0.0143 after 1 us) | -0.0432 |
+
+@ABMODEL@
+
+The follower buys a gate-bias impedance about 18 times lower (the specification's 25 ohm is met only
+with it), a bias that holds through overdrive (the gate's mean moved 0.08 mV at IP1dB + 4 dB, gain back
+within 0.1 dB in 2 ns; doc/runs/stress.txt) and a start-up in 0.5 us. It does not buy IMD3 symmetry:
+a MOS gate draws almost no envelope current, so the gate's feed carries almost none of the memory, and
+both feeds stay within a few hundredths of a dB of symmetric from 100 kHz to 20 MHz.
+
+## Plots
+
+| plot | what | made by |
+|---|---|---|
+| `doc/plot_sparam.png` | \|S21\|, \|S11\|, \|S22\| against frequency, 5 corners | `make datasheet-plots` (doc/plots.py), extracted |
+| `doc/plot_compress.png` | gain and output power against input, OP1dB marked, 5 corners | `make datasheet-plots`, extracted |
+| `doc/plot_zbias.png` | gate-bias impedance against frequency, 5 corners | `make datasheet-plots`, extracted |
+| `doc/plot_k.png` | Rollett K and \|delta\| against frequency, 5 corners | `make datasheet-plots`, extracted |
+| `doc/plot_linearity.png` | model gain and AM/PM against input, 5 corners, transistors at tt | `make model-plots` (doc/plot_model.py) |
+| `doc/plot_spacing.png` | IMD3 asymmetry against spacing: model, transistors, follower A/B | `make model-plots` |
+| `doc/slodrive_core_layout.png` | the drawn core | `make layout-png` |
+
+## Misses and open items
+
+- The planted circuit fault that moves a model figure is not built: no slip that leaves the bias stable
+  moves the model's IMD3 asymmetry past 0.015 dB (limit 1 dB); attempts in design note N26
+  (`signoff/pending`, fault-model).
+- Plan budgets missed (no limit of the specification): the bias loop's phase margin 57.0 deg against a
+  60 deg budget (limit 45; N21); the core's area 0.178 mm^2 against 0.15 mm^2 (N23).
+- Wire resistance is not in sign-off (C-only extraction). The one RC extraction (`make rc-extraction`,
+  doc/runs/rc_extraction.txt) gives S21 13.39 dB at tt and 11.55 dB at ss_hot (C only 16.55, 14.98), S11
+  -9.30 dB, K 1.34, gate-bias impedance 21.57 ohm at ss_hot: every limit still met where measured;
+  OP1dB with resistance was not measured (its transient did not end in 120 minutes). Poly straps at
+  both ends of the gain fingers, the next layout step, are not drawn.
+- |S22| is only about -2.5 to -2.9 dB in band: the output is matched for power (R_L about 58 ohm), not
+  for return loss; no limit is set on it.
