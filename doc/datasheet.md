@@ -112,7 +112,10 @@ from vb through 2 kohm with 30 pF:
 | follower (the product) | 6.8-11.8 | -0.0225 (-0.0140 after 1 us) | -0.0489 |
 | 2 kohm + 30 pF (bench variant) | 164-217 | -0.0228 (-0.0143 after 1 us) | -0.0432 |
 
-@ABMODEL@
+The model with each feed at tt (`signoff sim signoff/slodrive.toml model` and, for the resistive feed,
+`signoff sim signoff/slodrive.toml model_sweep --at rfeed=1`, 2026-12-23; blocks on the extracted
+core): the greatest asymmetry over 100 kHz-20 MHz is 0.0508 dB with the follower and 0.0507 dB with
+the resistive feed, both at 20 MHz.
 
 The follower buys a gate-bias impedance about 18 times lower (the specification's 25 ohm is met only
 with it), a bias that holds through overdrive (the gate's mean moved 0.08 mV at IP1dB + 4 dB, gain back
@@ -128,11 +131,17 @@ both feeds stay within a few hundredths of a dB of symmetric from 100 kHz to 20 
 | `doc/plot_compress.png` | gain and output power against input, OP1dB marked, 5 corners | `make datasheet-plots`, extracted |
 | `doc/plot_zbias.png` | gate-bias impedance against frequency, 5 corners | `make datasheet-plots`, extracted |
 | `doc/plot_k.png` | Rollett K and \|delta\| against frequency, 5 corners | `make datasheet-plots`, extracted |
-| `doc/plot_linearity.png` | model gain and AM/PM against input, 5 corners, transistors at tt | `make model-plots` (doc/plot_model.py) |
-| `doc/plot_spacing.png` | IMD3 asymmetry against spacing: model, transistors, follower A/B | `make model-plots` |
+| `doc/plot_linearity.png` | model gain and AM/PM against input, 5 corners, transistors at tt | `make model-plots` (doc/plot_model.py): not made yet, its input runs were not completed |
+| `doc/plot_spacing.png` | IMD3 asymmetry against spacing: model, transistors, follower A/B | `make model-plots`: not made yet |
 | `doc/slodrive_core_layout.png` | the drawn core | `make layout-png` |
 
 ## Misses and open items
+
+- The recorded sweeps with the model's halves (`make linearity`, `make spacing`, `make follower-ab`) and
+  `make model-plots` were written but not run to completion in this session; the transistor halves are
+  recorded by the two targets' earlier, transistor-only versions (doc/runs/spacing_transistors.txt,
+  doc/runs/follower_ab_transistors.txt, with 100 ns of settling at 1 MHz), and the model's figures above
+  come from the `signoff sim` runs named beside them (`signoff/pending`, recorded-model-sweeps).
 
 - The planted circuit fault that moves a model figure is not built: no slip that leaves the bias stable
   moves the model's IMD3 asymmetry past 0.015 dB (limit 1 dB); attempts in design note N26
