@@ -51,15 +51,18 @@ as it lies (pins: rfin left edge, rfout right edge, the others on the channel's 
 
 ## Results
 
-All figures below come from one run of `.ci/run` (which runs `signoff run` on each configuration in
-`signoff/`) on a clean clone of commit 6ad3494, 2026-12-23, 1234 s on this machine's 8 cores, with
-other jobs running beside it. Every row was simulated on the drawn core's **extraction** (C only,
+The transistor figures below come from one run of `.ci/run` (which runs `signoff run` on each
+configuration in `signoff/`) on a clean clone of commit 6ad3494, 2026-12-23, 1234 s on this machine's
+8 cores, with other jobs running beside it; the model's two rows from the next CI run, on a clean clone
+of commit ba10893 (2245 s, with recorded sweeps running beside it), which gave the same transistor
+figures. The full table at every corner is in `doc/datasheet.md`. Every row was simulated on the drawn core's **extraction** (C only,
 Magic, from `layout/slodrive_core.tcl`) with the coils' cells from their schematics; signoff's table
 words each row "met on the schematic" because those coil cells, which are never drawn, come from
 their netlists (the run's `cells.spice` begins with "slodrive_core, extracted by Magic"). Kit models
 from `libs.tech/combined`. Corners: tt (1.8 V, 27 C); ss_cold and ss_hot (ss, 1.71 V, -40 and 85 C,
 resistors and capacitors high); ff_cold and ff_hot (ff, 1.89 V, -40 and 85 C, resistors and
-capacitors low). The behavioural model is not built yet, so its two rows are not measured.
+capacitors low). The model's rows are the behavioural model's (slodrive/model/), its parameters from
+block simulations of the extracted core at the same corner.
 
 | row | limit | tt | worst (corner) | bench |
 |---|---|---|---|---|
@@ -75,8 +78,8 @@ capacitors low). The behavioural model is not built yet, so its two rows are not
 | pdc, no RF, reference included | <= 45 mW | 29.90 mW | - | function |
 | bias_pm, loop broken in the vbf-vb wire | >= 45 deg | 61.14 deg | 57.04 deg (ff_cold) | loop |
 | startup, stage current within 2% | <= 2 us | 0.457 us | 0.552 us (ss_hot) | startup |
-| imd3_symmetry (model) | <= 1 dB | not measured: the model is not built | | model |
-| model_gain (model against transistors) | <= 0.5 dB | not measured: the model is not built | | model |
+| imd3_symmetry (model), 100 kHz-20 MHz | <= 1 dB | 0.0508 dB | 0.0544 dB (ss_cold) | model |
+| model_gain (model against transistors, -20 dBm to IP1dB) | <= 0.5 dB | 0.0259 dB | - | model |
 | oip3 (stretch) | >= 13 dBm | 18.50 dBm | - | twotone |
 | pae at OP1dB (stretch) | >= 10 % | 20.22 % | - | compress |
 | device_voltage (project): at the 1 dB step | <= 1.95 V | 1.747 V | 1.841 V (ff_cold) | compress |
@@ -87,8 +90,9 @@ capacitors low). The behavioural model is not built yet, so its two rows are not
 The drawn core (`signoff run signoff/slodrive_core.toml` in the same CI run): zero DRC errors in
 KLayout's deck and Magic's full rules, an LVS match, area 178,274 um^2 (536.0 x 332.6 um; plan
 0.15 mm^2, design note N23), the layout fault caught by LVS: SIGNOFF PASS. `signoff run
-signoff/slodrive.toml` ends SIGNOFF OPEN with only the two model rows open (`signoff/pending`), and
-its circuit fault caught.
+signoff/slodrive.toml` ended SIGNOFF OPEN then with only the two model rows open; at ba10893 it ends
+SIGNOFF PASS, every row met and its circuit fault caught. The model fault is not built
+(`signoff/pending`, design note N26).
 
 Recorded runs outside CI, in `doc/runs/` (each with its generating line):
 - `make crossings` (eleven crossings of process, supply, temperature and passives, extracted core,

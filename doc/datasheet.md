@@ -51,7 +51,41 @@ KLayout's deck and Magic's full rules, LVS match).
 
 ## Every row at every corner
 
-@TABLE@
+From one run of `.ci/run` on a clean clone of commit ba10893 (2026-12-23, 2245 s with other jobs
+beside it; `signoff run signoff/slodrive.toml` ended **SIGNOFF PASS**, `signoff/slodrive_core.toml`
+SIGNOFF PASS), copied from signoff's values.csv. "extracted": the drawn core's C-only extraction with
+the coils' schematic models (signoff's table words these "met on the schematic" because the coils are
+never drawn); "model": the behavioural model, its parameters from block simulations of the same
+extracted core at the corner. Limits: function and function_tt >= 9 dB, s21 >= 9 dB, s11 <= -7 dB,
+k > 1, delta < 1, op1db >= 4 dBm, zbias and zbias_mismatch <= 25 ohm, imd3_symmetry <= 1 dB, pdc <= 45
+mW, bias_pm >= 45 deg, startup <= 2 us, model_gain <= 0.5 dB; stretch: oip3 >= 13 dBm, pae >= 10 %;
+the project's own: device_voltage <= 1.95 V, switch_off <= 2 us, imd3_symmetry_transistors <= 1 dB.
+A dash: the row runs at tt only. Every row is met at every corner.
+
+| row | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
+|---|---|---|---|---|---|---|---|
+| function_tt | dB | 16.56 | - | - | - | - | extracted |
+| function | dB | 16.56 | 17 | 14.99 | 17.79 | 16.56 | extracted |
+| s21 | dB | 16.55 | 16.99 | 14.98 | 17.81 | 16.57 | extracted |
+| s11 | dB | -13.59 | -11.55 | -11.48 | -13.04 | -13.63 | extracted |
+| k |  | 1.841 | 1.768 | 2.015 | 1.613 | 1.738 | extracted |
+| delta |  | 0.99996 | 0.99995 | 0.99995 | 0.99997 | 0.99997 | extracted |
+| op1db | dBm | 8.407 | 7.599 | 6.028 | 9.378 | 8.687 | extracted |
+| zbias | ohm | 11.81 | 13.51 | 15.73 | 9.831 | 13.86 | extracted |
+| zbias_mismatch | ohm | 11.94 (worst of 30) | 14.52 (worst of 30) | 15.97 (worst of 30) | 9.941 (worst of 30) | 14.41 (worst of 30) | extracted |
+| imd3_symmetry | dB | 0.05076 | 0.05437 | 0.04872 | 0.04721 | 0.04229 | model |
+| pdc | mW | 29.9 | - | - | - | - | extracted |
+| bias_pm | deg | 61.14 | 69.86 | 69.86 | 57.04 | 66.15 | extracted |
+| startup | us | 0.4565 | 0.5436 | 0.552 | 0.3876 | 0.3902 | extracted |
+| model_gain | dB | 0.02589 | - | - | - | - | model |
+| oip3 | dBm | 18.5 | - | - | - | - | extracted |
+| pae | % | 20.22 | - | - | - | - | extracted |
+| device_voltage | V | 1.747 | 1.728 | 1.641 | 1.841 | 1.784 | extracted |
+| switch_off | us | 0.1413 | 0.1449 | 0.1865 | 0.1111 | 0.1454 | extracted |
+| imd3_symmetry_transistors | dB | 0.04888 | 0.04572 | 0.04171 | 0.04328 | 0.03878 | extracted |
+
+The drawn core alone (`signoff/slodrive_core.toml`, the same run): core_idd 14-19 mA, met at tt, ss_hot
+and ff_cold; DRC clean, LVS match, the layout fault caught.
 
 ## Model
 
