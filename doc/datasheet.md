@@ -171,8 +171,10 @@ both feeds stay within a few hundredths of a dB of symmetric from 100 kHz to 20 
 
 ## Misses and open items
 
-- The recorded sweeps with the model's halves (`make linearity`, `make spacing`, `make follower-ab`) and
-  `make model-plots` were written but not run to completion in this session; the transistor halves are
+- `make linearity` is recorded (doc/runs/linearity.txt, 2026-12-23, commit c922571: the model's gain
+  within 0.031 dB of the transistors' from -21 to -4 dBm at tt). The sweeps with the model's halves
+  `make spacing` and `make follower-ab`, and `make model-plots`, were written but not run to completion
+  in this session; the transistor halves are
   recorded by the two targets' earlier, transistor-only versions (doc/runs/spacing_transistors.txt,
   doc/runs/follower_ab_transistors.txt, with 100 ns of settling at 1 MHz), and the model's figures above
   come from the `signoff sim` runs named beside them (`signoff/pending`, recorded-model-sweeps).
