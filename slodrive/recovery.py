@@ -32,7 +32,7 @@ import numpy as np
 
 from . import MeasureError, rawfile
 from .compression import fourier, harmonics_below_nyquist
-from .vswr import corner_runs, figure, read_figures
+from .vswr import corner_runs, figure, print_figures, read_figures, run_folder
 
 R0 = 50.0
 RAMP = 0.5e-9       # s, each level change of the deck
@@ -209,24 +209,16 @@ def main(argv=None):
             ok, text = table_text(args.bench_folders, args.corners, args.limit_ns)
             print(text)
             return 0 if ok else 1
-        if not args.dir:
-            raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
-        path = os.path.join(args.dir, RAW)
-        with np.errstate(divide="raise", over="raise", invalid="raise"):
-            figures = measure(rawfile.read(path), path, args.f0, args.t_up, args.t_down, args.window,
-                              args.small_dbm, args.od_dbm, args.tol_db, args.after)
-        bad = [n for n, v in figures.items() if not math.isfinite(v)]
-        if bad:
-            raise MeasureError(f"figure {bad[0]} is not finite")
     except MeasureError as e:
         print(f"slodrive.recovery {args.what}: {e}", file=sys.stderr)
         return 1
-    except (FloatingPointError, ZeroDivisionError) as e:
-        print(f"slodrive.recovery {args.what}: numerical failure ({e})", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {float(value)!r}")
-    return 0
+
+    def compute():
+        path = os.path.join(run_folder(args), RAW)
+        return measure(rawfile.read(path), path, args.f0, args.t_up, args.t_down, args.window,
+                       args.small_dbm, args.od_dbm, args.tol_db, args.after)
+
+    return print_figures(f"slodrive.recovery {args.what}", compute)
 
 
 if __name__ == "__main__":

@@ -284,19 +284,38 @@ def main(argv=None):
             ok, text = table_text(args.bench_folders, args.corners)
             print(text)
             return 0 if ok else 1
-        if not args.dir:
-            raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
-        paths = [os.path.join(args.dir, n) for n in ("sp_wide.raw", "sp_band.raw")]
+    except MeasureError as e:
+        print(f"slodrive.vswr {args.what}: {e}", file=sys.stderr)
+        return 1
+
+    def compute():
+        paths = [os.path.join(run_folder(args), n) for n in ("sp_wide.raw", "sp_band.raw")]
+        return measure(rawfile.read(paths[0]), rawfile.read(paths[1]), *paths, f0=args.f0)
+
+    return print_figures(f"slodrive.vswr {args.what}", compute)
+
+
+def run_folder(args):
+    """The post's run folder (--dir, default $SIGNOFF_DIR); none fails."""
+    if not args.dir:
+        raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
+    return args.dir
+
+
+def print_figures(label, compute):
+    """A post's figures: compute() under numpy's raising error state, each figure finite, printed as
+    `name = value` (exit 0); any failure one line on stderr, named by label (exit 1)."""
+    try:
         with np.errstate(divide="raise", over="raise", invalid="raise"):
-            figures = measure(rawfile.read(paths[0]), rawfile.read(paths[1]), *paths, f0=args.f0)
+            figures = compute()
         bad = [n for n, v in figures.items() if not math.isfinite(v)]
         if bad:
             raise MeasureError(f"figure {bad[0]} is not finite")
     except MeasureError as e:
-        print(f"slodrive.vswr {args.what}: {e}", file=sys.stderr)
+        print(f"{label}: {e}", file=sys.stderr)
         return 1
     except (FloatingPointError, ZeroDivisionError) as e:
-        print(f"slodrive.vswr {args.what}: numerical failure ({e})", file=sys.stderr)
+        print(f"{label}: numerical failure ({e})", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {float(value)!r}")
