@@ -95,7 +95,7 @@ def bench(env):
     at_tt = env["CORNER"] == "tt"
     b, m = fitted(env, folder, compress=at_tt)
     op1, ip1 = figures.op1db(m)
-    rows, level = figures.asymmetry_sweep(m)
+    rows, level = figures.asymmetry_sweep(m, op1)
     out = {"imd3_asym_db": figures.imd3_asym_db(rows), "model_op1db_dbm": op1, "model_ip1db_dbm": ip1,
            "model_tone_dbm": level}
     for s, up, low in rows:
@@ -123,7 +123,7 @@ def sweep(env):
         y = m.respond(vs, 1e-9, figures.F0)[0]
         lin.append({"pin_dbm": float(p), "pout_dbm": float(figures.dbm_out(y)),
                     "phase_deg": float(np.degrees(np.angle(y)))})
-    rows, level = figures.asymmetry_sweep(m)
+    rows, level = figures.asymmetry_sweep(m, op1)
     record = {"corner": env["CORNER"], "feed": os.path.basename(env["FEED"]), "op1db_dbm": op1,
               "ip1db_dbm": ip1, "tone_dbm": level, "linearity": lin,
               "spacing": [{"spacing_hz": s, "upper_dbc": up, "lower_dbc": low} for s, up, low in rows],

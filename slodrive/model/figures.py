@@ -130,9 +130,10 @@ def imd3(model, spacing, p_out_tone_dbm):
     return lines["im3_upper"] - tone, lines["im3_lower"] - tone, p_in
 
 
-def asymmetry_sweep(model, spacings=SPACINGS):
-    """[(spacing, upper dBc, lower dBc)] at OP1dB - 6 dB per tone, and the level used (dBm out)."""
-    level = op1db(model)[0] - TONE_BELOW_OP1DB
+def asymmetry_sweep(model, op1db_dbm, spacings=SPACINGS):
+    """[(spacing, upper dBc, lower dBc)] with each tone op1db_dbm - 6 dB at the output (the model's own
+    OP1dB, from op1db), and that level (dBm out)."""
+    level = op1db_dbm - TONE_BELOW_OP1DB
     rows = []
     for s in spacings:
         up, low, _ = imd3(model, s, level)
