@@ -12,13 +12,11 @@ level). A missing, garbled or unusable input exits 1 with one line on stderr and
 """
 
 import argparse
-import math
 import os
 import sys
 
-import numpy as np
-
 from . import MeasureError, compression, rawfile, stability, twotone
+from .cli import print_figures
 
 
 def load(folder, name):
@@ -102,26 +100,13 @@ def main(argv=None):
     args = parser().parse_args(argv)
     run = {"sparam": run_sparam, "compress": run_compress, "twotone": run_twotone,
            "asymmetry": run_asymmetry}[args.bench]
-    try:
+
+    def compute():
         if not args.dir:
             raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
-        with np.errstate(divide="raise", over="raise", invalid="raise"):
-            figures = run(args.dir, args)
-        bad = [name for name, value in figures.items() if not math.isfinite(value)]
-        if bad:
-            raise MeasureError(f"figure {bad[0]} is not finite")
-    except MeasureError as e:
-        print(f"slodrive.post {args.bench}: {e}", file=sys.stderr)
-        return 1
-    except (FloatingPointError, ZeroDivisionError) as e:
-        print(f"slodrive.post {args.bench}: numerical failure ({e}): an input is zero or degenerate", file=sys.stderr)
-        return 1
-    except Exception as e:  # a fault in this code: still one line, still a failure
-        print(f"slodrive.post {args.bench}: internal error {type(e).__name__}: {e}", file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        print(f"{name} = {float(value)!r}")
-    return 0
+        return run(args.dir, args)
+
+    return print_figures(f"slodrive.post {args.bench}", compute)
 
 
 if __name__ == "__main__":

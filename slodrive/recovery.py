@@ -23,7 +23,6 @@ from its run's post.log and a verdict, and exits 1 unless every corner recovered
 A missing, garbled or unusable input exits 1 with one line on stderr and prints no figure.
 """
 
-import argparse
 import math
 import os
 import sys
@@ -32,7 +31,8 @@ import numpy as np
 
 from . import MeasureError, rawfile
 from .compression import fourier, harmonics_below_nyquist
-from .vswr import corner_runs, figure, print_figures, read_figures, run_folder
+from .cli import print_figures, print_verdict
+from .vswr import closing, corner_figures, figure, post_and_table, run_folder
 
 R0 = 50.0
 RAMP = 0.5e-9       # s, each level change of the deck
@@ -166,26 +166,19 @@ def verdict(table, limit_ns):
 
 def table_text(bench_folders, corners, limit_ns):
     """(ok, text): each corner's figures, then the verdict."""
-    runs = corner_runs(bench_folders, corners)
-    table = {c: read_figures(os.path.join(runs[c], "post.log")) for c in corners}
+    table = corner_figures(bench_folders, corners)
     out = ["corner  " + "  ".join(f"{label:>{max(len(label), 8)}s}" for _, label, _ in COLUMNS)]
     for c, fig in table.items():
         out.append(f"{c:8s}" + "  ".join(f"{format(figure(fig, name, c), fmt):>{max(len(label), 8)}s}"
                                         for name, label, fmt in COLUMNS))
-    ok, fails = verdict(table, limit_ns)
-    out += fails
-    out.append(f"== recovery after overdrive, {len(corners)} corners: " + (
-        f"the gain is back within 0.1 dB and stays there within {limit_ns:g} ns at every corner"
-        if ok else f"FAILED: the gain is not back within 0.1 dB to stay within {limit_ns:g} ns"))
-    return ok, "\n".join(out)
+    return closing(out, verdict(table, limit_ns), f"recovery after overdrive, {len(corners)} corners",
+                   f"the gain is back within 0.1 dB and stays there within {limit_ns:g} ns at every corner",
+                   f"the gain is not back within 0.1 dB to stay within {limit_ns:g} ns")
 
 
 def parser():
     """The command line."""
-    p = argparse.ArgumentParser(prog="python3 -m slodrive.recovery", description=__doc__.splitlines()[0])
-    sub = p.add_subparsers(dest="what", required=True)
-    c = sub.add_parser("post", help="figures of one stress_overdrive run")
-    c.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    p, c, t = post_and_table("slodrive.recovery", __doc__, "figures of one stress_overdrive run")
     c.add_argument("--f0", type=float, default=2.45e9, help="tone, Hz")
     c.add_argument("--t-up", type=float, required=True, help="start of the step up, s")
     c.add_argument("--t-down", type=float, required=True, help="start of the step down, s")
@@ -194,24 +187,16 @@ def parser():
     c.add_argument("--od-dbm", type=float, required=True, help="overdrive level, dBm available")
     c.add_argument("--tol-db", type=float, default=0.1, help="recovered: gain within this of its value before")
     c.add_argument("--after", type=float, default=1e-6, help="the run must last this long after the step down, s")
-    t = sub.add_parser("table", help="each corner's figures and the verdict")
     t.add_argument("--limit-ns", type=float, required=True, help="recovery within this, ns")
-    t.add_argument("--corners", required=True, type=lambda s: s.split(","), help="corners, commas between")
-    t.add_argument("bench_folders", nargs="+", help="signoff sim's spec/BENCH folders")
     return p
 
 
 def main(argv=None):
     """post: print the figures; table: print the table and verdict, exit 1 unless all recovered."""
     args = parser().parse_args(argv)
-    try:
-        if args.what == "table":
-            ok, text = table_text(args.bench_folders, args.corners, args.limit_ns)
-            print(text)
-            return 0 if ok else 1
-    except MeasureError as e:
-        print(f"slodrive.recovery {args.what}: {e}", file=sys.stderr)
-        return 1
+    if args.what == "table":
+        return print_verdict("slodrive.recovery table",
+                             lambda: table_text(args.bench_folders, args.corners, args.limit_ns))
 
     def compute():
         path = os.path.join(run_folder(args), RAW)

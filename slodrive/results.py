@@ -17,6 +17,7 @@ import sys
 import tomllib
 
 from . import MeasureError
+from .cli import print_lines
 
 SAMPLE = re.compile(r"^(?P<where>.*?)\s+sample\s+(?P<n>\d+)$")
 
@@ -108,15 +109,11 @@ def lines(rows, table):
 def main(argv=None):
     """Print the table; on any unusable input, one line on stderr and exit 1."""
     argv = sys.argv[1:] if argv is None else argv
-    try:
-        if len(argv) < 2:
-            raise MeasureError("usage: python3 -m slodrive.results CONFIG VALUES.csv [VALUES.csv ...]")
-        text = lines(read_values(argv[1:]), limits(argv[0]))
-    except MeasureError as e:
-        print(f"slodrive.results: {e}", file=sys.stderr)
+    if len(argv) < 2:
+        print("slodrive.results: usage: python3 -m slodrive.results CONFIG VALUES.csv [VALUES.csv ...]",
+              file=sys.stderr)
         return 1
-    print("\n".join(text))
-    return 0
+    return print_lines("slodrive.results", lambda: lines(read_values(argv[1:]), limits(argv[0])))
 
 
 if __name__ == "__main__":

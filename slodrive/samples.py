@@ -16,6 +16,7 @@ import re
 import sys
 
 from . import MeasureError
+from .cli import print_lines
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
 SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
@@ -97,13 +98,7 @@ def main(argv=None):
     if len(argv) < 2:
         print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
         return 2
-    try:
-        out = [line for figure in argv[1:] for line in summary(argv[0], figure)]
-    except MeasureError as e:
-        print(f"slodrive.samples: {e}", file=sys.stderr)
-        return 1
-    print("\n".join(out))
-    return 0
+    return print_lines("slodrive.samples", lambda: [line for figure in argv[1:] for line in summary(argv[0], figure)])
 
 
 if __name__ == "__main__":

@@ -39,6 +39,7 @@ import sys
 import numpy as np
 
 from . import MeasureError, rawfile
+from .cli import print_figures, print_verdict
 from .stability import S_NAMES, Y_NAMES, frequency
 
 Z0 = 50.0
@@ -224,6 +225,19 @@ def figure(figures, name, where):
     return figures[name]
 
 
+def corner_figures(bench_folders, corners):
+    """{corner: its post.log's figures}, in the order of corners."""
+    runs = corner_runs(bench_folders, corners)
+    return {c: read_figures(os.path.join(runs[c], "post.log")) for c in corners}
+
+
+def closing(out, judged, what, good, bad):
+    """(ok, text): the table's lines out, the verdict's lines, and a last line `== what: good` or
+    `== what: FAILED: bad`; judged is verdict()'s (ok, lines)."""
+    ok, fails = judged
+    return ok, "\n".join(out + fails + [f"== {what}: " + (good if ok else f"FAILED: {bad}")])
+
+
 def verdict(table):
     """(ok, lines) for {corner: figures}: |Gamma_in| < 1 and mu_load > 1 for every load kind."""
     lines, ok = [], True
@@ -238,8 +252,7 @@ def verdict(table):
 
 def table_text(bench_folders, corners):
     """(ok, text): per corner and phase the worst |Gamma_in| and least mu_load, then the verdict."""
-    runs = corner_runs(bench_folders, corners)
-    table = {c: read_figures(os.path.join(runs[c], "post.log")) for c in corners}
+    table = corner_figures(bench_folders, corners)
     out = [f"{'corner':8s}{'100 ohm line; phase at 2.45 GHz (deg):':42s}" + " ".join(f"{p:>9d}" for p in PHASES_DEG)
            + "   worst (at GHz)"]
     rows = (("|Gin| max, 10 MHz-10 GHz", "gin_p", "gin_max", "gin_max_ghz", "9.6f"),
@@ -255,38 +268,36 @@ def table_text(bench_folders, corners):
                    f"25 ohm line: |Gin| max {figure(fig, 'gin_max_25', c):.6f}, mu_load min "
                    f"{figure(fig, 'mu_min_25', c):.6f}; flat load: |Gin| max {figure(fig, 'gin_max_flat', c):.6f},"
                    f" mu_load min {figure(fig, 'mu_min_flat', c):.6f}")
-    ok, fails = verdict(table)
-    out += fails
-    out.append(f"== VSWR 2:1 at 8 phases, {len(corners)} corners: " + (
-        "stable at every corner (|Gamma_in| < 1 and mu_load > 1 over 10 MHz-10 GHz, every load)"
-        if ok else "FAILED: a load makes the input reflection reach 1 or mu_load fall to 1"))
-    return ok, "\n".join(out)
+    return closing(out, verdict(table), f"VSWR 2:1 at 8 phases, {len(corners)} corners",
+                   "stable at every corner (|Gamma_in| < 1 and mu_load > 1 over 10 MHz-10 GHz, every load)",
+                   "a load makes the input reflection reach 1 or mu_load fall to 1")
+
+
+def post_and_table(module, doc, post_help):
+    """(parser, post, table): the command line `post` (one run folder, --dir) and `table` (--corners and
+    the spec/BENCH folders) that the stress posts share; each adds its own options."""
+    p = argparse.ArgumentParser(prog=f"python3 -m {module}", description=doc.splitlines()[0])
+    sub = p.add_subparsers(dest="what", required=True)
+    post = sub.add_parser("post", help=post_help)
+    post.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    t = sub.add_parser("table", help="each corner's figures and the verdict")
+    t.add_argument("--corners", required=True, type=lambda s: s.split(","), help="corners, commas between")
+    t.add_argument("bench_folders", nargs="+", help="signoff sim's spec/BENCH folders")
+    return p, post, t
 
 
 def parser():
     """The command line."""
-    p = argparse.ArgumentParser(prog="python3 -m slodrive.vswr", description=__doc__.splitlines()[0])
-    sub = p.add_subparsers(dest="what", required=True)
-    post = sub.add_parser("post", help="figures of one sparam run")
-    post.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
+    p, post, _ = post_and_table("slodrive.vswr", __doc__, "figures of one sparam run")
     post.add_argument("--f0", type=float, default=F0, help="frequency of the load's phases, Hz")
-    t = sub.add_parser("table", help="each corner's figures and the verdict")
-    t.add_argument("--corners", required=True, type=lambda s: s.split(","), help="corners, commas between")
-    t.add_argument("bench_folders", nargs="+", help="signoff sim's spec/BENCH folders")
     return p
 
 
 def main(argv=None):
     """post: print the figures; table: print the table and verdict, exit 1 unless stable."""
     args = parser().parse_args(argv)
-    try:
-        if args.what == "table":
-            ok, text = table_text(args.bench_folders, args.corners)
-            print(text)
-            return 0 if ok else 1
-    except MeasureError as e:
-        print(f"slodrive.vswr {args.what}: {e}", file=sys.stderr)
-        return 1
+    if args.what == "table":
+        return print_verdict("slodrive.vswr table", lambda: table_text(args.bench_folders, args.corners))
 
     def compute():
         paths = [os.path.join(run_folder(args), n) for n in ("sp_wide.raw", "sp_band.raw")]
@@ -300,26 +311,6 @@ def run_folder(args):
     if not args.dir:
         raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
     return args.dir
-
-
-def print_figures(label, compute):
-    """A post's figures: compute() under numpy's raising error state, each figure finite, printed as
-    `name = value` (exit 0); any failure one line on stderr, named by label (exit 1)."""
-    try:
-        with np.errstate(divide="raise", over="raise", invalid="raise"):
-            figures = compute()
-        bad = [n for n, v in figures.items() if not math.isfinite(v)]
-        if bad:
-            raise MeasureError(f"figure {bad[0]} is not finite")
-    except MeasureError as e:
-        print(f"{label}: {e}", file=sys.stderr)
-        return 1
-    except (FloatingPointError, ZeroDivisionError) as e:
-        print(f"{label}: numerical failure ({e})", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {float(value)!r}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -22,6 +22,7 @@ import sys
 import numpy as np
 
 from .. import MeasureError
+from ..cli import print_figures
 from . import blocks, figures
 from .envelope import Model
 
@@ -141,15 +142,8 @@ def main(argv=None):
     if len(argv) != 1 or argv[0] not in ("bench", "sweep"):
         print(__doc__, file=sys.stderr)
         return 2
-    try:
-        env = environment()
-        out = bench(env) if argv[0] == "bench" else sweep(env)
-    except (MeasureError, OSError, ValueError) as e:
-        print(f"slodrive.model {argv[0]}: {e}", file=sys.stderr)
-        return 1
-    for k, v in out.items():
-        print(f"{k} = {v:.6g}")
-    return 0
+    what = bench if argv[0] == "bench" else sweep
+    return print_figures(f"slodrive.model {argv[0]}", lambda: what(environment()), digits=6, strict=False)
 
 
 if __name__ == "__main__":

@@ -28,7 +28,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from .. import MeasureError
-from .blocks import F0, R0, bias_transfer
+from .blocks import F0, bias_transfer
 
 INPUT_ITERATIONS = 60     # fixed-point passes for vg = vg_lin c(|vg|)
 INPUT_TOL = 1e-9          # V: converged when no sample moves by more than this

@@ -18,6 +18,7 @@ import numpy as np
 
 from .. import MeasureError
 from . import figures
+from ..cli import print_lines
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
@@ -113,23 +114,18 @@ def spacing_lines(sweeps, transistors=None):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    try:
-        if len(argv) >= 2 and argv[0] == "linearity":
-            tr = figures.transistor_curve(argv[2]) if len(argv) > 2 else None
-            lines = linearity_lines(load_sweeps(argv[1]), tr)
-        elif len(argv) >= 2 and argv[0] == "spacing":
+    if len(argv) >= 2 and argv[0] == "linearity":
+        return print_lines("slodrive.model.report", lambda: linearity_lines(
+            load_sweeps(argv[1]), figures.transistor_curve(argv[2]) if len(argv) > 2 else None))
+    if len(argv) >= 2 and argv[0] == "spacing":
+        def lines():
             tr = {}
             for spec in argv[2:]:
                 tr.update(transistor_asymmetry(spec))
-            lines = spacing_lines(load_sweeps(argv[1]), tr)
-        else:
-            print(__doc__, file=sys.stderr)
-            return 2
-    except (MeasureError, OSError, KeyError, ValueError) as e:
-        print(f"slodrive.model.report: {e}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+            return spacing_lines(load_sweeps(argv[1]), tr)
+        return print_lines("slodrive.model.report", lines)
+    print(__doc__, file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":
