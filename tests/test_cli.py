@@ -26,7 +26,8 @@ def test_numpy_divide_by_zero_fails_when_strict(capsys):
     assert print_figures("t", lambda: {"a": float(np.float64(1.0) / np.float64(0.0))}) == 1
     assert "numerical failure" in capsys.readouterr().err
     # without strict numpy gives inf, which the finite check still refuses
-    assert print_figures("t", lambda: {"a": float(np.float64(1.0) / np.float64(0.0))}, strict=False) == 1
+    with np.errstate(divide="ignore"):
+        assert print_figures("t", lambda: {"a": float(np.float64(1.0) / np.float64(0.0))}, strict=False) == 1
 
 
 def test_bad_input_exits_1_fault_exits_2(capsys):

@@ -329,18 +329,29 @@ def tail_fit(t, y):
     return coef[0].real, p, a
 
 
-def bias_transfer(env, f):
+def bias_tail(env):
+    """(c, p, a), the tail fit s(t) = c + sum a_k exp(p_k t) of vb's step response; None for a response
+    that is zero throughout. A growing response (a pole right of the axis) fails."""
+    if not np.any(env.step):
+        return None
+    c, p, a = tail_fit(*decimated_tail(env))
+    if np.any(p.real > 0):
+        raise MeasureError(f"the bias's step response grows (poles {p}): its tail cannot be fitted")
+    return c, p, a
+
+
+def bias_transfer(env, f, tail=False):
     """Hb(f): vb's response per unit of the rectified drive A^2/amp^2, from its step response.
 
     H(jw) = jw * L{s}(jw), with L{s} taken from the samples up to the run's end T and, past T, from
     the tail fit s(t) = c + sum a_k exp(p_k t), whose transform from T on is
-    c exp(-jwT)/(jw) + sum a_k exp((p_k - jw) T)/(jw - p_k). H(0) = c, the settled shift."""
+    c exp(-jwT)/(jw) + sum a_k exp((p_k - jw) T)/(jw - p_k). H(0) = c, the settled shift.
+    tail: bias_tail(env) where the caller has it already (fitted here otherwise)."""
     f = np.asarray(f, float)
-    if not np.any(env.step):
+    tail = bias_tail(env) if tail is False else tail
+    if tail is None:
         return np.zeros(len(f), complex)
-    c, p, a = tail_fit(*decimated_tail(env))
-    if np.any(p.real > 0):
-        raise MeasureError(f"the bias's step response grows (poles {p}): its tail cannot be fitted")
+    c, p, a = tail
     t, s = env.t, env.step
     dt = t[1] - t[0]
     h = np.empty(len(f), complex)

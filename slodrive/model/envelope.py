@@ -28,7 +28,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from .. import MeasureError
-from .blocks import F0, bias_transfer
+from .blocks import F0, bias_tail, bias_transfer
 
 INPUT_ITERATIONS = 60     # fixed-point passes for vg = vg_lin c(|vg|)
 INPUT_TOL = 1e-9          # V: converged when no sample moves by more than this
@@ -64,6 +64,7 @@ class Model:
         m._ylg0 = 1 / _interp_complex(F0, blocks.coils.f, blocks.coils.z_lg)
         m._ytot0 = st.ytot[0]
         m._t0 = _interp_complex(F0, st.f, st.t_ac)
+        m._bias_tail = bias_tail(blocks.bias)  # fitted once: respond() is called many times
         return m
 
     # --- the stage's tables -------------------------------------------------------------------------
@@ -117,7 +118,7 @@ class Model:
 
     def h_bias(self, f):
         """Hb(f) at offsets f, conjugate at -f."""
-        h = bias_transfer(self.blocks.bias, np.abs(f))
+        h = bias_transfer(self.blocks.bias, np.abs(f), self._bias_tail)
         return np.where(np.asarray(f) < 0, np.conj(h), h)
 
     # --- the response ---------------------------------------------------------------------------------
