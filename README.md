@@ -108,13 +108,11 @@ Recorded runs outside CI, in `doc/runs/` (each with its generating line):
   16.55, 14.98), S11 -9.30 dB, K 1.34, gate-bias impedance 12.33 ohm at tt and 21.57 ohm at ss_hot (C
   only 15.73); OP1dB not measured there: the RC compress transient had not ended after 120 minutes
   (the target records that and fails).
-- `make stress` (doc/runs/stress.txt, extracted core, 2026-12-23, commit 5b7ce79 with this issue's
-  files uncommitted; the record's header names the scratch configuration that then held the two stress
-  benches, now in `signoff/slodrive.toml`): into a 2:1 VSWR load behind a line at eight phases, every
-  corner, |Gamma_in| < 1 and mu_load > 1 from 10 MHz to 10 GHz (least mu_load 1.0315 above 1 GHz, ff_cold);
-  after 200 ns at IP1dB + 4 dB the gain is back within 0.1 dB in 2.1 ns (tt) and 1.3 ns (ss_hot).
-- `make datasheet-plots` (doc/runs/datasheet_plots.txt, the same date and commit state; its header
-  names the scratch configuration whose zbias deck wrote the sweep that `benches/zbias.sp` now writes):
+- `make stress` (doc/runs/stress.txt, extracted core, 2026-12-23, commit 77f98dc): into a 2:1 VSWR
+  load behind a line at eight phases, every corner, |Gamma_in| < 1 and mu_load > 1 from 10 MHz to
+  10 GHz (least mu_load 1.0315 above 1 GHz, ff_cold); after 200 ns at IP1dB + 4 dB the gain is back
+  within 0.1 dB in 2.1 ns (tt) and 1.3 ns (ss_hot).
+- `make datasheet-plots` (doc/runs/datasheet_plots.txt, extracted core, 2026-12-23, commit 77f98dc):
   the datasheet's S-parameter, K, gate-bias impedance and compression plots at the five corners.
 - `make linearity`, `make spacing`, `make follower-ab`, `make model-plots`: the model's AM/AM and AM/PM,
   its IMD3 against tone spacing beside the transistors, and the follower A/B (see `doc/datasheet.md`
