@@ -79,10 +79,12 @@ def plot_spacing(plt, sweeps, tr, ab_model, ab_tr, title, path):
     ax1.set_title("every corner; limit |1 dB|, off the scale", fontsize=8)
     ax1.legend(fontsize=7)
     ax1.grid(alpha=0.3, which="both")
-    for (label, rec), style in zip(ab_model.items(), ("-", "--")):
+    # the two feeds' model curves lie almost on each other: the follower's wide and grey, the
+    # resistive feed's thin and dashed on top of it
+    for (label, rec), (style, colour, width) in zip(ab_model.items(), (("-", "0.6", 3.0), ("--", "black", 1.2))):
         rows = rec["spacing"]
         ax2.semilogx([r["spacing_hz"] / 1e6 for r in rows], [r["upper_dbc"] - r["lower_dbc"] for r in rows],
-                     style, color="black", label=f"{label}, model")
+                     style, color=colour, lw=width, label=f"{label}, model")
     for (label, pts), marker in zip(ab_tr.items(), ("o", "s")):
         pts = sorted((m, u - lo) for (c, m), (u, lo) in pts.items() if c == "tt")
         ax2.semilogx(*zip(*pts), marker, mfc="none", color="tab:orange", label=f"{label}, transistors")
