@@ -3,9 +3,9 @@
 # feed (bench twotone_spacing) and with the bench variant spice/slodrive_rfeed.spice, where Lg's cold
 # end takes the bias from vb through 2 kohm with 30 pF (bench asymmetry_rfeed; never a product
 # configuration), and the gate-bias impedance of each (benches zbias, zbias_rfeed), all on the drawn
-# core's C-only extraction. Record: doc/runs/follower_ab_transistors.txt, every figure, each run's time
-# and a side-by-side table, committed. A void run fails the target once the record is written. 3175 s
-# at JOBS=1 (2026-12-23; each 1 MHz run about 1400 s); at JOBS=2 an estimated 1700 s.
+# core's C-only extraction. Record: doc/runs/follower_ab.txt, every figure, each run's time and a
+# side-by-side table, committed. A void run fails the target once the record is written. About 6200 s
+# at JOBS=2 (2026-12-23, up to six other ngspice runs beside it; each 1 MHz run about 4800 s).
 # SWEEP and SWEEP_VERDICT: mk/spacing.mk.
 # More runs go above the table and verdict lines (the last two).
 AB_CONFIG ?= signoff/slodrive.toml

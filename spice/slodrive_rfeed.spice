@@ -8,7 +8,7 @@
 * (tried in scratch at tt on the extracted core, 2026-12-23: vb 34 mV, the stage off). Rq (243 ohm, g to
 * vb) is inside the drawn core and stays, so g sees Rq in parallel with Lg and the feed: 164-217 ohm from
 * 1 kHz to 20 MHz, where the follower gives 6.8-11.8 ohm (make follower-ab, tt, extracted core, 2026-12-23;
-* doc/runs/follower_ab_transistors.txt). The drawn core and both coils are those of slodrive.
+* doc/runs/follower_ab.txt). The drawn core and both coils are those of slodrive.
 *
 * Ports: rfin rfout vdd iref vss
 .include slodrive_core.spice

@@ -114,9 +114,14 @@ Recorded runs outside CI, in `doc/runs/` (each with its generating line):
   within 0.1 dB in 2.1 ns (tt) and 1.3 ns (ss_hot).
 - `make datasheet-plots` (doc/runs/datasheet_plots.txt, extracted core, 2026-12-23, commit 77f98dc):
   the datasheet's S-parameter, K, gate-bias impedance and compression plots at the five corners.
-- `make linearity`, `make spacing`, `make follower-ab`, `make model-plots`: the model's AM/AM and AM/PM,
-  its IMD3 against tone spacing beside the transistors, and the follower A/B (see `doc/datasheet.md`
-  for what was run and recorded).
+- `make linearity`, `make spacing`, `make follower-ab` (doc/runs/linearity.txt, spacing.txt,
+  follower_ab.txt; model from block simulations of the extracted core, transistors on the extracted
+  core; 2026-12-23, commit 74c27d7) and `make model-plots` (doc/plot_linearity.png,
+  doc/plot_spacing.png): the model's gain within 0.031 dB of the transistors' compress run from -21 to
+  -4 dBm at tt; its IMD3 asymmetry at most 0.054 dB over 100 kHz-20 MHz at every corner, beside the
+  transistors' 0.0489 dB at 20 MHz (tt) and within 0.007 dB of them from 5 to 20 MHz at tt and 0.001
+  dB at ss_hot; the resistive gate feed moves the model's asymmetry by at most 0.0002 dB and the
+  transistors' by 0.006 dB, for a gate-bias impedance 18 times higher.
 - `make twotone-spacing`, `make twotone-settling` (schematic, before the core was drawn): IMD3
   asymmetry at most 0.012 dB at tt and 0.014 dB at ss_hot for 1, 5 and 10 MHz spacing; any settling
   from 50 ns to 1 us within 0.005 dB of 1 us.

@@ -119,37 +119,39 @@ The model against the transistors (extracted core), at tt:
   limit 0.5 dB); the model's steady-tone IP1dB is -7.31 dBm and OP1dB 8.34 dBm, the transistors'
   -7.18 and 8.41 dBm (model bench at tt, extracted, 2026-12-23).
 - IMD3 asymmetry (upper less lower, each tone OP1dB - 6 dB; transistors from the asymmetry deck, 1 MHz
-  after 1 us of settling, the others after 100 ns; `make spacing`, doc/runs/spacing.txt):
+  after 1 us of settling, the others after 100 ns; model from its block simulations at the corner):
 
-| spacing | transistors, upper less lower (dB) | model (dB) |
-|---|---|---|
-| 1 MHz | -0.0140 (1 us settling, scratch run, design note N25); -0.0225 after 100 ns | -0.0021 |
-| 5 MHz | -0.0093 | -0.0123 |
-| 10 MHz | -0.0302 | -0.0249 |
-| 20 MHz | -0.0489 | -0.0508 |
+| corner | spacing | transistors, upper less lower (dB) | model (dB) |
+|---|---|---|---|
+| tt | 1 MHz | -0.0140 (-0.0225 after 100 ns, design note N25) | -0.0021 |
+| tt | 5 MHz | -0.0093 | -0.0123 |
+| tt | 10 MHz | -0.0302 | -0.0249 |
+| tt | 20 MHz | -0.0489 | -0.0508 |
+| ss_hot | 1 MHz | -0.0016 | -0.0015 |
+| ss_hot | 10 MHz | -0.0247 | -0.0238 |
 
-Transistors: the asymmetry deck on the extracted core at tt (helper runs of `make spacing`, 2026-12-23,
-commit 5b7ce79 with this issue's files uncommitted: doc/runs/spacing_transistors.txt). The sign agrees
-at every spacing and the magnitude within 0.006 dB from 5 to 20 MHz; at 1 MHz the model is 0.012 dB
-low, where the transistor figure itself needs 1 us of settling. All are fifty times inside the
-1 dB limit, at ss_hot too (transistors -0.0123 dB at 1 MHz and -0.0247 dB at 10 MHz).
+All from `make spacing` (doc/runs/spacing.txt, 2026-12-23, commit 74c27d7; extracted core; 3.5 h at
+JOBS=2 with other jobs beside it, each 1 MHz transistor run about 4700 s). The sign agrees at every
+point and the magnitude within 0.007 dB from 5 to 20 MHz at tt and within 0.001 dB at ss_hot; at 1 MHz
+at tt the model is 0.012 dB low. All are fifty times inside the 1 dB limit. `doc/plot_spacing.png`
+draws the model at every corner with these points.
 
 ## What the follower buys, and what it does not
 
-`make follower-ab` (transistors: doc/runs/follower_ab_transistors.txt, extracted core, tt, helper run
-2026-12-23) compares the product's feed with a
+`make follower-ab` (doc/runs/follower_ab.txt, 2026-12-23, commit 74c27d7, extracted core, tt; 1 MHz
+after 1 us of settling, 20 MHz after 100 ns) compares the product's feed with a
 bench variant (`spice/slodrive_rfeed.spice`, never a product configuration) whose Lg takes its bias
 from vb through 2 kohm with 30 pF:
 
 | feed | gate-bias impedance, 1 kHz-20 MHz (ohm) | upper less lower at 1 MHz (dB) | at 20 MHz (dB) |
 |---|---|---|---|
-| follower (the product) | 6.8-11.8 | -0.0225 (-0.0140 after 1 us) | -0.0489 |
-| 2 kohm + 30 pF (bench variant) | 164-217 | -0.0228 (-0.0143 after 1 us) | -0.0432 |
+| follower (the product) | 6.8-11.8 | -0.0140 | -0.0489 |
+| 2 kohm + 30 pF (bench variant) | 164-217 | -0.0143 | -0.0432 |
 
-The model with each feed at tt (`signoff sim signoff/slodrive.toml model` and, for the resistive feed,
-`signoff sim signoff/slodrive.toml model_sweep --at rfeed=1`, 2026-12-23; blocks on the extracted
-core): the greatest asymmetry over 100 kHz-20 MHz is 0.0508 dB with the follower and 0.0507 dB with
-the resistive feed, both at 20 MHz.
+The model with each feed at tt (the same record: model_sweep, and model_sweep `--at rfeed=1` for the
+resistive feed; blocks on the extracted core): the greatest asymmetry over 100 kHz-20 MHz is 0.0508 dB
+with the follower and 0.0507 dB with the resistive feed, both at 20 MHz, and the two curves lie within
+0.0002 dB of each other at every spacing (the right half of `doc/plot_spacing.png`).
 
 The follower buys a gate-bias impedance about 18 times lower (the specification's 25 ohm is met only
 with it), a bias that holds through overdrive (the gate's mean moved 0.08 mV at IP1dB + 4 dB, gain back
@@ -165,19 +167,15 @@ both feeds stay within a few hundredths of a dB of symmetric from 100 kHz to 20 
 | `doc/plot_compress.png` | gain and output power against input, OP1dB marked, 5 corners | `make datasheet-plots`, extracted |
 | `doc/plot_zbias.png` | gate-bias impedance against frequency, 5 corners | `make datasheet-plots`, extracted |
 | `doc/plot_k.png` | Rollett K and \|delta\| against frequency, 5 corners | `make datasheet-plots`, extracted |
-| `doc/plot_linearity.png` | model gain and AM/PM against input, 5 corners, transistors at tt | `make model-plots` (doc/plot_model.py): not made yet, its input runs were not completed |
-| `doc/plot_spacing.png` | IMD3 asymmetry against spacing: model, transistors, follower A/B | `make model-plots`: not made yet |
+| `doc/plot_linearity.png` | model gain and AM/PM against input, 5 corners, transistors' compress run at tt | `make model-plots` (doc/plot_model.py) from the runs of `make linearity`; model and extracted |
+| `doc/plot_spacing.png` | IMD3 asymmetry against spacing: model at 5 corners with the transistor points; follower A/B | `make model-plots` from the runs of `make spacing` and `make follower-ab`; model and extracted |
 | `doc/slodrive_core_layout.png` | the drawn core | `make layout-png` |
 
 ## Misses and open items
 
-- `make linearity` is recorded (doc/runs/linearity.txt, 2026-12-23, commit c922571: the model's gain
-  within 0.031 dB of the transistors' from -21 to -4 dBm at tt). The sweeps with the model's halves
-  `make spacing` and `make follower-ab`, and `make model-plots`, were written but not run to completion
-  in this session; the transistor halves are
-  recorded by the two targets' earlier, transistor-only versions (doc/runs/spacing_transistors.txt,
-  doc/runs/follower_ab_transistors.txt, with 100 ns of settling at 1 MHz), and the model's figures above
-  come from the `signoff sim` runs named beside them (`signoff/pending`, recorded-model-sweeps).
+- The recorded model sweeps were run whole at commit 74c27d7 on 2026-12-23: `make linearity`
+  (doc/runs/linearity.txt), `make spacing` (doc/runs/spacing.txt) and `make follower-ab`
+  (doc/runs/follower_ab.txt), no run void; `make model-plots` drew the two model plots from them.
 
 - The planted circuit fault that moves a model figure is not built: no slip that leaves the bias stable
   moves the model's IMD3 asymmetry past 0.015 dB (limit 1 dB); attempts in design note N26

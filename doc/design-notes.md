@@ -301,7 +301,9 @@ the source from here on.
 - Cause: the settling study (doc/runs/twotone_settling.txt) covered 20 MHz spacing only; over a 1 us
   window the bias loop is still drifting after 100 ns.
 - Fix: the recorded 1 MHz runs of `make spacing` and `make follower-ab` take `--at tsettle=1e-6`. The
-  sign-off row at 20 MHz keeps 100 ns, which that study shows enough.
+  sign-off row at 20 MHz keeps 100 ns, which that study shows enough. At ss_hot the error is larger:
+  -0.0123 dB after 100 ns (the transistor-only record of make spacing, committed in 6b7d47f),
+  -0.0016 dB after 1 us (doc/runs/spacing.txt, commit 74c27d7), where the model gives -0.0015 dB.
 
 ### N26. No slip that leaves the bias stable moves the model's IMD3 asymmetry to the limit
 - What failed: the model fault. The issue asks for a slip a designer could make that the model picks
