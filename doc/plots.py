@@ -220,10 +220,13 @@ def figure(nrows=1, sharex=True):
     return fig, list(axes[:, 0])
 
 
-def save(fig, path):
-    """Write the PNG, its colours reduced to a 128-colour palette (a third of the bytes), and close the figure."""
+def save(fig, path, ax, title):
+    """Title the top axes ax, lay the figure out and write the PNG, its colours reduced to a 128-colour
+    palette (a third of the bytes); close the figure."""
     import matplotlib.pyplot as plt
     from PIL import Image
+    ax.set_title(title, loc="left")
+    fig.tight_layout()
     fig.canvas.draw()
     image = Image.fromarray(np.asarray(fig.canvas.buffer_rgba())).convert("RGB")
     image.quantize(colors=128).save(path, optimize=True)
@@ -269,9 +272,7 @@ def plot_sparam(runs, note, path):
     first = ax.legend(handles=corners, loc="upper center", ncol=3, framealpha=0.9)
     ax.add_artist(first)
     ax.legend(handles=params, loc="lower right", framealpha=0.9)
-    ax.set_title(f"|S21|, |S11|, |S22|, 50 ohm ports, band 2.40-2.50 GHz shaded\n{note}", loc="left")
-    fig.tight_layout()
-    return save(fig, path)
+    return save(fig, path, ax, f"|S21|, |S11|, |S22|, 50 ohm ports, band 2.40-2.50 GHz shaded\n{note}")
 
 
 def plot_k(runs, note, path):
@@ -297,10 +298,8 @@ def plot_k(runs, note, path):
     ad.set_xlabel("frequency (Hz)")
     for ax in (ak, ad):
         ax.grid(True, which="both", color="0.88", lw=0.5)
-    ak.set_title(f"Rollett K (from Y) and |delta|, 50 ohm ports, 10 MHz-10 GHz at 200 points a decade\n{note}",
-                 loc="left")
-    fig.tight_layout()
-    return save(fig, path)
+    return save(fig, path, ak,
+                f"Rollett K (from Y) and |delta|, 50 ohm ports, 10 MHz-10 GHz at 200 points a decade\n{note}")
 
 
 def plot_zbias(runs, note, path):
@@ -320,9 +319,8 @@ def plot_zbias(runs, note, path):
     ax.set_ylabel("|Z| at g (ohm)")
     ax.grid(True, which="both", color="0.88", lw=0.5)
     ax.legend(loc="center left", framealpha=0.9)
-    ax.set_title(f"Gate-bias impedance |Z| at M1's gate g (bias through Lg), ports in 50 ohm\n{note}", loc="left")
-    fig.tight_layout()
-    return save(fig, path)
+    return save(fig, path, ax,
+                f"Gate-bias impedance |Z| at M1's gate g (bias through Lg), ports in 50 ohm\n{note}")
 
 
 def plot_compress(runs, note, path):
@@ -345,9 +343,8 @@ def plot_compress(runs, note, path):
     ag.set_xlabel("available input power at 2.45 GHz from 50 ohm (dBm); circles: the 1 dB compression point")
     for ax in (ap, ag):
         ax.grid(True, color="0.88", lw=0.5)
-    ap.set_title(f"Output power and gain at 2.45 GHz into 50 ohm, input in 1 dB steps of 20 ns\n{note}", loc="left")
-    fig.tight_layout()
-    return save(fig, path)
+    return save(fig, path, ap,
+                f"Output power and gain at 2.45 GHz into 50 ohm, input in 1 dB steps of 20 ns\n{note}")
 
 
 # ---- the command line ----------------------------------------------------------------------------
