@@ -4,7 +4,7 @@
 # end takes the bias from vb through 2 kohm with 30 pF (bench asymmetry_rfeed; never a product
 # configuration), and the gate-bias impedance of each (benches zbias, zbias_rfeed), all on the drawn
 # core's C-only extraction. Record: doc/runs/follower_ab.txt, every figure, each run's time and a
-# side-by-side table, committed. A void run fails the target once the record is written. About 6200 s
+# side-by-side table, committed. A void run fails the target once the record is written. About 5760 s
 # at JOBS=2 (2026-12-23, up to six other ngspice runs beside it; each 1 MHz run about 4800 s).
 # SWEEP and SWEEP_VERDICT: mk/spacing.mk.
 # More runs go above the table and verdict lines (the last two).

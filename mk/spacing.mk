@@ -5,7 +5,7 @@
 # drawn core's C-only extraction: 1 and 10 MHz spacing at tt and ss_hot, 5 and 20 MHz at tt. The 1 MHz
 # runs settle for 1 us (--at tsettle=1e-6): 100 ns leaves them 0.0085 dB high (design note N25). Record:
 # doc/runs/spacing.txt, every figure and each run's time, committed. A void run fails the target once
-# the record is written. About 6700 s at JOBS=2 (2026-12-23, up to six other ngspice runs beside it):
+# the record is written. 6530 s at JOBS=2 (2026-12-23, up to six other ngspice runs beside it):
 # a 1 MHz run (2 us of transient at 2.5 ps) about 4700 s, a 20 MHz one 256 s, the model at five corners
 # 924 s.
 # More runs go above the verdict line (the last one).

@@ -130,7 +130,7 @@ The model against the transistors (extracted core), at tt:
 | ss_hot | 1 MHz | -0.0016 | -0.0015 |
 | ss_hot | 10 MHz | -0.0247 | -0.0238 |
 
-All from `make spacing` (doc/runs/spacing.txt, 2026-12-23, commit 74c27d7; extracted core; 3.5 h at
+All from `make spacing` (doc/runs/spacing.txt, 2026-12-23, commit 74c27d7; extracted core; 6530 s at
 JOBS=2 with other jobs beside it, each 1 MHz transistor run about 4700 s). The sign agrees at every
 point and the magnitude within 0.007 dB from 5 to 20 MHz at tt and within 0.001 dB at ss_hot; at 1 MHz
 at tt the model is 0.012 dB low. All are fifty times inside the 1 dB limit. `doc/plot_spacing.png`
