@@ -2,6 +2,8 @@
 
     print_lines(label, make)        make() -> lines of text
     print_figures(label, compute)   compute() -> {name: number}, printed `name = number`
+    print_verdict(label, make)      make() -> (ok, text): text printed, exit 1 unless ok
+    run_folder(args)                a post's --dir, which must be given
 
 A bad input (MeasureError, a missing file, a garbled value) exits 1 and a numerical failure (a
 division by zero, an overflow, a figure that is not finite) exits 1; a fault in this code still
@@ -15,6 +17,13 @@ import sys
 import numpy as np
 
 from . import MeasureError
+
+
+def run_folder(args):
+    """A post's run folder (--dir, default $SIGNOFF_DIR); none fails."""
+    if not args.dir:
+        raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
+    return args.dir
 
 
 def print_lines(label, make):

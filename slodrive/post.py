@@ -16,7 +16,7 @@ import os
 import sys
 
 from . import MeasureError, compression, rawfile, stability, twotone
-from .cli import print_figures
+from .cli import print_figures, run_folder
 
 
 def load(folder, name):
@@ -100,13 +100,7 @@ def main(argv=None):
     args = parser().parse_args(argv)
     run = {"sparam": run_sparam, "compress": run_compress, "twotone": run_twotone,
            "asymmetry": run_asymmetry}[args.bench]
-
-    def compute():
-        if not args.dir:
-            raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
-        return run(args.dir, args)
-
-    return print_figures(f"slodrive.post {args.bench}", compute)
+    return print_figures(f"slodrive.post {args.bench}", lambda: run(run_folder(args), args))
 
 
 if __name__ == "__main__":

@@ -31,8 +31,8 @@ import numpy as np
 
 from . import MeasureError, rawfile
 from .compression import fourier, harmonics_below_nyquist
-from .cli import print_figures, print_verdict
-from .vswr import closing, corner_figures, figure, post_and_table, run_folder
+from .cli import print_figures, print_verdict, run_folder
+from .vswr import closing, corner_figures, figure, post_and_table
 
 R0 = 50.0
 RAMP = 0.5e-9       # s, each level change of the deck

@@ -39,7 +39,7 @@ import sys
 import numpy as np
 
 from . import MeasureError, rawfile
-from .cli import print_figures, print_verdict
+from .cli import print_figures, print_verdict, run_folder
 from .stability import S_NAMES, Y_NAMES, frequency
 
 Z0 = 50.0
@@ -304,13 +304,6 @@ def main(argv=None):
         return measure(rawfile.read(paths[0]), rawfile.read(paths[1]), *paths, f0=args.f0)
 
     return print_figures(f"slodrive.vswr {args.what}", compute)
-
-
-def run_folder(args):
-    """The post's run folder (--dir, default $SIGNOFF_DIR); none fails."""
-    if not args.dir:
-        raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
-    return args.dir
 
 
 if __name__ == "__main__":
