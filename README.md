@@ -55,9 +55,9 @@ The transistor figures below come from one run of `.ci/run` (which runs `signoff
 configuration in `signoff/`) on a clean clone of commit 6ad3494, 2026-12-23, 1234 s on this machine's
 8 cores, with other jobs running beside it; the model's two rows from the next CI run, on a clean clone
 of commit ba10893 (2245 s, with recorded sweeps running beside it), which gave the same transistor
-figures. The last CI run, on a clean clone of commit 60fed8b with an empty HOME (2026-12-23, 2399 s
-with nothing else running: 257 min of CPU on 8 cores, the five compress transients about 1350 s
-each), gave every figure of this table again and SIGNOFF PASS on both configurations. The full table at every corner is in `doc/datasheet.md`. Every row was simulated on the drawn core's **extraction** (C only,
+figures. The last two CI runs, on clean clones with an empty HOME and nothing else running
+(2026-12-23: commit 60fed8b, 2399 s, 257 min of CPU on 8 cores; commit 132621b, 1916 s, 197 min),
+gave every figure of this table again and SIGNOFF PASS on both configurations. The full table at every corner is in `doc/datasheet.md`. Every row was simulated on the drawn core's **extraction** (C only,
 Magic, from `layout/slodrive_core.tcl`) with the coils' cells from their schematics; signoff's table
 words each row "met on the schematic" because those coil cells, which are never drawn, come from
 their netlists (the run's `cells.spice` begins with "slodrive_core, extracted by Magic"). Kit models

@@ -53,8 +53,8 @@ KLayout's deck and Magic's full rules, LVS match).
 
 From one run of `.ci/run` on a clean clone of commit ba10893 (2026-12-23, 2245 s with other jobs
 beside it; `signoff run signoff/slodrive.toml` ended **SIGNOFF PASS**, `signoff/slodrive_core.toml`
-SIGNOFF PASS), copied from signoff's values.csv; the CI run on a clean clone of commit 60fed8b
-(2026-12-23, 2399 s) gave the same figures and the same verdicts. "extracted": the drawn core's C-only extraction with
+SIGNOFF PASS), copied from signoff's values.csv; the CI runs on clean clones of commits 60fed8b
+(2026-12-23, 2399 s) and 132621b (1916 s) gave the same figures and the same verdicts. "extracted": the drawn core's C-only extraction with
 the coils' schematic models (signoff's table words these "met on the schematic" because the coils are
 never drawn); "model": the behavioural model, its parameters from block simulations of the same
 extracted core at the corner. Limits: function and function_tt >= 9 dB, s21 >= 9 dB, s11 <= -7 dB,
