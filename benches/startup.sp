@@ -13,8 +13,10 @@
 Vsup vsup 0 dc {vdd} pwl(0 0 100n 0 200n {vdd})
 Lsup vsup vlead 1n
 Rsup vlead vdd 0.2
-* reference current: 100 uA from a source of 1 Mohm and 1 pF, drawn from the supply
-Iref vsup iref dc 100u pwl(0 0 100n 0 200n 100u 3u 100u 3.1u 0 6u 0 6.1u 100u)
+* reference current: iref (100 uA; the IP accepts 80-120 uA) from a source of 1 Mohm and 1 pF, drawn
+* from the supply
+.param iref=100u
+Iref vsup iref dc {iref} pwl(0 0 100n 0 200n {iref} 3u {iref} 3.1u 0 6u 0 6.1u {iref})
 Riref iref 0 1meg
 Ciref iref 0 1p
 Rs rfin 0 50

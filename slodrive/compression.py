@@ -12,6 +12,11 @@ gain_ss is the mean gain of the first (lowest) steps, which must agree within 0.
 input where compression reaches 1 dB, interpolated in dB between the steps either side;
 OP1dB = IP1dB + gain_ss - 1; PAE is interpolated there. vmax is the greatest device voltage over the
 whole step where the 1 dB point lies (the first step at or past 1 dB of compression).
+
+Given a device-voltage limit (vlimit), also the absolute-maximum input: the greatest step whose
+device voltage, and every lower step's, stays within the limit (pin_vlimit_dbm, its available input,
+and vmax_vlimit_v, its device voltage). A deck whose first step is already over the limit, or whose
+last step is still within it, cannot give that step, and fails.
 """
 
 import numpy as np
@@ -130,6 +135,29 @@ def device_vmax(vd, vs1, vg, vcas):
     return max(float(np.max(np.abs(v))) for v in pairs)
 
 
+def step_vmax(t, vd, vs1, vg, vcas, bounds, dt):
+    """device_vmax over each whole step (start to end), one value a step."""
+    out = []
+    for start, end in bounds:
+        m = (t >= start - 1e-3 * dt) & (t < end - 1e-3 * dt)
+        out.append(device_vmax(vd[m], vs1[m], vg[m], vcas[m]))
+    return np.array(out)
+
+
+def greatest_within(vmax, limit):
+    """Index of the greatest step that, with every step below it, keeps vmax <= limit."""
+    vmax = np.asarray(vmax, dtype=float)
+    if not np.all(np.isfinite(vmax)) or not np.isfinite(limit) or limit <= 0:
+        raise MeasureError(f"device voltages or limit not usable (limit {limit})")
+    over = np.flatnonzero(vmax > limit)
+    if not over.size:
+        raise MeasureError(f"the device voltage stays within {limit:g} V up to the last step "
+                           f"({vmax[-1]:.4g} V): the deck does not reach the limit")
+    if over[0] == 0:
+        raise MeasureError(f"the first step's device voltage {vmax[0]:.4g} V is already over {limit:g} V")
+    return int(over[0] - 1)
+
+
 def compression_figures(pin_w, pout_w, pdc_w, flat_steps):
     """Return (figures, index of the 1 dB step) from the per-step powers."""
     pin_dbm, pout_dbm = dbm(pin_w), dbm(pout_w)
@@ -153,8 +181,9 @@ def compression_figures(pin_w, pout_w, pdc_w, flat_steps):
     return figures, j
 
 
-def measure(vectors, path, f0, t0, step, window, first_dbm, flat_steps=3):
-    """All compress figures from the bench's vectors (see the module's docstring)."""
+def measure(vectors, path, f0, t0, step, window, first_dbm, flat_steps=3, vlimit=None):
+    """All compress figures from the bench's vectors (see the module's docstring); with vlimit (V),
+    the absolute-maximum input step too."""
     t, vsrc, vout, idd, vsup, vd, vs1, vg, vcas = require(vectors, VECTORS, path)
     t = np.real(t)
     dt = uniform_step(t, path)
@@ -164,7 +193,10 @@ def measure(vectors, path, f0, t0, step, window, first_dbm, flat_steps=3):
         raise MeasureError(f"{path}: a step has no input, no output or no supply power")
     check_input_steps(dbm(pin), first_dbm)
     figures, j = compression_figures(pin, pout, pdc, flat_steps)
-    start, end = bounds[j]
-    m = (t >= start - 1e-3 * dt) & (t < end - 1e-3 * dt)
-    figures["vmax_v"] = device_vmax(vd[m], vs1[m], vg[m], vcas[m])
+    vmax = step_vmax(t, vd, vs1, vg, vcas, bounds, dt)
+    figures["vmax_v"] = vmax[j]
+    if vlimit is not None:
+        k = greatest_within(vmax, vlimit)
+        figures["pin_vlimit_dbm"] = float(dbm(pin[k]))
+        figures["vmax_vlimit_v"] = vmax[k]
     return figures

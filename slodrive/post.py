@@ -2,7 +2,7 @@
 
     python3 -m slodrive.post sparam
     python3 -m slodrive.post compress --t0 T0 --window W [--f0 2.45e9] [--step 20e-9]
-                                      [--first-dbm -25] [--flat-steps 3]
+                                      [--first-dbm -25] [--flat-steps 3] [--vlimit V]
     python3 -m slodrive.post twotone [--f1 2.40e9] [--f2 2.42e9 | --spacing 20e6] [--periods 1]
     python3 -m slodrive.post asymmetry [--f1 2.40e9] [--f2 2.42e9 | --spacing 20e6] [--periods 1]
 
@@ -43,7 +43,7 @@ def run_compress(folder, args):
     """Figures of the compress bench."""
     vectors, path = load(folder, "compress.raw")
     return naming(path, compression.measure, vectors, path, args.f0, args.t0, args.step, args.window,
-                  args.first_dbm, args.flat_steps)
+                  args.first_dbm, args.flat_steps, args.vlimit)
 
 
 def upper_tone(args):
@@ -84,6 +84,8 @@ def parser():
                    help="measured end of each step, s (rounded down to whole cycles of f0)")
     c.add_argument("--first-dbm", type=float, default=-25.0, help="first step's available input, dBm")
     c.add_argument("--flat-steps", type=int, default=3, help="steps that give the small-signal gain")
+    c.add_argument("--vlimit", type=float, help="device-voltage limit, V: also print the greatest input step "
+                   "within it (pin_vlimit_dbm, the absolute-maximum input) and its device voltage (vmax_vlimit_v)")
     for name, about in (("twotone", "OIP3 and the IM3 slope from the two low levels"),
                         ("asymmetry", "IMD3 on each side and its asymmetry at the high level")):
         t = sub.add_parser(name, help=about)

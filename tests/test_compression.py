@@ -6,7 +6,7 @@ import pytest
 from conftest import compress_vectors, dbm_of_peak, rapp
 from slodrive import MeasureError
 from slodrive.compression import (compression_figures, device_vmax, first_at_or_past, fourier,
-                                  interpolate_at, measure)
+                                  greatest_within, interpolate_at, measure)
 
 F0, T0, STEP, WINDOW = 2.45e9, 5e-9, 10e-9, 5e-9
 
@@ -132,3 +132,35 @@ def test_window_longer_than_a_step_or_under_a_cycle_fails():
         measure(vectors, "w", F0, T0, STEP, 12e-9, first_dbm=-25.0)
     with pytest.raises(MeasureError, match="no whole cycle"):
         measure(vectors, "w", F0, T0, STEP, 0.3e-9, first_dbm=-25.0)
+
+
+def test_absolute_maximum_input_is_the_step_before_the_limit():
+    """vmax of each step is 1.25 + a_out (the Rapp output's peak): a limit between two steps' values
+    gives the lower step, its input and its device voltage; the 1 dB figures are unchanged."""
+    vectors, a_in = compress_vectors()
+    v_step = 1.25 + rapp(a_in, 2.0, 1.0, 2.0)
+    k = 20
+    limit = (v_step[k] + v_step[k + 1]) / 2
+    plain = measure(vectors, "rapp", F0, T0, STEP, WINDOW, first_dbm=-25.0)
+    fig = measure(vectors, "rapp", F0, T0, STEP, WINDOW, first_dbm=-25.0, vlimit=limit)
+    assert fig["pin_vlimit_dbm"] == pytest.approx(-25.0 + k, abs=0.01)
+    assert fig["vmax_vlimit_v"] == pytest.approx(v_step[k], abs=2e-3)
+    assert {n: fig[n] for n in plain} == plain
+
+
+@pytest.mark.parametrize("vmax, index", [([1.0, 1.2, 1.4, 2.0], 2), ([1.0, 1.2, 2.0, 1.1], 1),
+                                         ([1.4, 1.0, 1.6, 1.2], 1)])
+def test_greatest_within_stops_at_the_first_step_over(vmax, index):
+    """A step back within the limit after one over it does not count (an absolute maximum holds below it)."""
+    assert greatest_within(vmax, 1.5) == index
+
+
+@pytest.mark.parametrize("vmax, limit, message", [
+    ([1.6, 1.7, 1.8], 1.5, "already over"),
+    ([1.0, 1.2, 1.4], 1.5, "does not reach"),
+    ([1.0, float("nan"), 1.8], 1.5, "not usable"),
+    ([1.0, 1.2, 1.8], float("nan"), "not usable"),
+])
+def test_greatest_within_refuses_what_cannot_give_the_step(vmax, limit, message):
+    with pytest.raises(MeasureError, match=message):
+        greatest_within(vmax, limit)

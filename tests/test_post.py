@@ -111,6 +111,16 @@ def test_compress_prints_every_figure(compress_dir):
     assert fig["op1db_dbm"] == pytest.approx(7.84, abs=0.05)
 
 
+def test_compress_with_a_voltage_limit_prints_the_absolute_maximum_input(compress_dir):
+    """The Rapp bench's step at 0 dBm has vmax 1.25 + 0.9209 V, the one at +1 dBm 1.25 + 0.9464 V."""
+    code, fig, err = post(compress_dir, *COMPRESS_ARGS, "--vlimit", "2.18")
+    assert code == 0, err
+    assert fig["pin_vlimit_dbm"] == pytest.approx(0.0, abs=0.01)
+    assert fig["vmax_vlimit_v"] == pytest.approx(2.1709, abs=2e-3)
+    code, fig, err = post(compress_dir, *COMPRESS_ARGS, "--vlimit", "9")
+    assert code == 1 and not fig and "does not reach" in err
+
+
 def test_twotone_prints_every_figure(twotone_dir):
     code, fig, err = post(twotone_dir, "twotone", "--f1", "2.40e9", "--f2", "2.42e9", "--periods", "1")
     assert code == 0, err

@@ -15,7 +15,8 @@
 
 .param f0=2.45e9 ab=0.3
 Vsup vdd 0 dc {vdd}
-Iref vdd iref dc 100u
+.param iref=100u
+Iref vdd iref dc {iref}
 Riref iref 0 1meg
 Ciref iref 0 1p
 xcore rfin g vb vb d rfout vdd iref 0 slodrive_core
