@@ -512,7 +512,7 @@ foreach {nm w l x nets} {
 }
 foreach {nm w l x nets} {
     xrb  0.69 34.17 159.0 {vss vs}
-    xrt  0.69 25.62 199.0 {vs vdd}
+    xrt  0.69 20    201.5 {vs vdd}
     xrls 0.35 24.3  230.5 {xg x}
     xrg  0.35 29    260.5 {xg vss}
     xrc  0.69 15.55 295.5 {vd vfc}
