@@ -194,3 +194,19 @@ it. "Row" means a row of ``signoff/slodrive.toml`` (with the locked limits it in
        Rls; Cls 30 x 30, Cc 12 x 12 (design note N20); the locked row ``zbias_mismatch`` at every
        corner; the phase-margin budget then missed on the extracted core (design note N21)
      - row ``zbias_mismatch``; ``make mismatch`` (doc/runs/mismatch.txt)
+   * - R24
+     - the device-voltage row sees one step at one reference current
+     - at ff_cold with iref 120 uA, M2's Vds at the 1 dB step 2.018 V (project limit 1.95 V)
+     - high
+     - the reference's range stated (80-120 uA, an untrimmed on-chip reference) and the benches'
+       reference a parameter (``.param iref``); vcas's divider Rt from L 25.62 to 20 um, s1 0.11 V
+       higher (design note N-V1); the absolute-maximum input from the compress post's ``--vlimit``
+       (doc/datasheet.md)
+     - rows ``device_voltage`` (100 uA, every corner) and ``device_voltage_iref`` (120 uA, ff_cold)
+   * - R28
+     - the model fault aims at the one figure no slip can reach
+     - no stable slip moves the model's IMD3 asymmetry past 0.015 dB against 1 dB (design note N26)
+     - medium
+     - the model's OP1dB held at ss_hot, the corner of least OP1dB, to the specification's 4 dBm;
+       the slip Ld written 0.55n for 5.5n moves it to -8.71 dBm
+     - row ``model_op1db``; [[fault]] ``ld_decimal_slip`` (``tests/faults/ld_decimal_slip.patch``)

@@ -8,7 +8,8 @@
 *   rfin   RF input, 50 ohm side of Cin        rfout  RF output, 50 ohm side of Cout
 *   g      M1's gate (Lg's hot end)            d      M2's drain (Ld's hot end)
 *   vb     gate-bias node, held by the FVF     vbf    the FVF's output (MF's source)
-*   vdd    supply                              iref   100 uA reference current, flowing in
+*   vdd    supply                              iref   reference current, flowing in: 100 uA,
+*                                                     80-120 uA accepted (untrimmed on-chip reference)
 *   vss    ground
 .subckt slodrive_core rfin g vb vbf d rfout vdd iref vss
 * the gain stage: M1 (gate g, source vss), M2 (gate vcas, drain d), Rq from g to vb

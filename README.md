@@ -22,7 +22,7 @@ lower third-order products stay equal over tone spacing. The bias has no trim.
         cascoded), X divided by Rls:Rg onto the shunt MS, vcas from an M2 replica with a
         vdd-tracking offset, power-down
                          ▲
-                        iref (100 uA from the chip's reference)
+                        iref (100 uA from the chip's reference; 80-120 uA accepted)
 ```
 
 The drawn core (`layout/slodrive_core.tcl`, Magic; `doc/slodrive_core_layout.png`), 536 x 333 um,
@@ -93,8 +93,27 @@ The drawn core (`signoff run signoff/slodrive_core.toml` in the same CI run): ze
 KLayout's deck and Magic's full rules, an LVS match, area 178,274 um^2 (536.0 x 332.6 um; plan
 0.15 mm^2, design note N23), the layout fault caught by LVS: SIGNOFF PASS. `signoff run
 signoff/slodrive.toml` ended SIGNOFF OPEN then with only the two model rows open; at ba10893 it ends
-SIGNOFF PASS, every row met and its circuit fault caught. The model fault is not built
-(`signoff/pending`, design note N26).
+SIGNOFF PASS, every row met and its circuit fault caught.
+
+Issue 12 (the reference's range, the model fault, the amplifier's symbol), figures from `signoff sim`
+on the extracted core at commits dd38479 and 1eb2412 (2026-12-24), not yet from a CI run; the table
+above is from the design before vcas's divider changed:
+- The reference current: 100 uA nominal, **80-120 uA accepted** (an untrimmed on-chip reference);
+  the benches' reference is the parameter `iref` (`.param iref=100u` in `benches/supply.inc`). With
+  120 uA M2's device voltage at the 1 dB step was 2.0185 V at ff_cold (limit 1.95 V): Rt of vcas's
+  divider from L 25.62 to 20 um lifts s1 by 0.11 V (design note N-V1), and the new project row
+  device_voltage_iref (120 uA, ff_cold) reads 1.862 V. OP1dB rose to 7.07 dBm at ss_hot (6.03) and
+  8.71 dBm at tt; K 1.557 at ff_cold (1.613), the bias loop's margin 56.78 deg (57.04); the other rows
+  moved little (doc/datasheet.md, "Reference range and absolute-maximum input").
+- Absolute-maximum input: **-5 dBm** available at 2.45 GHz, the greatest 1 dB step whose device
+  voltage stays within 1.95 V at ff_cold with 120 uA (1.938 V there); at tt the voltage stays within
+  1.95 V to the deck's last step, +3 dBm (1.947 V). The compress post prints it with `--vlimit V`.
+- The model fault (design review R28): the project row model_op1db holds the model's OP1dB to 4 dBm
+  at ss_hot (7.01 dBm); the slip Ld written 0.55n for 5.5n (`tests/faults/ld_decimal_slip.patch`)
+  takes it to -8.71 dBm on a patched clone. fault-model has left `signoff/pending`.
+- The whole amplifier's xschem symbol `xschem/slodrive.sym`: an instance netlists to `slodrive` and
+  includes `build/netlist/slodrive.spice`, its SPICE level in one file (`make netlist`);
+  `tests/test_symbol.py` checks it with xschem.
 
 Recorded runs outside CI, in `doc/runs/` (each with its generating line):
 - `make crossings` (eleven crossings of process, supply, temperature and passives, extracted core,

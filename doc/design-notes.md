@@ -339,3 +339,30 @@ the source from here on.
 - Cause: the command runs the compress deck itself; signoff renames an inner probe x1.n to the flat
   net x1_n in the decks it runs, but not in a command's.
 - Fix: the model renames xcore.A.B to xcore.A_B where the corner's cells hold the flat net A_B.
+
+## Issue 12: the device voltage over the reference's range, the model fault, the amplifier's symbol
+
+### N-V1. M2's device voltage passed 1.95 V with the reference at the top of its range (design review R24)
+- What failed: with iref at 120 uA (the top of an untrimmed on-chip reference's 100 uA +- 20 %),
+  M2's |Vds| over the 1 dB step at ff_cold was 2.0185 V against the project's 1.95 V (`signoff sim
+  signoff/slodrive.toml compress --corner ff_cold --at iref=120u`, extracted core, commit 8e7b563;
+  1.9865 V on the schematic). The deck's reference had been fixed at 100 uA.
+- Cause: two things move the same way. The stage current follows iref (replica mirror), so the
+  swing at a given input and the 1 dB step rise with it. And vcas's divider takes a net 0.6 iref out
+  of its node vs (MN2 sinks 3 iref, MP3 feeds 2.4 iref through MC), so vcas, and s1 with it, falls
+  58 mV from 100 to 120 uA at ff_cold (schematic: 1.566 to 1.508 V); M2's Vds peaks where d is at
+  its top and s1 at its bottom.
+- Attempts (schematic, scratch netlists with Rt's length changed, 2026-12-24; device voltage at
+  ff_cold 120 uA / OP1dB at ss_hot 100 uA): Rt L 25.62 (as built) 1.987 V / 5.51 dBm; L 22 1.916 /
+  6.41; L 21 1.896 / -; L 20 1.877 / 6.75; L 19 1.859 / 6.89. Raising s1 also raises OP1dB at ss_hot,
+  where M1's knee, not M2's, sets the compression. The limit is MP3, which feeds MC from vdd: at
+  ss_hot with L 19 its Vsd is 0.232 V against a Vdsat of 0.242 V (triode); with L 20, 0.247 V against
+  0.242 V at 100 uA, and 0.200 V against 0.219 V at 80 uA, where vcas is highest. In triode MP3's
+  current falls and vcas falls with it, so the error limits itself; the stage current, set by the
+  replica, does not move (16.50 mA at ss_hot either way).
+- Fix: Rt from L 25.62 to 20 um (about 12.6 to 9.8 kohm): vs = 0.63 vdd - 6.2 kohm x 0.6 iref, s1
+  0.11 V higher at every corner (0.52 V at ss_hot, 0.65 V at tt, 0.78 V at ff_cold, schematic,
+  100 uA). In the layout only Rt's line changed; it moved 2.5 um right, because its vdd drop at the
+  shorter length would have touched the pg and r drops (the script's check stopped it). Extracted
+  (commit dd38479): device voltage 1.862 V at ff_cold with 120 uA; the rows that the change can move
+  at their tight corners are in the issue's closing records (doc/datasheet.md, "Reference range").
