@@ -102,7 +102,8 @@ above is from the design before vcas's divider changed:
   the benches' reference is the parameter `iref` (`.param iref=100u` in `benches/supply.inc`). With
   120 uA M2's device voltage at the 1 dB step was 2.0185 V at ff_cold (limit 1.95 V): Rt of vcas's
   divider from L 25.62 to 20 um lifts s1 by 0.11 V (design note N-V1), and the new project row
-  device_voltage_iref (120 uA, ff_cold) reads 1.862 V. OP1dB rose to 7.07 dBm at ss_hot (6.03) and
+  device_voltage_iref (120 uA, ff_cold) reads 1.862 V (1.738 V with 100 uA, 1.841 V before;
+  1.570 V with 80 uA). OP1dB rose to 7.07 dBm at ss_hot (6.03) and
   8.71 dBm at tt; K 1.557 at ff_cold (1.613), the bias loop's margin 56.78 deg (57.04); the other rows
   moved little (doc/datasheet.md, "Reference range and absolute-maximum input").
 - Absolute-maximum input: **-5 dBm** available at 2.45 GHz, the greatest 1 dB step whose device

@@ -105,8 +105,8 @@ The absolute-maximum input is the greatest input step of the compress deck (1 dB
 | corner | iref | OP1dB (dBm) | device voltage at the 1 dB step (V) | absolute-maximum input (dBm available) | device voltage there (V) |
 |---|---|---|---|---|---|
 | ff_cold | 120 uA | 10.07 | 1.862 | **-5.0** (the -4 dBm step gives 1.973 V) | 1.938 |
-| ff_cold | 100 uA | FFC100OP | FFC100V | FFC100AM | FFC100AV |
-| ff_cold | 80 uA | FFC80OP | FFC80V | FFC80AM | FFC80AV |
+| ff_cold | 100 uA | 9.24 | 1.738 | -2.0 | 1.935 |
+| ff_cold | 80 uA | 8.30 | 1.570 | +1.0 | 1.945 |
 | ss_hot | 120 uA | 7.01 | 1.672 | - | - |
 | ss_hot | 100 uA | 7.07 | 1.583 | - | - |
 | tt | 100 uA | 8.71 | 1.662 | at least +3 (the deck's last step) | 1.947 at +3 dBm |

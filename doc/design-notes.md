@@ -364,5 +364,7 @@ the source from here on.
   0.11 V higher at every corner (0.52 V at ss_hot, 0.65 V at tt, 0.78 V at ff_cold, schematic,
   100 uA). In the layout only Rt's line changed; it moved 2.5 um right, because its vdd drop at the
   shorter length would have touched the pg and r drops (the script's check stopped it). Extracted
-  (commit dd38479): device voltage 1.862 V at ff_cold with 120 uA; the rows that the change can move
-  at their tight corners are in the issue's closing records (doc/datasheet.md, "Reference range").
+  (commit dd38479, `signoff sim ... compress --corner ff_cold --at iref=I`): device voltage 1.862 V
+  at ff_cold with 120 uA, 1.738 V with 100 uA (1.841 V before), 1.570 V with 80 uA; OP1dB 7.07 dBm at
+  ss_hot (6.03 dBm before). The other rows that the change can move, re-run at their tight corners,
+  are in doc/datasheet.md ("Reference range and absolute-maximum input").
