@@ -186,7 +186,7 @@ rc-extraction: netlist layout venv
 layout-png: layout
 	$(or $(PYTHON_EXE),python3) layout/plot_layout.py build/layout/slodrive_core.gds doc/slodrive_core_layout.png
 
-pytest: venv
+pytest: venv netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist layout venv
