@@ -105,19 +105,21 @@ C {devices/vdd.sym} 1050 370 0 0 {name=l17 lab=vdd global=false}
 N 1030 400 1010 400 {lab=vss}
 C {devices/gnd.sym} 1010 400 0 0 {name=l18 lab=vss global=false}
 T {about 9.8 kohm (W=0.69, a
-drawable width, as Rb); L 25.62 before:
-s1 now 0.11 V higher, so that M2's
-device voltage at the 1 dB step holds
-1.95 V at ff_cold with iref 120 uA
-(the offset falls 74 mV per +20 uA)} 1165 355 0 0 0.15 0.15 {}
+drawable width, as Rb); L 25.62
+before: s1 now 0.11 V higher,
+so that M2's device voltage at
+the 1 dB step holds 1.95 V at
+ff_cold with iref 120 uA (vs
+falls 74 mV per +20 uA)} 1165 345 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 1050 560 0 0 {name=Rb W=0.69 L=34.17 model=res_high_po spiceprefix=X mult=1}
 C {devices/gnd.sym} 1050 590 0 0 {name=l19 lab=vss global=false}
 N 1030 560 1010 560 {lab=vss}
 C {devices/gnd.sym} 1010 560 0 0 {name=l20 lab=vss global=false}
 T {about 16.6 kohm (W=0.69); vs =
-0.63 vdd - 6.2 kohm x 0.6 iref: s1
-0.52 V at ss_hot, 0.65 at tt, 0.78
-at ff_cold (iref 100 uA, schematic)} 1165 545 0 0 0.15 0.15 {}
+0.63 vdd - 6.2 kohm x 0.6 iref:
+s1 0.52 V at ss_hot, 0.65 at
+tt, 0.78 at ff_cold (100 uA,
+schematic)} 1165 545 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 760 0 0 {name=MN2 L=2 W=60 nf=12 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 T {12 fingers: 300 uA sink at vs,
 the negative offset of the
