@@ -124,7 +124,9 @@ loop phase margin 56.78 deg at ff_cold (57.04 before); gate-bias impedance 15.55
 of 30 mismatch samples 15.91 ohm; startup 0.537 us and switch-off 0.187 us at ss_hot; gain 16.69 dB
 and pdc 29.93 mW at tt; OP1dB 8.71 dBm at tt (PAE 21.36 %) and 7.07 dBm at ss_hot (6.03 before);
 core_idd 16.41-16.87 mA (`signoff run signoff/slodrive_core.toml`: SIGNOFF PASS, DRC clean, LVS
-match). The model at ss_hot: OP1dB 7.01 dBm, IMD3 asymmetry 0.0525 dB.
+match). The model at ss_hot: OP1dB 7.01 dBm, IMD3 asymmetry 0.0525 dB. At the other corners (same
+runs): K 1.787 at tt, 1.712 at ss_cold, 1.688 at ff_hot (S21 16.68, 17.15, 16.69 dB; S11 -13.51,
+-11.52, -13.51 dB); bias loop 60.86 deg at tt, 69.85 at ss_cold, 65.31 at ff_hot.
 
 ## Model
 
