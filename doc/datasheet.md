@@ -96,7 +96,7 @@ s1, which fall as iref rises, because vcas's divider takes a net 0.6 iref out of
 note N-V1). Both raise M2's device voltage at the top of the range. The project row device_voltage
 holds 1.95 V at 100 uA at every corner; device_voltage_iref holds it with 120 uA at ff_cold, where
 the voltage peaks (highest supply, fast devices, cold). Before this issue's change of Rt (L 25.62 to
-20 um, s1 0.11 V higher), ff_cold with 120 uA gave 2.0185 V (extracted, commit 8e7b563).
+20 um, s1 0.11 V higher), ff_cold with 120 uA gave 2.0185 V (extracted, the tree of commit 2d31137).
 
 The absolute-maximum input is the greatest input step of the compress deck (1 dB steps of 20 ns,
 -25 to +3 dBm available) whose device voltage, and every lower step's, stays within 1.95 V

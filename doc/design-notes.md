@@ -345,7 +345,7 @@ the source from here on.
 ### N-V1. M2's device voltage passed 1.95 V with the reference at the top of its range (design review R24)
 - What failed: with iref at 120 uA (the top of an untrimmed on-chip reference's 100 uA +- 20 %),
   M2's |Vds| over the 1 dB step at ff_cold was 2.0185 V against the project's 1.95 V (`signoff sim
-  signoff/slodrive.toml compress --corner ff_cold --at iref=120u`, extracted core, commit 8e7b563;
+  signoff/slodrive.toml compress --corner ff_cold --at iref=120u`, extracted core, the tree of commit 2d31137;
   1.9865 V on the schematic). The deck's reference had been fixed at 100 uA.
 - Cause: two things move the same way. The stage current follows iref (replica mirror), so the
   swing at a given input and the 1 dB step rise with it. And vcas's divider takes a net 0.6 iref out
