@@ -109,6 +109,7 @@ The absolute-maximum input is the greatest input step of the compress deck (1 dB
 | ff_cold | 80 uA | 8.30 | 1.570 | +1.0 | 1.945 |
 | ss_hot | 120 uA | 7.01 | 1.672 | - | - |
 | ss_hot | 100 uA | 7.07 | 1.583 | - | - |
+| ss_hot | 80 uA | 6.46 | 1.473 | - | - |
 | tt | 100 uA | 8.71 | 1.662 | at least +3 (the deck's last step) | 1.947 at +3 dBm |
 
 (`signoff sim signoff/slodrive.toml compress --corner C --at iref=I`, extracted core, commit dd38479,
@@ -127,6 +128,13 @@ core_idd 16.41-16.87 mA (`signoff run signoff/slodrive_core.toml`: SIGNOFF PASS,
 match). The model at ss_hot: OP1dB 7.01 dBm, IMD3 asymmetry 0.0525 dB. At the other corners (same
 runs): K 1.787 at tt, 1.712 at ss_cold, 1.688 at ff_hot (S21 16.68, 17.15, 16.69 dB; S11 -13.51,
 -11.52, -13.51 dB); bias loop 60.86 deg at tt, 69.85 at ss_cold, 65.31 at ff_hot.
+
+The other rows at the reference's ends, where each is tight (extracted, `signoff sim ... --at
+iref=I`, the tree of commit 72e90db, 2026-12-24; no row runs them): with 80 uA at ss_hot, S21
+14.81 dB, S11 -11.50 dB, K 1.957, gate-bias impedance 15.52 ohm (worst mismatch sample 15.68 ohm),
+startup 0.585 us, switch-off 0.185 us, OP1dB 6.46 dBm; with 120 uA at ff_cold, S21 18.26 dB, K 1.525,
+bias loop 56.50 deg (56.93 deg with 80 uA); with 120 uA at tt, pdc 35.61 mW (19.79 mA) and gain
+17.02 dB. Every limit holds over the range.
 
 ## Model
 
