@@ -134,7 +134,7 @@ iref=I`, the tree of commit 72e90db, 2026-12-24; no row runs them): with 80 uA a
 14.81 dB, S11 -11.50 dB, K 1.957, gate-bias impedance 15.52 ohm (worst mismatch sample 15.68 ohm),
 startup 0.585 us, switch-off 0.185 us, OP1dB 6.46 dBm; with 120 uA at ff_cold, S21 18.26 dB, K 1.525,
 bias loop 56.50 deg (56.93 deg with 80 uA); with 120 uA at tt, pdc 35.61 mW (19.79 mA) and gain
-17.02 dB. Every limit holds over the range.
+17.02 dB. Each of these meets its limit.
 
 ## Model
 
