@@ -3,14 +3,19 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/slodrive_core.tcl
 # Every device comes from the kit's generators (sky130::*); this script places them and writes the
 # straight metal and vias between them. It writes build/layout/slodrive_core.mag (with the generated
-# device cells beside it) and build/layout/slodrive_core.gds; neither is committed.
+# device cells beside it), build/layout/slodrive_core.gds, the LEF abstract
+# build/layout/slodrive_core.lef and build/layout/lod.txt (the gain array's sa, sb, sd as drawn);
+# none is committed.
 #
-# Floor plan (um, origin at the lower left):
+# Floor plan (um, origin at the lower left; 536 x 332.6):
 #   y   0-167   Cvb (10 x 5 stacked units) and Cr (5 x 5), their signal bars on top
 #   y 172-183   lower row: NMOS mirror (L = 2), MS, MC, Mpd, the long poly resistors lying flat
 #   y 184-202   the channel: one met2 track a net; each terminal drops to its track on met3
-#   y 203-222   upper row: Rq, the gain array (M1, M2 with the replica MR, MRC inside), natives,
+#   y 203-222   upper row: Rq, the gain array (x 38-115: M1 with the replica MR abutted in its
+#               diffusion, M2 with MRC in line; every finger contacted at both ends), natives,
 #               PMOS mirror, Rd
+#   y 205-223   on met5 over the upper row: g's feed (x 31-81) and vcas's strap from the M2 rows
+#               to Ccas (x 40-441), which comes down into Ccas's signal bar at x 431-441
 #   y 224-330   Cin, Cout, the small MIMs, and the stacks Cd, Cvdd, Ccas, their signal bars below
 # rfin enters at the left edge (Cin), rfout leaves at the right edge (from Cout along the top).
 
@@ -61,16 +66,25 @@ proc place {gen name x y args} {
 # Geometry of the generated cell: S/D columns 0.23 um wide on met1, pitch l + 0.29 (0.48 at
 # L = 0.15, where the generator alternates the gate contacts), column 0 centred 0.145 um in
 # (0.325 for PMOS, inside its n-well).
+# With both = 1 (the gain array) every finger is contacted at both ends: the generator's own keys
+# min_allc (the length below which it alternates the contacts) and min_effl (the pitch it stretches
+# to) give a pitch of 0.54 um at L = 0.15, where two 0.33 um poly heads keep 0.21 um apart.
+# gs = n: no end strap (a device abutted between two others).
 array set MOS {}
-proc mos {name type w l nf x y {gs l}} {
+proc mos {name type w l nf x y {gs l} {both 0}} {
     global MOS
     switch $type {
         n   {set gen sky130_fd_pr__nfet_01v8;     set c0 0.145; set cy 0.44; set h [expr {$w + 0.88}]}
         nat {set gen sky130_fd_pr__nfet_03v3_nvt; set c0 0.145; set cy 0.44; set h [expr {$w + 0.88}]}
         p   {set gen sky130_fd_pr__pfet_01v8;     set c0 0.325; set cy 0.50; set h [expr {$w + 1.00}]}
     }
-    set pitch [expr {$l < 0.2 ? 0.48 : $l + 0.29}]
-    place $gen $name $x $y w $w l $l nf $nf guard 0
+    if {$both && $l < 0.2} {
+        set pitch 0.54
+        place $gen $name $x $y w $w l $l nf $nf guard 0 min_allc 0.1 min_effl 0.25
+    } else {
+        set pitch [expr {$l < 0.2 ? 0.48 : $l + 0.29}]
+        place $gen $name $x $y w $w l $l nf $nf guard 0
+    }
     set xl [expr {$x + $c0 - 0.115}]
     set xr [expr {$x + $c0 + $nf*$pitch + 0.115}]
     set ym [expr {$y + $h/2.0}]
@@ -89,15 +103,18 @@ proc mos {name type w l nf x y {gs l}} {
     set bb0 [expr {$y - 0.15}]; set bb1 [expr {$y + 0.29}]
     set tb0 [expr {$y + $h - 0.29}]; set tb1 [expr {$y + $h + 0.15}]
     if {$gs eq "l"} { set sx0 [expr {$xl - 0.5}]; set sx1 [expr {$xl - 0.2}]; set gx0 $sx0
-    } else { set sx0 [expr {$xr + 0.2}]; set sx1 [expr {$xr + 0.5}]; set gx1 $sx1 }
+    } elseif {$gs eq "r"} { set sx0 [expr {$xr + 0.2}]; set sx1 [expr {$xr + 0.5}]; set gx1 $sx1
+    } else { set sx0 [expr {($xl + $xr)/2 - 0.15}]; set sx1 [expr {$sx0 + 0.3}] }
     R metal1 $gx0 $bb0 $gx1 $bb1
     R metal1 $gx0 $tb0 $gx1 $tb1
-    R metal1 $sx0 $bb0 $sx1 $tb1
+    if {$gs ne "n"} { R metal1 $sx0 $bb0 $sx1 $tb1 }
     set MOS($name) [dict create x0 $xl x1 $xr y0 $y y1 [expr {$y+$h}] ym $ym \
         s [list [expr {($ylo + $ym - 0.15)/2}]] d [list [expr {($yhi + $ym + 0.15)/2}]] \
         gx [expr {($sx0+$sx1)/2}] gb [expr {($bb0+$bb1)/2}] gt [expr {($tb0+$tb1)/2}] \
         gbo [expr {$bb0-0.05}] gto [expr {$tb1+0.05}] \
-        bar [list $bb0 $bb1 $tb0 $tb1]]
+        bar [list $bb0 $bb1 $tb0 $tb1] nf $nf pitch $pitch \
+        dx0 [expr {$x + $c0 - 0.145}] dx1 [expr {$x + $c0 + $nf*$pitch + 0.145}] \
+        ge0 [expr {$x + $c0 + ($pitch - $l)/2}] ge1 [expr {$x + $c0 + $nf*$pitch - ($pitch - $l)/2}] sd [expr {$pitch - $l}]]
     return [expr {$xr + 0.5}]
 }
 proc mget {name key} { global MOS; return [dict get $MOS($name) $key] }
@@ -217,7 +234,7 @@ proc drop {net x y {from m2} {w 0.46}} {
     set a [expr {min($y, $yt) - 0.24}]; set b [expr {max($y, $yt) + 0.24}]
     foreach d $DROPS {
         lassign $d n2 x2 a2 b2 w2
-        if {abs($x - $x2) < 0.34 + ($w + $w2)/2 && $a < $b2 + 0.3 && $a2 < $b + 0.3} {
+        if {$n2 ne $net && abs($x - $x2) < 0.34 + ($w + $w2)/2 && $a < $b2 + 0.3 && $a2 < $b + 0.3} {
             global CLASH
             lappend CLASH "drop $net at $x ($y) would touch drop $n2 at $x2"
         }
@@ -256,36 +273,52 @@ proc dummy_fill {dev y0 y1} {
 }
 
 # ================================================================= the gain array (upper row, left)
-# M1 (240/0.15, 2 um fingers) as M1a + M1b, 60 fingers each, with the replica MR (6 fingers) between
-# them; M2 (480/0.15) as two rows of M2a + M2b, with MRC (6 + 6 fingers) in line with MR. Same finger
-# width, L and orientation everywhere, so the replica sees M1/M2's gradient and temperature; a
-# dummy finger at each end of each row. Rows at y 207 (M1), 210.5, 214 (M2); straps on met3, a
-# 2.4 um period of vss (M1 source), s1 (M1 drain to M2 source) and d (M2 drain) straps; vss rail
-# (met4) below the array, d rail (met4) above it.
+# M1 (240/0.15, 2 um fingers) as M1a + M1b, 60 fingers each, with the replica MR (6 fingers) abutted
+# between them in one diffusion (their shared end columns are vss sources), so that MR's fingers lie
+# as deep in the diffusion as M1's (the kit's stress terms, design review R25); M2 (480/0.15) as two
+# rows of M2a + M2b, with MRC (6 + 6 fingers) in line with MR (MRC shares no net with M2, so it stays
+# an island 0.31 um from M2's diffusion). Same finger width, L, both-end gate contacts and orientation
+# everywhere, so the replica sees M1/M2's gradient and temperature; a dummy finger at each end of
+# each row. Rows at y 207 (M1), 210.5, 214 (M2); straps on met3, a 2.4 um period of vss (M1 source),
+# s1 (M1 drain to M2 source) and d (M2 drain) straps; vss rail (met4) below the array, d rail (met4)
+# above it; g on a met4 strip over M1 fed from Cin on met4 and at its middle on met5; vcas on a met4
+# strip over the M2 rows and a met5 strap to Ccas.
 set ya 207.0; set yb 210.5; set yc 214.0
-set xA 41.6
+set xA 41.6; set P 0.54
+set xMR  [expr {$xA + 60*$P}]
+set xM1b [expr {$xMR + 6*$P}]
+set xM2a [expr {$xA - 0.6}]
+set xM2b [expr {$xM1b + 0.6}]
+set xDL  [expr {$xA - 2.6}]
+set xDR  [expr {$xM2b + 60*$P + 1.3}]
 foreach {row y} [list 1 $ya 2 $yb 3 $yc] {
-    mos dl$row n 2 0.15 1 [expr {$xA-2.0}] $y l
+    mos dl$row n 2 0.15 1 $xDL $y l
 }
-mos m1a  n 2 0.15 60 $xA $ya l
-mos xmr  n 2 0.15 6 [expr {$xA+30.4}] $ya l
-mos m1b  n 2 0.15 60 [expr {$xA+34.6}] $ya r
+mos m1a  n 2 0.15 60 $xA $ya l 1
+mos xmr  n 2 0.15 6 $xMR $ya n 1
+mos m1b  n 2 0.15 60 $xM1b $ya r 1
+# the drain buses (s1 and rs) stop short of the shared vss columns
+foreach {left right} {m1a xmr xmr m1b} {
+    set xc [expr {[mget $left x1] - 0.115}]
+    box values [expr {$xc - 0.3}]um [expr {[mget $left ym] + 0.1}]um [expr {$xc + 0.3}]um [expr {[mget $left y1] - 0.3}]um
+    erase metal2
+}
 foreach {row y} [list 2 $yb 3 $yc] {
-    mos m2a$row  n 2 0.15 60 $xA $y r
-    mos mrc$row  n 2 0.15 6 [expr {$xA+30.4}] $y r
-    mos m2b$row  n 2 0.15 60 [expr {$xA+34.6}] $y r
+    mos m2a$row  n 2 0.15 60 $xM2a $y n 1
+    mos mrc$row  n 2 0.15 6 $xMR $y n 1
+    mos m2b$row  n 2 0.15 60 $xM2b $y r 1
     # one gate (vcas) along the row: the three devices' bars joined across the gaps
     lassign [mget m2a$row bar] b0 b1 t0 t1
     R metal1 [mget m2a$row x1] $b0 [expr {[mget m2b$row x0]+0.5}] $b1
     R metal1 [mget m2a$row x1] $t0 [expr {[mget m2b$row x0]+0.5}] $t1
 }
 foreach {row y} [list 1 $ya 2 $yb 3 $yc] {
-    mos dr$row n 2 0.15 1 [expr {$xA+65.0}] $y r
+    mos dr$row n 2 0.15 1 $xDR $y r
 }
 # the two M2 rows' gate straps joined (vcas)
 R metal1 [expr {[mget m2b2 gx]-0.15}] [lindex [mget m2b2 bar] 3] [expr {[mget m2b2 gx]+0.15}] [lindex [mget m2b3 bar] 0]
 # substrate tap under the array and the vss rail (met4) under that
-set xa0 [expr {$xA - 3.2}]; set xa1 [expr {$xA + 67.4}]
+set xa0 [expr {$xA - 3.8}]; set xa1 [expr {$xDR + 2.4}]
 tap p $xa0 $xa1 206.0
 # (6.6 um tall, over the channel's upper tracks: the stage's return current runs along it)
 R metal4 [expr {$xa0-1.0}] 200.0 [expr {$xa1+1.0}] 206.6
@@ -303,11 +336,10 @@ foreach dev {m1a m1b} {
         V via1 $x $gy
     }
 }
-# and under M1's bottom gate bars (the fingers contacted there, every other one at L = 0.15): one bus
-# for M1a, fed with the top one from the left end, one for M1b, fed from its right strap; MR's gate
-# (vbr) stays between them
+# and under M1's bottom gate bars: one bus for M1a, fed with the top one from the left end, one for
+# M1b, fed from its right strap; MR's gate (vbr) stays between them
 lassign [mget m1a bar] bb0 bb1
-R metal2 31.0 $bb0 [expr {[mget xmr gx] - 0.85}] $bb1
+R metal2 31.0 $bb0 [expr {[mget xmr x0] + 0.1}] $bb1
 R metal2 31.0 $bb0 33.0 $gb1
 R metal2 [expr {[mget m1b x0] - 0.2}] $bb0 [expr {[mget m1b gx] + 0.24}] $bb1
 V via1 [mget m1b gx] [mget m1b gb]
@@ -316,13 +348,30 @@ foreach dev {m1a m1b} {
         V via1 $x [mget $dev gb]
     }
 }
+# vcas: a met2 bus over the M2 rows' facing gate bars (row 2 top, row 3 bottom) and one over row
+# 3's top bar, each with a via1 every 1 um (every finger is contacted at both ends, so the row 2
+# bottom bar is fed through the poly and the end strap)
+lassign [mget m2a2 bar] - - v0 -
+lassign [mget m2a3 bar] - v1 w0 w1
+set vx0 [expr {[mget m2a2 x0] + 0.1}]; set vx1 [expr {[mget m2b2 x1] + 0.3}]
+R metal2 $vx0 $v0 $vx1 $v1
+R metal2 $vx0 $w0 $vx1 $w1
+set vy [expr {($v0 + $v1)/2}]
+for {set x [expr {$vx0 + 0.4}]} {$x < $vx1 - 0.3} {set x [expr {$x + 1.0}]} {
+    V via1 $x [expr {$v0 + 0.22}]
+    V via1 $x [expr {$v1 - 0.22}]
+    V via1 $x [expr {($w0 + $w1)/2}]
+}
 # d rail above the array
 R metal4 [expr {$xa0-1.0}] 218.0 [expr {$xa1+1.0}] 221.0
-# straps: per 2.4 um of M1/M2, vss (M1 S bus down to the rail), s1 (M1 D, M2 S buses), d (M2 D buses up)
+# straps: per 2.4 um of M1/M2, vss (M1 S bus down to the rail), s1 (M1 D, M2 S buses), d (M2 D buses
+# up); between two periods the g and vcas buses rise to their met4 strips (via2-via3 stacks)
+set VSS_X {}
 proc straps {xs xe} {
-    global ya yb yc
+    global ya yb yc VSS_X gb0 gb1 vy
     for {set x [expr {$xs + 0.6}]} {$x + 1.6 < $xe - 0.3} {set x [expr {$x + 2.4}]} {
         set xv $x; set xs1 [expr {$x + 0.8}]; set xd [expr {$x + 1.6}]
+        lappend VSS_X $xv
         # vss
         set ys [lindex [mget m1a s] 0]
         R metal3 [expr {$xv-0.23}] 204.6 [expr {$xv+0.23}] [expr {$ys+0.24}]
@@ -335,15 +384,34 @@ proc straps {xs xe} {
         set y4 [lindex [mget m2a2 d] 0]; set y5 [lindex [mget m2a3 d] 0]
         R metal3 [expr {$xd-0.23}] [expr {$y4-0.24}] [expr {$xd+0.23}] 219.8
         V via2 $xd $y4 0.28 0.6; V via2 $xd $y5 0.28 0.6; V via3 $xd 219.5 0.32 0.8
+        # g (between s1 and the next s1) and vcas (above the vss strap)
+        VS 2 4 [expr {$x + 2.0}] [expr {($gb0 + $gb1)/2}]
+        VS 2 4 $xv $vy
     }
 }
 straps [mget m1a x0] [mget m1a x1]
 straps [mget m1b x0] [mget m1b x1]
 # s1 of the two halves joined on met4 across the replica column (via3 on the s1 straps)
 R metal4 [expr {[mget m1a x0]+1.0}] 211.4 [expr {[mget m1b x1]-1.0}] 212.0
-foreach x0 [list [mget m1a x0] [mget m1b x0]] {
-    for {set k 0} {$k < 12} {incr k} { V via3 [expr {$x0 + 1.4 + 2.4*$k}] 211.7 }
-}
+foreach xv $VSS_X { V via3 [expr {$xv + 0.8}] 211.7 }
+# g: a met4 strip over M1 (between the vss rail and the s1 link), down from Cin on met4 at the left,
+# and a met5 feed from there to the strip's middle through a via4 row
+R metal4 31.4 207.0 [expr {[mget m1b x1]-0.5}] 211.0
+R metal4 31.4 207.0 35.4 222.4
+set xgm [expr {([mget m1a x0] + [mget m1b x1])/2}]
+R metal5 31.4 205.4 [expr {$xgm + 6.0}] 211.0
+for {set x 32.4} {$x < 35.0} {set x [expr {$x + 2.0}]} { V via4 $x 209.0 1.18 1.18 }
+for {set x [expr {$xgm - 5.0}]} {$x < $xgm + 5.5} {set x [expr {$x + 2.0}]} { V via4 $x 209.0 1.18 1.18 }
+# vcas: a met4 strip over the M2 rows (between the s1 link and the d rail), a met5 sheet over it
+# with a via4 every 3 um, and the met5 strap on to Ccas's signal bar (about 330 um, 4.8 um wide over
+# the array and 16.8 um beyond it; design review R23: the single 0.5 um track left tens of ohms
+# between M2's gates and their decoupling)
+set vm0 [expr {[mget m2a2 x0] - 0.2}]; set vm1 [expr {[mget m2b2 x1] + 0.2}]
+R metal4 $vm0 212.4 $vm1 217.6
+R metal5 $vm0 212.6 441.0 217.4
+for {set x [expr {$vm0 + 1.0}]} {$x < $vm1 - 0.8} {set x [expr {$x + 3.0}]} { V via4 $x 215.0 1.18 1.18 }
+R metal5 [expr {$xa1 + 1.0}] 206.0 441.0 222.8
+R metal5 431.5 206.0 441.0 226.0
 # the replica column: MR source to vss, rs (MR D to MRC S), r (MRC D) down to the channel
 set xm [mget xmr x0]
 set ys [lindex [mget xmr s] 0]
@@ -352,10 +420,11 @@ V via2 [expr {$xm+0.6}] $ys; V via3 [expr {$xm+0.6}] 205.0
 set y1 [lindex [mget xmr d] 0]; set y2 [lindex [mget mrc2 s] 0]; set y3 [lindex [mget mrc3 s] 0]
 R metal3 [expr {$xm+1.17}] [expr {$y1-0.24}] [expr {$xm+1.63}] [expr {$y3+0.24}]
 foreach y [list $y1 $y2 $y3] { V via2 [expr {$xm+1.4}] $y }
-V via2 [expr {$xm+2.2}] [lindex [mget mrc2 d] 0]
-drop r [expr {$xm+2.2}] [lindex [mget mrc3 d] 0]
+V via2 [expr {$xm+3.05}] [lindex [mget mrc2 d] 0]
+drop r [expr {$xm+3.05}] [lindex [mget mrc3 d] 0]
 # MR's gate (vbr), the M2 rows' gate (vcas) and M1's gate (g)
-drop vbr [mget xmr gx] [expr {[mget xmr gb] - 0.15}] m1
+# (MR's gate drops between the rs strap and the r drop, clear of the lower row's drops)
+drop vbr [expr {$xm+2.15}] [expr {[mget xmr gb] - 0.15}] m1
 drop vcas [mget m2b2 gx] 210.45 m1
 # the array's vss rail down to the vss track
 drop vss [expr {$xa0+2.0}] 205.0 m3
@@ -405,25 +474,28 @@ R metal4 101.2 331.0 536.0 333.0
 
 # ================================================================= upper row: natives, PMOS, Rd
 set yu 205.5
+# (the gain array grew by 5 um with its 0.54 um finger pitch: the row right of it moves by dU)
+if {![info exists dU]} { set dU 5.0 }
 # natives (nfet_03v3_nvt, L 0.5, at most 100 um a device): MD, MF, MFb, MFC, MFCb in one row,
 # one thick-oxide native region, its own MV substrate tap below
-mos xmd   nat 8  0.5 1  113.0 $yu r
+mos xmd   nat 8  0.5 1  [expr {113.0+$dU}] $yu r
 lassign [diode xmd] xv yv
-mos xmf   nat 10 0.5 10 115.6 $yu l
-mos xmfb  nat 10 0.5 10 124.8 $yu l
-mos xmfc  nat 10 0.5 10 134.0 $yu l
-mos xmfcb nat 10 0.5 10 143.2 $yu l
-tap mvp 112.5 152.0 203.8
-mdrop xmd s vbf 0.115
+mos xmf   nat 10 0.5 10 [expr {115.6+$dU}] $yu l
+mos xmfb  nat 10 0.5 10 [expr {124.8+$dU}] $yu l
+mos xmfc  nat 10 0.5 10 [expr {134.0+$dU}] $yu l
+mos xmfcb nat 10 0.5 10 [expr {143.2+$dU}] $yu l
+tap mvp [expr {112.5+$dU}] [expr {152.0+$dU}] 203.8
+# (MD's source joins MF's source bus on met2; the drops' offsets keep clear of the lower row's)
+R metal2 [mget xmd x1] [expr {$yu + 0.44}] [mget xmf x0] [expr {$yu + 1.0}]
 drop vd $xv $yv
-foreach dev {xmf xmfb} { mdrop $dev g r 0 bo; mdrop $dev s vbf 0.55; mdrop $dev d m 1.4 }
-foreach dev {xmfc xmfcb} { mdrop $dev g vfc 0 bo; mdrop $dev s m 0.55; mdrop $dev d x 1.4 }
+foreach {dev ds dd} {xmf 2.0 2.85 xmfb 0.55 1.4} { mdrop $dev g r 0 bo; mdrop $dev s vbf $ds; mdrop $dev d m $dd }
+foreach {dev ds dd} {xmfc 0.55 1.4 xmfcb 0.55 6.87} { mdrop $dev g vfc 0 bo; mdrop $dev s m $ds; mdrop $dev d x $dd }
 # the native tap joins the array's vss rail on met1 (no LV tap inside the native region)
-R metal1 109.4 203.95 112.8 204.25
-VS 1 4 109.8 204.1
+R metal1 [expr {$xa1+0.5}] 203.95 [expr {112.8+$dU}] 204.25
+VS 1 4 [expr {$xa1+0.7}] 204.1
 # PMOS mirror (L 1, 10 um fingers): MP1 (Ir), MP3 (vcas), MP0 (the diode), MP4 (vfc) interdigitated
 # in one row with a dummy at each end; MP2 (L 0.5, 7 um fingers) in the same well with its dummies
-set x 156.0
+set x [expr {156.0+$dU}]
 set PROW {dpl 1 - mp1a 12 r mp3a 6 vcas mp0a 2 pg mp1b 13 r mp0b 3 pg mp3b 6 vcas mp1c 12 r mp4 1 vfc dpr 1 -}
 foreach {dev nf dn} $PROW {
     set x [mos x$dev p 10 1 $nf $x $yu l]
@@ -435,8 +507,8 @@ foreach {dev nf dn} {dp2l 1 - mp2 24 x dp2r 1 -} {
     set x [expr {$x + 0.56}]
 }
 set xpe $x
-R nwell 154.9 205.0 [expr {$xpe + 0.6}] 218.2
-tap n 156.0 [expr {$xpe - 0.3}] 216.9
+R nwell [expr {154.9+$dU}] 205.0 [expr {$xpe + 0.6}] 218.2
+tap n [expr {156.0+$dU}] [expr {$xpe - 0.3}] 216.9
 foreach {dev nf dn} [concat $PROW {dp2l 1 - mp2 24 x dp2r 1 -}] {
     if {$dn eq "-"} {
         # dummy: all on vdd, its met1 joined up to the n-well tap
@@ -611,8 +683,8 @@ proc pin {name layer x0 y0 x1 y1} {
 pin rfin metal3 0.0 232.0 1.0 236.0
 pin g metal1 32.6 215.0 34.2 216.0
 # vb and vbf side by side at the follower (MF's sources, MS's drain), where the level above joins them
-pin vb metal4 118.0 [expr {$TRK(vb)-0.8}] 119.0 [expr {$TRK(vb)+0.8}]
-pin vbf metal4 118.0 [expr {$TRK(vbf)-0.8}] 119.0 [expr {$TRK(vbf)+0.8}]
+pin vb metal4 [mget xmf x0] [expr {$TRK(vb)-0.8}] [expr {[mget xmf x0]+1.0}] [expr {$TRK(vb)+0.8}]
+pin vbf metal4 [mget xmf x0] [expr {$TRK(vbf)-0.8}] [expr {[mget xmf x0]+1.0}] [expr {$TRK(vbf)+0.8}]
 pin d metal4 [expr {$xa0}] 219.0 [expr {$xa0+1.0}] 220.0
 pin rfout metal4 535.0 331.0 536.0 333.0
 set xd [lindex $TX(vdd) 1]
@@ -622,11 +694,31 @@ pin iref metal2 [expr {$xi-0.3}] [expr {$TRK(iref)-0.25}] [expr {$xi+0.7}] [expr
 # vss on the gain array's rail, beside M1's sources
 pin vss metal4 70.0 201.0 71.0 202.0
 
+# ================================================================= the gain array's diffusion lengths
+# lod.txt: one line a MOS of the gain array with its stress (LOD) geometry as drawn, for the kit's
+# BSIM4 instance parameters sa, sb, sd; the dummies have no schematic device and are left out
+set f [open lod.txt w]
+puts $f "# The gain array's MOS as drawn in layout/slodrive_core.tcl, generated by 'make layout': do not edit."
+puts $f "# LAYOUTNAME SCHEMATIC_DEVICE nf sa sb sd, lengths in um: sa from the first gate's outer edge to the end"
+puts $f "# of its diffusion, sb the same at the last gate and the other end, sd between neighbouring gates."
+puts $f "# M1a, MR and M1b lie in one diffusion (row 1); M2a, MRC and M2b each in their own (rows 2 and 3)."
+puts $f "# The one-finger dummies at the row ends (every terminal on vss) have no schematic device: not listed."
+set row1 [list [mget m1a dx0] [mget m1b dx1]]
+foreach {dev sch} {m1a xcas.XM1 xmr xbias.XMR m1b xcas.XM1 m2a2 xcas.XM2 mrc2 xbias.XMRC m2b2 xcas.XM2
+                   m2a3 xcas.XM2 mrc3 xbias.XMRC m2b3 xcas.XM2} {
+    if {$dev in {m1a xmr m1b}} { lassign $row1 e0 e1 } else { set e0 [mget $dev dx0]; set e1 [mget $dev dx1] }
+    puts $f [format "%s %s %d %.3f %.3f %.3f" $dev $sch [mget $dev nf] \
+        [expr {[mget $dev ge0] - $e0}] [expr {$e1 - [mget $dev ge1]}] [mget $dev sd]]
+}
+close $f
+
 # ================================================================= write
 if {[info exists CLASH]} { error "[llength $CLASH] drops would touch:\n[join $CLASH \n]" }
 select top cell
-puts "slodrive_core: [llength $DROPS] drops; bbox [box values]"
+puts "slodrive_core: [llength $DROPS] drops; bbox [box values]; Rd ends at x $xr1"
 save slodrive_core
 writeall force
 gds write slodrive_core.gds
+# the LEF abstract for the integrator: size, pins on their metal, every other shape as obstruction
+lef write slodrive_core -hide
 quit -noprompt
