@@ -339,3 +339,71 @@ the source from here on.
 - Cause: the command runs the compress deck itself; signoff renames an inner probe x1.n to the flat
   net x1_n in the decks it runs, but not in a command's.
 - Fix: the model renames xcore.A.B to xcore.A_B where the corner's cells hold the flat net A_B.
+
+## Issue 12: the drawn core with its wiring's resistance (layout)
+
+### L1. K below 1 on the RC extraction at ff_cold: M2's gates sat some 100 ohm from Ccas
+- What failed: `signoff sim sweeps/rc.toml sparam --corner ff_cold` on the layout of a29bbab gave
+  k_min 0.962 (C only 1.613; design review R23).
+- Cause: vcas left the M2 rows by one drop at M2b's end strap and ran on the 0.5 um met2 track about
+  330 um to Ccas. Solving the RC netlist's vcas wiring with every Ccas terminal as one node and equal
+  current into each of M2's 240 gates (scratch numpy, /tmp) gave 105.5 ohm; the same ff_cold deck with
+  the vcas net's resistors scaled by 0.01 (scratch ngspice run of signoff's run.sp) gave k_min 3.44.
+- Fix (layout only): a met2 bus with a via1 every 1 um over the M2 rows' facing gate bars and one over
+  row 3's top bar, via2-via3 stacks from the bus to a 5.2 um met4 strip over the rows at every strap
+  period, a met5 sheet over the strip with a via4 every 3 um, and a met5 strap (16.8 um wide beyond the
+  array) to Ccas's signal bar. Then (commit 53dcbd2, same solve) 2.84 ohm from Ccas to M2's gates and
+  k_min 2.68 at ff_cold on the RC extraction.
+
+### L2. The generator alternates the gate contacts at L 0.15 um
+- What failed: at L 0.15 um the nfet generator contacts each finger at one end only, alternating
+  (542 ohm a finger in the RC extraction, 4.53 of the 7.46 ohm from g to M1's gates; design review R26).
+- Cause: `sky130::mos_draw` alternates below `min_allc` (0.26 um), where two 0.33 um poly heads do not
+  fit at the 0.48 um pitch.
+- Fix: the generator's own keys `min_allc 0.1 min_effl 0.25` for M1, M2, MR and MRC: both ends
+  contacted at a 0.54 um pitch (heads 0.21 um apart), DRC clean. The array grew by 5 um, so the row to
+  its right moved by 5 um; there the drop check stopped the script (eight drops of the natives would
+  have touched the lower row's). The natives' drops got their own offsets along their buses and MD's
+  source joins MF's source bus on met2 instead of dropping.
+
+### L3. First LVS after the redraw: vcas shorted to s1 and rs
+- What failed: `signoff extract signoff/slodrive_core.toml slodrive_core`: 22 nets against 24, vcas,
+  s1 and rs one net.
+- Cause: M2a and MRC kept their end straps (met1, right end) while the gaps between M2a, MRC and M2b
+  shrank to 0.31 um of diffusion spacing: each strap landed on the next device's first column.
+- Fix: no end strap on M2a and MRC (their gate bars are joined across the row already); M2b keeps
+  its strap, where vcas also drops to its track. LVS matched.
+
+### L4. Gate and source resistance: the targets are below what these fingers allow (not met)
+- What failed: on the RC extraction of commit 53dcbd2 (signoff's sparam run at ff_cold, the same
+  solve as L1: equal current into every finger, the port node grounded) g to M1's gates is 3.45 ohm
+  (target 2; was 7.46) and vss to M1's sources 0.94 ohm (target 0.4; was 0.96).
+- Cause: with the wiring's resistors (those of 20 ohm or less) shorted, the same solve still gives
+  2.26 ohm on g and 0.70 ohm on vss: Magic's model of a 2 um finger is about 271 ohm of poly and
+  contact between its two heads and its gate, and about 84 ohm of diffusion and licon to each source
+  column, over 120 fingers. The wiring adds about 1.2 ohm on g and 0.25 ohm on vss.
+- Not fixed here: reaching 2 ohm and 0.4 ohm asks for shorter fingers (1 um fingers, 240 of them,
+  halve the poly part and double the contacts) and a larger array; the targets stay the issue's.
+
+### L5. S21 on the RC extraction still 3.5 dB below C only (not met)
+- What failed: on the layout of commit 53dcbd2, S21's least over 2.40-2.50 GHz is 12.72 dB at tt and
+  11.01 dB at ss_hot on the RC extraction (`signoff sim sweeps/rc.toml sparam`, 2026-12-24) against
+  16.18 and 14.63 dB on the C-only one (`signoff sim signoff/slodrive.toml sparam`); the issue asks
+  for 1.0 dB. The redraw also cost the C-only stage: 16.55 to 16.18 dB at tt, K at ff_cold 1.613 to
+  1.443 (the 0.54 um pitch: longer S/D columns and buses, more drain coupling, design note N19).
+- Cause, by elimination (scratch ngspice runs of signoff's tt run.sp with one net's resistors scaled
+  by 0.01): vss +1.37 dB, rfout +0.46 dB, s1 +0.15 dB, g +0.12 dB, d +0.06 dB, rfin +0.01 dB. The vss
+  net's resistance (the source degeneration and the return between Cvb, Csn and M1's sources, of
+  which 0.70 ohm is in M1's own diffusion contacts, L4) is the largest part; the 2 um met4 rfout line
+  along the top edge (about 10 ohm) the second.
+- Not fixed here: shorter fingers (L4), a wider rfout line and a vss return that does not run through
+  the 6.6 um rail alone are the next steps.
+
+### L6. The gate-bias impedance on the RC extraction is still above 20 ohm at ss_hot (not met)
+- What failed: zbias at ss_hot on the RC extraction of commit 53dcbd2 is 21.47 ohm (`signoff sim
+  sweeps/rc.toml zbias --corner ss_hot`, 2026-12-24; 21.57 ohm before the redraw, design note N23;
+  limit 25, the issue's target 20).
+- Cause: the redraw lowered g's wiring (7.46 to 3.45 ohm from the g pin to M1's gates) but left the
+  vb and vbf path from the follower to Rq and Lg's cold end as it was (design note N22's met4 straps
+  over 0.5 um tracks); what remains of the 21.5 ohm was not split by net here.
+- Not fixed here: the same elimination as L5 on the zbias deck is the next step.
