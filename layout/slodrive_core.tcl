@@ -469,8 +469,15 @@ mim1 csn 10 70.0 263.0
 R metal4 81.1 258.5 82.1 263.5
 V via3 81.6 259.0 0.6 0.6
 # rfout: from Cout's bottom-plate contact strip up and along the top edge to the right edge
-R metal4 101.2 240.0 102.2 333.0
-R metal4 101.2 331.0 536.0 333.0
+# (met4 5 um wide along the top, clear of the stacks' vss pads at y 327.6, with met5 over it and a
+# via4 every 10 um, and 4.8 um wide up from Cout: an RC extraction gave some 15 ohm in the 2 um and
+# 1 um lines, 0.46 dB of S21)
+R metal4 101.2 240.0 106.0 333.0
+R metal4 101.2 328.0 536.0 333.0
+R metal5 101.2 240.0 106.0 333.0
+R metal5 101.2 330.0 536.0 333.0
+for {set y 245.0} {$y < 330.0} {set y [expr {$y + 10.0}]} { V via4 103.6 $y 1.18 1.18 }
+for {set x 110.0} {$x < 534.0} {set x [expr {$x + 10.0}]} { V via4 $x 331.5 1.18 1.18 }
 
 # ================================================================= upper row: natives, PMOS, Rd
 set yu 205.5
@@ -608,11 +615,12 @@ stack ccas 3 2 449.0 245.0 bottom
 R metal3 351.0 10.0 356.0 150.0
 R metal3 320.0 235.0 324.5 300.0
 R metal3 427.0 235.0 431.5 300.0
-R metal3 21.0 150.0 26.0 206.4
+R metal3 14.0 150.0 26.0 206.4
 # the array's vss rail (met4) carried left over the spine, with a via3 array between them: the
 # stage's 15 mA returns this way (an RC extraction found the rail joined only through the vss track)
-R metal4 20.0 200.0 [expr {$xa0-1.0}] 206.6
+R metal4 14.0 200.0 [expr {$xa0-1.0}] 206.6
 V via3 23.5 205.1 4.0 2.4
+V via3 17.0 205.1 4.0 2.4
 VS 1 3 23.5 174.3
 drop vss 440.0 230.0 m3
 # signal bars to their tracks
@@ -622,6 +630,12 @@ foreach {stk net x} {cvb vb 156.5 cr r 400.0 cd vdamp 300.0 cvdd vdd 330.0 ccas 
     V via3 $x $yb 1.0 1.0
     drop $net $x $yb m3 1.2
 }
+# vb (Lg's cold end at the pin) to Cvb on met5: a 10 um column from Cvb's signal bar up to the vb
+# strap, via4s onto it beside the vb pin (an RC extraction gave about 0.8 dB of S21 in the 1.2 um
+# drop and the strap between the pin and Cvb)
+set xvb [mget xmf x0]
+R metal5 [expr {$xvb - 4.0}] [expr {[dict get $STK(cvb) yn] - 0.6}] [expr {$xvb + 6.0}] 200.0
+for {set x [expr {$xvb - 2.8}]} {$x < $xvb + 5.0} {set x [expr {$x + 2.5}]} { V via4 $x $TRK(vb) 1.18 1.18 }
 
 # ================================================================= Cf, Cc, Cls at the top left
 # Cf (vbr over vss, 30 x 30), Cc (vfc over vbf, 12 x 12), Cls (x over xg, 30 x 30). Their nets run
@@ -660,8 +674,8 @@ proc strap4 {net x0 x1} {
     set y $TRK($net)
     R metal4 $x0 [expr {$y-1.0}] $x1 [expr {$y+1.0}]
     for {set x [expr {$x0+0.6}]} {$x < $x1-0.5} {set x [expr {$x+4.0}]} {
-        # clear of the vss spine (met3, x 21-26) and of every drop that crosses the track
-        set free [expr {$x < 20.2 || $x > 26.9}]
+        # clear of the vss spine (met3, x 14-26) and of every drop that crosses the track
+        set free [expr {$x < 13.2 || $x > 26.9}]
         foreach d $DROPS {
             lassign $d n2 x2 a2 b2 w2
             if {abs($x - $x2) < 0.9 + $w2/2 && $a2 < $y + 0.6 && $b2 > $y - 0.6} { set free 0; break }
