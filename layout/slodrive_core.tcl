@@ -374,8 +374,8 @@ proc straps {xs xe} {
         lappend VSS_X $xv
         # vss
         set ys [lindex [mget m1a s] 0]
-        R metal3 [expr {$xv-0.23}] 204.6 [expr {$xv+0.23}] [expr {$ys+0.24}]
-        V via2 $xv $ys 0.28 0.6; V via3 $xv 205.0 0.32 0.8
+        R metal3 [expr {$xv-0.23}] 203.9 [expr {$xv+0.23}] [expr {$ys+0.24}]
+        V via2 $xv $ys 0.28 0.6; V via3 $xv 204.7 0.32 1.4
         # s1
         set y1 [lindex [mget m1a d] 0]; set y2 [lindex [mget m2a2 s] 0]; set y3 [lindex [mget m2a3 s] 0]
         R metal3 [expr {$xs1-0.23}] [expr {$y1-0.24}] [expr {$xs1+0.23}] [expr {$y3+0.24}]
@@ -385,7 +385,7 @@ proc straps {xs xe} {
         R metal3 [expr {$xd-0.23}] [expr {$y4-0.24}] [expr {$xd+0.23}] 219.8
         V via2 $xd $y4 0.28 0.6; V via2 $xd $y5 0.28 0.6; V via3 $xd 219.5 0.32 0.8
         # g (between s1 and the next s1) and vcas (above the vss strap)
-        VS 2 4 [expr {$x + 2.0}] [expr {($gb0 + $gb1)/2}]
+        VS 2 4 [expr {$x + 2.0}] [expr {($gb0 + $gb1)/2}] 0.68 0.68
         VS 2 4 $xv $vy
     }
 }
@@ -623,6 +623,10 @@ V via3 23.5 205.1 4.0 2.4
 V via3 17.0 205.1 4.0 2.4
 VS 1 3 23.5 174.3
 drop vss 440.0 230.0 m3
+# the upper sheets also straight down to the array's vss rail at its right end (met3, 3 um), so that
+# the drain loop's return through Cvdd and Cd does not run along the channel's vss strap
+R metal3 112.0 203.0 115.0 231.0
+V via3 113.5 204.0 2.0 1.6
 # signal bars to their tracks
 foreach {stk net x} {cvb vb 156.5 cr r 400.0 cd vdamp 300.0 cvdd vdd 330.0 ccas vcas 436.0} {
     set yb [dict get $STK($stk) yn]
@@ -695,7 +699,8 @@ proc pin {name layer x0 y0 x1 y1} {
 }
 
 pin rfin metal3 0.0 232.0 1.0 236.0
-pin g metal1 32.6 215.0 34.2 216.0
+# g on the met4 leg from Cin, where it meets the strip over M1 (where Lg joins, ohms from the gates)
+pin g metal4 31.6 207.2 35.2 208.2
 # vb and vbf side by side at the follower (MF's sources, MS's drain), where the level above joins them
 pin vb metal4 [mget xmf x0] [expr {$TRK(vb)-0.8}] [expr {[mget xmf x0]+1.0}] [expr {$TRK(vb)+0.8}]
 pin vbf metal4 [mget xmf x0] [expr {$TRK(vbf)-0.8}] [expr {[mget xmf x0]+1.0}] [expr {$TRK(vbf)+0.8}]
