@@ -52,6 +52,12 @@ proc V {kind x y {w 0} {h 0}} {
 proc VS {a b x y {w 0} {h 0}} {
     for {set k $a} {$k < $b} {incr k} { V via$k $x $y $w $h }
 }
+# a two-cut via2 (0.28 x 0.68 um: two 0.2 um cuts) on a 0.85 um met2 bus, under a 0.46 um met3 strap
+proc V2 {x y} {
+    R metal2 [expr {$x-0.24}] [expr {$y-0.425}] [expr {$x+0.24}] [expr {$y+0.425}]
+    R metal3 [expr {$x-0.23}] [expr {$y-0.44}] [expr {$x+0.23}] [expr {$y+0.44}]
+    R via2 [expr {$x-0.14}] [expr {$y-0.34}] [expr {$x+0.14}] [expr {$y+0.34}]
+}
 proc place {gen name x y args} {
     box values ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::$gen $name {*}$args
@@ -375,17 +381,23 @@ proc straps {xs xe} {
         # vss
         set ys [lindex [mget m1a s] 0]
         R metal3 [expr {$xv-0.23}] 203.9 [expr {$xv+0.23}] [expr {$ys+0.24}]
-        V via2 $xv $ys 0.28 0.6; V via3 $xv 204.7 0.32 1.4
+        V2 $xv $ys; V via3 $xv 204.7 0.32 1.4
         # s1
         set y1 [lindex [mget m1a d] 0]; set y2 [lindex [mget m2a2 s] 0]; set y3 [lindex [mget m2a3 s] 0]
-        R metal3 [expr {$xs1-0.23}] [expr {$y1-0.24}] [expr {$xs1+0.23}] [expr {$y3+0.24}]
-        V via2 $xs1 $y1 0.28 0.6; V via2 $xs1 $y2 0.28 0.6; V via2 $xs1 $y3 0.28 0.6
+        R metal3 [expr {$xs1-0.23}] [expr {$y1-0.44}] [expr {$xs1+0.23}] [expr {$y3+0.44}]
+        V2 $xs1 $y1; V2 $xs1 $y2; V2 $xs1 $y3
         # d
         set y4 [lindex [mget m2a2 d] 0]; set y5 [lindex [mget m2a3 d] 0]
-        R metal3 [expr {$xd-0.23}] [expr {$y4-0.24}] [expr {$xd+0.23}] 219.8
-        V via2 $xd $y4 0.28 0.6; V via2 $xd $y5 0.28 0.6; V via3 $xd 219.5 0.32 0.8
+        R metal3 [expr {$xd-0.23}] [expr {$y4-0.44}] [expr {$xd+0.23}] 219.8
+        V2 $xd $y4; V2 $xd $y5; V via3 $xd 219.5 0.32 0.8
         # g (between s1 and the next s1) and vcas (above the vss strap)
         VS 2 4 [expr {$x + 2.0}] [expr {($gb0 + $gb1)/2}] 0.68 0.68
+        # g's bottom bus (under M1's bottom gate bars) up to the g strip, between two vss straps: a
+        # via2 inside the 0.44 um bus, met3 up to a via3 clear of the vss rail
+        set xg [expr {$x + 1.2}]; set yg [mget m1a gb]
+        R via2 [expr {$xg-0.14}] [expr {$yg-0.14}] [expr {$xg+0.14}] [expr {$yg+0.14}]
+        R metal3 [expr {$xg-0.23}] [expr {$yg-0.22}] [expr {$xg+0.23}] 207.76
+        V via3 $xg 207.5
         VS 2 4 $xv $vy
     }
 }
@@ -416,10 +428,10 @@ R metal5 431.5 206.0 441.0 226.0
 set xm [mget xmr x0]
 set ys [lindex [mget xmr s] 0]
 R metal3 [expr {$xm+0.37}] 204.6 [expr {$xm+0.83}] [expr {$ys+0.24}]
-V via2 [expr {$xm+0.6}] $ys; V via3 [expr {$xm+0.6}] 205.0
+V2 [expr {$xm+0.6}] $ys; V via3 [expr {$xm+0.6}] 205.0
 set y1 [lindex [mget xmr d] 0]; set y2 [lindex [mget mrc2 s] 0]; set y3 [lindex [mget mrc3 s] 0]
-R metal3 [expr {$xm+1.17}] [expr {$y1-0.24}] [expr {$xm+1.63}] [expr {$y3+0.24}]
-foreach y [list $y1 $y2 $y3] { V via2 [expr {$xm+1.4}] $y }
+R metal3 [expr {$xm+1.17}] [expr {$y1-0.44}] [expr {$xm+1.63}] [expr {$y3+0.44}]
+foreach y [list $y1 $y2 $y3] { V2 [expr {$xm+1.4}] $y }
 V via2 [expr {$xm+3.05}] [lindex [mget mrc2 d] 0]
 drop r [expr {$xm+3.05}] [lindex [mget mrc3 d] 0]
 # MR's gate (vbr), the M2 rows' gate (vcas) and M1's gate (g)
@@ -690,6 +702,19 @@ proc strap4 {net x0 x1} {
 lassign $TX(vb) lo hi;  strap4 vb  [expr {max($lo, 14.0)}] $hi
 lassign $TX(vbf) lo hi; strap4 vbf 14.0 $hi
 lassign $TX(vss) lo hi; strap4 vss 14.0 $hi
+# the vss strap onto the vss spine (met3) through a via3 array: the follower's shunt MS returns along
+# the strap, which otherwise met the array's rail through one 0.46 um drop
+V via3 20.0 $TRK(vss) 10.0 1.2
+# vdd: a met4 strap (2.6 um) over the upper row's vdd drops, a via3 on each, so that the PMOS
+# mirror, Rd and Cvdd meet on it rather than along the 0.5 um vdd track
+set vx {}
+foreach d $DROPS {
+    lassign $d n2 x2 a2 b2 w2
+    if {$n2 eq "vdd" && $a2 < 200.8 && $b2 > 203.8} { lappend vx $x2 }
+}
+set vx [lsort -real $vx]
+R metal4 [expr {[lindex $vx 0] - 0.5}] 201.0 [expr {[lindex $vx end] + 0.5}] 203.6
+foreach x $vx { V via3 $x 202.3 }
 
 # ================================================================= ports (in the schematic's order)
 proc pin {name layer x0 y0 x1 y1} {
