@@ -14,10 +14,14 @@
 #   y 203-222   upper row: Rq, the gain array (x 38-115: M1 with the replica MR abutted in its
 #               diffusion, M2 with MRC in line; every finger contacted at both ends), natives,
 #               PMOS mirror, Rd
+#   y 201-204   met4 vdd strap over the upper row's vdd drops (PMOS mirror, Rd, Cvdd)
 #   y 205-223   on met5 over the upper row: g's feed (x 31-81) and vcas's strap from the M2 rows
 #               to Ccas (x 40-441), which comes down into Ccas's signal bar at x 431-441
+#   x 117-127   met5 column from Cvb's signal bar (y 164) up to the vb strap beside the vb pin
+#   x 112-115   met3 column from the upper stacks' vss sheet down to the array's vss rail
 #   y 224-330   Cin, Cout, the small MIMs, and the stacks Cd, Cvdd, Ccas, their signal bars below
-# rfin enters at the left edge (Cin), rfout leaves at the right edge (from Cout along the top).
+# rfin enters at the left edge (Cin), rfout leaves at the right edge (from Cout along the top, on
+# 5 um of met4 under 3 um of met5).
 
 drc off
 snap internal

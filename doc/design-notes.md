@@ -342,18 +342,22 @@ the source from here on.
 
 ## Issue 12: the drawn core with its wiring's resistance (layout)
 
+Resistances below are from signoff's RC netlist (`signoff sim sweeps/rc.toml ...`, netlists/
+slodrive_core.spice), solved for equal current into every finger with the port node grounded
+(scratch numpy, /tmp; for vcas, every Ccas terminal grounded as one node). S-parameters: `signoff sim
+sweeps/rc.toml sparam` (RC) and `signoff sim signoff/slodrive.toml sparam` (C only), -j 2, --samples 0.
+
 ### L1. K below 1 on the RC extraction at ff_cold: M2's gates sat some 100 ohm from Ccas
-- What failed: `signoff sim sweeps/rc.toml sparam --corner ff_cold` on the layout of a29bbab gave
-  k_min 0.962 (C only 1.613; design review R23).
+- What failed: on the layout of a29bbab, k_min 0.962 at ff_cold on the RC extraction (C only 1.613;
+  design review R23).
 - Cause: vcas left the M2 rows by one drop at M2b's end strap and ran on the 0.5 um met2 track about
-  330 um to Ccas. Solving the RC netlist's vcas wiring with every Ccas terminal as one node and equal
-  current into each of M2's 240 gates (scratch numpy, /tmp) gave 105.5 ohm; the same ff_cold deck with
-  the vcas net's resistors scaled by 0.01 (scratch ngspice run of signoff's run.sp) gave k_min 3.44.
+  330 um to Ccas: 105.5 ohm from Ccas to M2's gates. The same ff_cold deck with the vcas net's
+  resistors scaled by 0.01 (scratch ngspice run of signoff's run.sp) gave k_min 3.44.
 - Fix (layout only): a met2 bus with a via1 every 1 um over the M2 rows' facing gate bars and one over
-  row 3's top bar, via2-via3 stacks from the bus to a 5.2 um met4 strip over the rows at every strap
-  period, a met5 sheet over the strip with a via4 every 3 um, and a met5 strap (16.8 um wide beyond the
-  array) to Ccas's signal bar. Then (commit 53dcbd2, same solve) 2.84 ohm from Ccas to M2's gates and
-  k_min 2.68 at ff_cold on the RC extraction.
+  row 3's top bar, via2-via3 stacks to a 5.2 um met4 strip over the rows at every strap period, a met5
+  sheet over it with a via4 every 3 um, and a met5 strap (16.8 um wide beyond the array) down into
+  Ccas's signal bar: 2.84 ohm from Ccas to M2's gates. K on the RC extraction at the layout of b4817ac:
+  tt 1.81, ss_cold 1.73, ss_hot 2.16, ff_cold 1.49, ff_hot 1.68 (C only 1.65, 1.58, 1.86, 1.40, 1.55).
 
 ### L2. The generator alternates the gate contacts at L 0.15 um
 - What failed: at L 0.15 um the nfet generator contacts each finger at one end only, alternating
@@ -361,10 +365,13 @@ the source from here on.
 - Cause: `sky130::mos_draw` alternates below `min_allc` (0.26 um), where two 0.33 um poly heads do not
   fit at the 0.48 um pitch.
 - Fix: the generator's own keys `min_allc 0.1 min_effl 0.25` for M1, M2, MR and MRC: both ends
-  contacted at a 0.54 um pitch (heads 0.21 um apart), DRC clean. The array grew by 5 um, so the row to
-  its right moved by 5 um; there the drop check stopped the script (eight drops of the natives would
+  contacted at a 0.54 um pitch (heads 0.21 um apart), DRC clean. The array grew by 5 um and the row to
+  its right moved by 5 um; there the drop check stopped the script (eight of the natives' drops would
   have touched the lower row's). The natives' drops got their own offsets along their buses and MD's
   source joins MF's source bus on met2 instead of dropping.
+- Cost: the wider pitch (0.39 um of diffusion between gates, 0.33 before) and the g strip over M1
+  lowered the C-only stage: S21 at tt 16.55 to 16.12 dB, S11 at tt -13.59 to -10.23 dB, K at ff_cold
+  1.613 to 1.40 (C only, layouts of a29bbab and b4817ac).
 
 ### L3. First LVS after the redraw: vcas shorted to s1 and rs
 - What failed: `signoff extract signoff/slodrive_core.toml slodrive_core`: 22 nets against 24, vcas,
@@ -374,36 +381,39 @@ the source from here on.
 - Fix: no end strap on M2a and MRC (their gate bars are joined across the row already); M2b keeps
   its strap, where vcas also drops to its track. LVS matched.
 
-### L4. Gate and source resistance: the targets are below what these fingers allow (not met)
-- What failed: on the RC extraction of commit 53dcbd2 (signoff's sparam run at ff_cold, the same
-  solve as L1: equal current into every finger, the port node grounded) g to M1's gates is 3.45 ohm
-  (target 2; was 7.46) and vss to M1's sources 0.94 ohm (target 0.4; was 0.96).
-- Cause: with the wiring's resistors (those of 20 ohm or less) shorted, the same solve still gives
-  2.26 ohm on g and 0.70 ohm on vss: Magic's model of a 2 um finger is about 271 ohm of poly and
-  contact between its two heads and its gate, and about 84 ohm of diffusion and licon to each source
-  column, over 120 fingers. The wiring adds about 1.2 ohm on g and 0.25 ohm on vss.
-- Not fixed here: reaching 2 ohm and 0.4 ohm asks for shorter fingers (1 um fingers, 240 of them,
-  halve the poly part and double the contacts) and a larger array; the targets stay the issue's.
+### L4. Gate and source resistance: targets below what 2 um fingers allow (not met)
+- What failed: g to M1's gates 2.58 ohm (target 2; 7.46 at a29bbab) and vss to M1's sources 0.86 ohm
+  (target 0.4; 0.96), layout of b4817ac.
+- Cause: with the wiring's resistors (20 ohm or less) shorted, the solve still gives 2.26 ohm on g and
+  0.70 ohm on vss: Magic puts about 271 ohm of poly and contact between a 2 um finger's gate and its
+  two heads, and about 85 ohm of diffusion and licon to each source column, over 120 fingers. The
+  source contacts' count is set by M1's total width, whatever the finger width.
+- Tried: a g strip (met4) over M1 fed from Cin and at its middle on met5, 2x2-cut via stacks, the
+  bottom gate buses fed at every strap period, the g pin moved onto the met4 where Lg joins (7.46 to
+  3.45 to 2.58 ohm); two-cut via2 on every strap (0.94 to 0.86 ohm with the vss changes of L5).
+- Not fixed here: g under 2 ohm asks for 1 um fingers (about 0.74 ohm of finger part), twice the
+  array's length; vss under 0.4 ohm is not reached by any finger width.
 
-### L5. S21 on the RC extraction still 3.5 dB below C only (not met)
-- What failed: on the layout of commit 53dcbd2, S21's least over 2.40-2.50 GHz is 12.72 dB at tt and
-  11.01 dB at ss_hot on the RC extraction (`signoff sim sweeps/rc.toml sparam`, 2026-12-24) against
-  16.18 and 14.63 dB on the C-only one (`signoff sim signoff/slodrive.toml sparam`); the issue asks
-  for 1.0 dB. The redraw also cost the C-only stage: 16.55 to 16.18 dB at tt, K at ff_cold 1.613 to
-  1.443 (the 0.54 um pitch: longer S/D columns and buses, more drain coupling, design note N19).
-- Cause, by elimination (scratch ngspice runs of signoff's tt run.sp with one net's resistors scaled
-  by 0.01): vss +1.37 dB, rfout +0.46 dB, s1 +0.15 dB, g +0.12 dB, d +0.06 dB, rfin +0.01 dB. The vss
-  net's resistance (the source degeneration and the return between Cvb, Csn and M1's sources, of
-  which 0.70 ohm is in M1's own diffusion contacts, L4) is the largest part; the 2 um met4 rfout line
-  along the top edge (about 10 ohm) the second.
-- Not fixed here: shorter fingers (L4), a wider rfout line and a vss return that does not run through
-  the 6.6 um rail alone are the next steps.
+### L5. S21 on the RC extraction 3.5 dB below C only after the first cut (1.6 dB at the end; not met)
+- What failed: at commit 53dcbd2, S21's least over 2.40-2.50 GHz was 12.72 dB at tt and 11.01 dB at
+  ss_hot on the RC extraction against 16.18 and 14.63 dB on C only (target: within 1.0 dB).
+- Cause, by elimination (scratch ngspice runs of signoff's tt run.sp, one net's resistors scaled by
+  0.01): vss +1.37 dB, vb +0.76 dB, rfout +0.46 dB, s1 +0.15 dB, g +0.12 dB. vb's 1.2 um drop and
+  strap between the pin (Lg's cold end) and Cvb, the 2 um and 1 um met4 rfout lines (about 15 ohm),
+  and vss's return from the upper stacks (Cvdd, Cd) along the channel's 2 um strap.
+- Fix: vb on a 10 um met5 column from Cvb's signal bar to the vb strap beside the pin; rfout on 5 um
+  met4 with 3 um met5 over it; the vss spine 12 um wide; a met3 column from the upper stacks' vss
+  sheet to the array's vss rail; the vss strap onto the spine through a via3 array; a met4 vdd strap.
+  At b4817ac: 14.55 dB at tt, 12.90 dB at ss_hot on RC against 16.12 and 14.57 dB on C only (gaps
+  1.57 and 1.67 dB).
+- Not fixed: the rest is mostly M1's source contacts as Magic extracts them (L4): scaling the vss
+  resistors above 20 ohm by 0.01 gives 1.2 dB of the gap; the 1.0 dB target is missed.
 
-### L6. The gate-bias impedance on the RC extraction is still above 20 ohm at ss_hot (not met)
-- What failed: zbias at ss_hot on the RC extraction of commit 53dcbd2 is 21.47 ohm (`signoff sim
-  sweeps/rc.toml zbias --corner ss_hot`, 2026-12-24; 21.57 ohm before the redraw, design note N23;
-  limit 25, the issue's target 20).
-- Cause: the redraw lowered g's wiring (7.46 to 3.45 ohm from the g pin to M1's gates) but left the
-  vb and vbf path from the follower to Rq and Lg's cold end as it was (design note N22's met4 straps
-  over 0.5 um tracks); what remains of the 21.5 ohm was not split by net here.
-- Not fixed here: the same elimination as L5 on the zbias deck is the next step.
+### L6. The gate-bias impedance on the RC extraction above 20 ohm at ss_hot
+- What failed: zbias at ss_hot on the RC extraction, 21.47 ohm at 53dcbd2 (21.57 at a29bbab; limit
+  25, target 20).
+- Cause, by elimination on signoff's zbias run.sp at ss_hot: vss -3.4 ohm, vdd -3.2 ohm, vbf -0.9 ohm.
+  The follower's shunt MS returned to the array's vss rail through one 0.46 um drop from the vss
+  strap, and the PMOS mirror's sources met vdd along the 0.5 um vdd track.
+- Fix: the vss strap onto the vss spine (via3 array), a met4 vdd strap over the upper row's vdd drops
+  with a via3 on each. zbias at ss_hot on the RC extraction 18.98 ohm (b4817ac).
