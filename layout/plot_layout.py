@@ -34,7 +34,7 @@ BOUNDARY = (235, 4)
 LABELS = [(68, 5), (69, 5), (70, 5), (71, 5)]  # Magic's port labels (met1 to met4)
 INK = (255, 0)  # scratch layers: the legend, texts and scale bar, and white behind block names
 PAPER = (255, 1)
-ZOOM_BOX = db.DBox(27, 202, 126, 221)  # Rq and the gain array, um (layout/slodrive_core.tcl's plan)
+ZOOM_BOX = db.DBox(27, 202, 131, 221)  # Rq and the gain array, um (layout/slodrive_core.tcl's plan)
 ZOOM = 5
 # Names of blocks at points of layout/slodrive_core.tcl's floor plan (um). Each point must fall on the
 # layer named, or the script stops: the plan has moved and these must follow it.
@@ -51,7 +51,7 @@ BLOCKS = [
     ("Cls", (89, 44), 42, 300),
 ]
 # names above the magnified row, at x (um of the layout), on the first or the second line
-ZOOM_NAMES = [("Rq", 31, 0), ("M1a, M2a", 49, 0), ("MR", 72, 0), ("MRC", 71.5, 1), ("M1b, M2b", 84, 0), ("MF", 117, 0)]
+ZOOM_NAMES = [("Rq", 31, 0), ("M1a, M2a", 52, 0), ("MR", 74.5, 0), ("MRC", 74, 1), ("M1b, M2b", 87, 0), ("MF", 122, 0)]
 
 
 def text(ly, cell, layer, s, x, y, size):
