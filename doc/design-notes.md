@@ -406,8 +406,10 @@ sweeps/rc.toml sparam` (RC) and `signoff sim signoff/slodrive.toml sparam` (C on
   sheet to the array's vss rail; the vss strap onto the spine through a via3 array; a met4 vdd strap.
   At b4817ac: 14.55 dB at tt, 12.90 dB at ss_hot on RC against 16.12 and 14.57 dB on C only (gaps
   1.57 and 1.67 dB).
-- Not fixed: the rest is mostly M1's source contacts as Magic extracts them (L4): scaling the vss
-  resistors above 20 ohm by 0.01 gives 1.2 dB of the gap; the 1.0 dB target is missed.
+- Not fixed: the same elimination at b4817ac (tt, 14.55 dB) gives vss +0.97 dB, of which the
+  resistors on M1's 120 source terminals alone (diffusion and licon, L4) +0.60 dB; s1 +0.14, rfout
+  +0.08, g +0.05, d +0.04 dB. With every wire ideal the gap would still be near 1 dB: the 1.0 dB
+  target is missed.
 
 ### L6. The gate-bias impedance on the RC extraction above 20 ohm at ss_hot
 - What failed: zbias at ss_hot on the RC extraction, 21.47 ohm at 53dcbd2 (21.57 at a29bbab; limit
