@@ -47,13 +47,17 @@ build/netlist/slodrive.spice: spice/slodrive.spice build/netlist/slodrive_core.s
 	  grep -v '^\.include slodrive_core\.spice$$' $<; cat $(filter-out $<,$^); } > $@
 	@grep -q '^\.subckt slodrive rfin rfout vdd iref vss$$' $@ || { echo "$@: no .subckt slodrive line"; exit 1; }
 
-# The drawn core: Magic runs the layout script, which writes build/layout/slodrive_core.{mag,gds}.
+# The drawn core: Magic runs the layout script, which writes build/layout/slodrive_core.{mag,gds},
+# the LEF abstract build/layout/slodrive_core.lef (judged by signoff/slodrive_core.toml's lef check)
+# and build/layout/lod.txt (the gain array's sa, sb, sd as drawn).
 layout: build/layout/slodrive_core.gds
 build/layout/slodrive_core.gds: layout/slodrive_core.tcl
 	@rm -rf build/layout; mkdir -p build/layout
 	$(MAGIC) layout/slodrive_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep -q "^slodrive_core: " build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no GDS"; exit 1; }
+	@test -s build/layout/slodrive_core.lef || { echo "Magic wrote no LEF"; exit 1; }
+	@test -s build/layout/lod.txt || { echo "the layout script wrote no lod.txt"; exit 1; }
 
 $(VENV)/installed: requirements.txt
 	python3 -m venv $(VENV)
