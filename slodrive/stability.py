@@ -10,6 +10,15 @@ Y parameters it has no such cancellation:
 Both take arrays (one value per frequency) and keep double precision. `measure` gives the sparam
 bench's figures: S21 least, S11 and S22 greatest over the band file; K least and |delta| greatest
 over both files (10 MHz-10 GHz and the band), and K least over the band alone.
+
+`wide_figures` reads the wide sweep alone, to any stop frequency (make stability-60g, design review
+R23): K least and where, Edwards-Sinsky's load-plane mu,
+
+    mu = (1 - |S11|^2) / (|S22 - delta conj(S11)| + |S12 S21|),
+
+the distance from the centre of the load's Smith chart to the nearest load that makes |Gamma_in|
+reach 1 (mu > 1: no passive load does), least over the sweep and above 1 GHz, |S22| greatest, and
+the spans where K > 1 holds (`k_spans`).
 """
 
 import numpy as np
@@ -29,6 +38,26 @@ def rollett_k(y11, y12, y21, y22):
 def delta(s11, s12, s21, s22):
     """|delta| = |S11 S22 - S12 S21|."""
     return np.abs(np.asarray(s11) * s22 - np.asarray(s12) * s21)
+
+
+def mu_load(s11, s12, s21, s22):
+    """Edwards-Sinsky's load-plane mu: (1 - |S11|^2) / (|S22 - delta conj(S11)| + |S12 S21|)."""
+    s11, s12, s21, s22 = (np.asarray(x) for x in (s11, s12, s21, s22))
+    d = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - d * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def k_spans(f, k):
+    """[(first, last)] frequencies of each run of consecutive points where K > 1, in order."""
+    f, above = np.asarray(f), np.asarray(k) > 1
+    spans, start = [], None
+    for i, ok in enumerate(above):
+        if ok and start is None:
+            start = i
+        if start is not None and (not ok or i == len(above) - 1):
+            spans.append((f[start], f[i if ok else i - 1]))
+            start = None
+    return spans
 
 
 def db20(x):
@@ -66,4 +95,27 @@ def measure(wide, band, wide_path, band_path, wide_span=(10e6, 10e9), band_span=
         "k_min": float(min(k_wide.min(), k_band.min())),
         "delta_max": float(d_all.max()),
         "k_min_band": float(k_band.min()),
+    }
+
+
+def wide_figures(wide, path, span=(10e6, 10e9), above_hz=1e9):
+    """Figures of the wide sweep alone (see the module's docstring); frequencies in GHz."""
+    f = frequency(wide, path, *span)
+    s11, s12, s21, s22 = require(wide, S_NAMES, path)
+    k = rollett_k(*require(wide, Y_NAMES, path))
+    mu = mu_load(s11, s12, s21, s22)
+    high = f > above_hz
+    if not high.any():
+        raise MeasureError(f"{path}: no point above {above_hz:.3g} Hz")
+    ik, imu, imu1, is22 = np.argmin(k), np.argmin(mu), np.flatnonzero(high)[np.argmin(mu[high])], np.argmax(np.abs(s22))
+    spans = k_spans(f, k)
+    return {
+        "k_min": float(k[ik]), "k_min_ghz": f[ik] / 1e9,
+        "mu_min": float(mu[imu]), "mu_min_ghz": f[imu] / 1e9,
+        "mu_min_1g": float(mu[imu1]), "mu_min_1g_ghz": f[imu1] / 1e9,
+        "s22_max": float(np.abs(s22[is22])), "s22_max_ghz": f[is22] / 1e9,
+        # K > 1 from the sweep's start up to here (0 if K <= 1 at the start), and the points where it fails
+        "k_gt1_to_ghz": spans[0][1] / 1e9 if spans and spans[0][0] == f[0] else 0.0,
+        "k_le1_points": float(np.count_nonzero(k <= 1)),
+        "f_stop_ghz": f[-1] / 1e9,
     }

@@ -41,6 +41,7 @@ import numpy as np
 from . import MeasureError, rawfile
 from .cli import print_figures, print_verdict, run_folder
 from .stability import S_NAMES, Y_NAMES, frequency
+from .stability import mu_load as mu
 
 Z0 = 50.0
 F0 = 2.45e9
@@ -104,12 +105,6 @@ def renormalise_port2(y11, y12, y21, y22, z2, z1=Z0):
     g = np.sqrt(np.real(np.diagonal(zr, axis1=-2, axis2=-1)))  # sqrt(Re z) of each port
     s = s * g[..., None, :] / g[..., :, None]                  # F s F^-1: s_ij sqrt(Re zj) / sqrt(Re zi)
     return s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
-
-
-def mu(s11, s12, s21, s22):
-    """Edwards-Sinsky's load-plane mu: (1 - |S11|^2) / (|S22 - delta conj(S11)| + |S12 S21|)."""
-    d = s11 * s22 - s12 * s21
-    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - d * np.conj(s11)) + np.abs(s12 * s21))
 
 
 def mu_load(y11, y12, y21, y22, gl):

@@ -208,3 +208,15 @@ def test_bad_input_exits_non_zero_with_one_line(tmp_path, request, bench, args, 
 def test_no_run_folder_fails(tmp_path):
     code, fig, err = post(tmp_path, "sparam", env_dir=False)
     assert code != 0 and fig == {} and "SIGNOFF_DIR" in err
+
+
+def test_sparam_wide_prints_its_figures_and_refuses_a_short_sweep(tmp_path):
+    f = np.logspace(7, np.log10(60e9), 757)
+    sp_file(tmp_path / "sp_wide.raw", f, amplifier_y(f))
+    code, fig, err = post(tmp_path, "sparam_wide", "--fstop", "60e9")
+    assert code == 0, err
+    assert list(fig) == ["k_min", "k_min_ghz", "mu_min", "mu_min_ghz", "mu_min_1g", "mu_min_1g_ghz",
+                         "s22_max", "s22_max_ghz", "k_gt1_to_ghz", "k_le1_points", "f_stop_ghz"]
+    assert fig["f_stop_ghz"] == pytest.approx(60)
+    code, fig, err = post(tmp_path, "sparam_wide", "--fstop", "100e9")
+    assert code == 1 and not fig and "not 1e+07-1e+11 Hz" in err

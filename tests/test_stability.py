@@ -136,3 +136,117 @@ def test_band_file_must_cover_the_band():
     wide, _, _ = sp_vectors(WIDE, np.full(61, 3.0))
     with pytest.raises(MeasureError, match="not 2.4e\\+09-2.5e\\+09 Hz"):
         measure(wide, band, "wide", "band")
+
+
+# ---- the wide sweep to any stop frequency (make stability-60g): load-plane mu, K's spans, |S22|
+
+from slodrive.stability import k_spans, mu_load, wide_figures  # noqa: E402
+
+
+def mu_by_search(s11, s12, s21, s22, n=4000):
+    """mu's meaning, searched: the least |Gamma_L| at which |Gamma_in| reaches 1 (Gamma_in = S11 +
+    S12 S21 GL / (1 - S22 GL)), found by bisection on the radius over n angles."""
+    angles = np.exp(2j * np.pi * np.arange(n) / n)
+
+    def reaches(r):
+        gl = r * angles
+        return np.max(np.abs(s11 + s12 * s21 * gl / (1 - s22 * gl))) >= 1
+
+    lo, hi = 0.0, 1.0
+    while not reaches(hi):
+        lo, hi = hi, 2 * hi
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (lo, mid) if reaches(mid) else (mid, hi)
+    return hi
+
+
+def test_mu_matched_attenuator():
+    """S11 = S22 = 0, S12 = S21 = a: mu = 1 / a^2 (no load at all reaches |Gamma_in| = 1 within 1/a^2)."""
+    for a in (0.5, 0.9):
+        assert mu_load(0, a, a, 0) == pytest.approx(1 / a ** 2, rel=1e-12)
+
+
+@pytest.mark.parametrize("s", [(0.5 + 0.2j, 0.08 - 0.05j, 2.0 + 1.5j, 0.3 - 0.6j),
+                               (0.3 - 0.6j, 0.3 + 0.1j, 2.0 + 1.5j, 0.5 + 0.2j),
+                               (-0.7 + 0.1j, 0.05j, 4.0 - 1.0j, 0.8 + 0.1j)])
+def test_mu_is_the_load_plane_distance(s):
+    """Against the search of its meaning, on amplifiers with unequal complex S11 and S22: a swap of the
+    ports (the source-plane mu'), a lost conjugate or a sign on delta gives another number."""
+    s11, s12, s21, s22 = s
+    want = mu_by_search(*s)
+    assert mu_load(*s) == pytest.approx(want, rel=1e-6)
+    d = s11 * s22 - s12 * s21
+    source_plane = (1 - abs(s22) ** 2) / (abs(s11 - d * np.conj(s22)) + abs(s12 * s21))
+    no_conj = (1 - abs(s11) ** 2) / (abs(s22 - d * s11) + abs(s12 * s21))
+    plus_delta = (1 - abs(s11) ** 2) / (abs(s22 + d * np.conj(s11)) + abs(s12 * s21))
+    for wrong in (source_plane, no_conj, plus_delta):
+        assert abs(wrong - want) > 1e-3 * want
+    # S12 and S21 enter as their product: exchanging them changes nothing (a reversed two-port does)
+    assert mu_load(s11, s21, s12, s22) == pytest.approx(want, rel=1e-6)
+    assert abs(mu_load(s22, s21, s12, s11) - want) > 1e-3 * want
+
+
+def test_mu_below_one_where_a_load_oscillates():
+    """|S22| > 1 at the output: a load near 1/S22* makes the input reach 1: mu < 1."""
+    s = (0.2, 0.1, 3.0, 1.003)
+    assert mu_load(*s) < 1
+    assert mu_load(*s) == pytest.approx(mu_by_search(*s), rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_k_spans_in_both_orders(order):
+    f = np.arange(1.0, 11.0)
+    k = np.array([2, 1.5, 1.01, 0.96, 0.99, 1.2, 3, 1.0, 1.1, 1.2])[::order]
+    spans = k_spans(f, k)
+    if order == 1:
+        assert spans == [(1, 3), (6, 7), (9, 10)]   # K = 1 exactly is not K > 1
+    else:
+        assert spans == [(1, 2), (4, 5), (8, 10)]
+    assert k_spans(f, np.full(10, 0.5)) == []
+    assert k_spans(f, np.full(10, 2.0)) == [(1, 10)]
+
+
+def wide_case(f, k_dip_at=None):
+    """A wide file: a passive-ish amplifier whose feedback conductance rises near k_dip_at (Hz)."""
+    w = 2 * np.pi * f
+    y = np.zeros((len(f), 2, 2), complex)
+    y[:, 0, 0] = 0.02 + 1j * w * 0.3e-12
+    y[:, 1, 1] = 0.02 + 1j * w * 0.2e-12
+    y[:, 0, 1] = -1j * w * 20e-15 - 1e-4
+    y[:, 1, 0] = 0.08 - 1j * w * 20e-15
+    if k_dip_at is not None:
+        y[:, 1, 1] -= 0.0195 * np.exp(-((np.log(f / k_dip_at)) / 0.05) ** 2)
+    s = skrf.network.y2s(y, z0=50)
+    vec = {"frequency": f + 0j}
+    for i in range(2):
+        for j in range(2):
+            vec[f"s_{i + 1}_{j + 1}"] = s[:, i, j]
+            vec[f"y_{i + 1}_{j + 1}"] = y[:, i, j]
+    return vec, s, k_of(y)
+
+
+def test_wide_figures_to_60_ghz():
+    f = np.logspace(7, np.log10(60e9), 757)
+    vec, s, k = wide_case(f, k_dip_at=30e9)
+    fig = wide_figures(vec, "w", (10e6, 60e9))
+    assert fig["k_min"] == pytest.approx(k.min()) and fig["k_min"] < 1
+    assert fig["k_min_ghz"] == pytest.approx(f[np.argmin(k)] / 1e9)
+    assert 25 < fig["k_min_ghz"] < 35
+    mu = mu_load(s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1])
+    assert fig["mu_min"] == pytest.approx(mu.min()) and fig["mu_min"] < 1
+    assert fig["s22_max"] == pytest.approx(np.abs(s[:, 1, 1]).max())
+    first_bad = f[np.flatnonzero(k <= 1)[0]]
+    assert fig["k_gt1_to_ghz"] * 1e9 < first_bad and fig["k_gt1_to_ghz"] > 20
+    assert fig["k_le1_points"] == np.count_nonzero(k <= 1) > 0
+    assert fig["f_stop_ghz"] == pytest.approx(60)
+    # stable everywhere: K > 1 to the sweep's end, no failing point
+    vec, _, k = wide_case(f)
+    fig = wide_figures(vec, "w", (10e6, 60e9))
+    assert fig["k_min"] > 1 and fig["k_gt1_to_ghz"] == pytest.approx(60) and fig["k_le1_points"] == 0
+
+
+def test_wide_figures_refuse_a_short_sweep():
+    vec, _, _ = wide_case(np.logspace(7, 10, 601))
+    with pytest.raises(MeasureError, match="not 1e\\+07-6e\\+10 Hz"):
+        wide_figures(vec, "w", (10e6, 60e9))
