@@ -4,6 +4,11 @@
 * The run is resampled on a uniform grid of 80 points a cycle (5.10 ps) and written as compress.raw; the post
 * (python3 -m slodrive.post compress) measures each step over its last 20 whole cycles and prints
 * op1db_dbm, ip1db_dbm, pae_pct, gain_ss_db and vmax_v (the device voltage at the 1 dB step).
+* Two parameters shorten the staircase for a record that cannot afford it (make rc-extraction, design
+* review R27): first_dbm sets the first step's level (the whole staircase is scaled by
+* 10^((first_dbm + 25)/20)) and nsteps the number of steps (the run stops after 20 ns + nsteps x 20 ns).
+* Their defaults, -25 dBm and 29, give the staircase above exactly (a scale of 1, a stop at 600 ns); the
+* post's --first-dbm must name the same first level.
 * The deck builds the top level itself, as slodrive.spice does (vbf joined to vb), so that the probes
 * inside the core (M1-M2's node s1, vcas) start at the core's own instance xcore and still reach their
 * nets once the core is extracted flat (design review R17).
@@ -11,6 +16,10 @@
 .include supply.inc
 
 .param f0=2.45e9
+.param first_dbm=-25 nsteps=29
+.param env_scale={pwr(10,(first_dbm+25)/20)}
+.param tstop_s={(1+nsteps)*20n}
+.csparam tstop={tstop_s}
 * the envelope: EMF amplitude of each step, sqrt(8*50*P)
 Venv env 0 dc 0 pwl(
 + 0 0  20n 0  20.5n 0.0355656  40n 0.0355656  40.5n 0.0399052  60n 0.0399052  60.5n 0.0447744
@@ -25,7 +34,7 @@ Venv env 0 dc 0 pwl(
 + 540.5n 0.709627  560n 0.709627  560.5n 0.796214  580n 0.796214  580.5n 0.893367  600n 0.893367
 + )
 Rload_env env 0 1meg
-Bsrc src 0 v = v(env)*sin(2*pi*f0*time)
+Bsrc src 0 v = v(env)*{env_scale}*sin(2*pi*f0*time)
 Rs src rfin 50
 Rl rfout 0 50
 xcore rfin g vb vb d rfout vdd iref 0 slodrive_core
@@ -35,7 +44,7 @@ xlout d vdd slodrive_lmatch_out
 .control
 set filetype=binary
 save v(src) v(rfout) i(Vsup) v(vsup) v(d) v(xcore.xcas.s1) v(g) v(xcore.vcas)
-tran 5.102040816p 600n 0 5.102040816p
+tran 5.102040816p $&tstop 0 5.102040816p
 linearize
 let vsrc = v(src)
 let vout = v(rfout)

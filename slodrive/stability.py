@@ -21,9 +21,14 @@ reach 1 (mu > 1: no passive load does), least over the sweep and above 1 GHz, |S
 the spans where K > 1 holds (`k_spans`).
 """
 
+import argparse
+import os
+import sys
+
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, rawfile
+from .cli import print_lines
 from .rawfile import require
 
 
@@ -119,3 +124,64 @@ def wide_figures(wide, path, span=(10e6, 10e9), above_hz=1e9):
         "k_le1_points": float(np.count_nonzero(k <= 1)),
         "f_stop_ghz": f[-1] / 1e9,
     }
+
+
+def spans_text(f, k):
+    """K's spans above 1 as text, in GHz: 'all', 'none' or 'a-b, c-d'."""
+    spans = k_spans(f, k)
+    if len(spans) == 1 and spans[0] == (f[0], f[-1]):
+        return f"all ({f[0] / 1e9:.3g}-{f[-1] / 1e9:.4g} GHz)"
+    return ", ".join(f"{a / 1e9:.4g}-{b / 1e9:.4g}" for a, b in spans) + " GHz" if spans else "none"
+
+
+def corner_of(label, corners):
+    """The corner a run folder's label belongs to: CORNER, or CORNER_PARAM_VALUE... of an --at run
+    (the longest corner that fits, so that ss_hot_x is ss_hot's); None if none fits."""
+    fits = [c for c in corners if label == c or label.startswith(c + "_")]
+    return max(fits, key=len) if fits else None
+
+
+def run_raw(bench_folder, corner, corners):
+    """The sp_wide.raw of one corner's run folder in bench_folder (spec/BENCH)."""
+    labels = sorted(os.listdir(bench_folder)) if os.path.isdir(bench_folder) else []
+    found = [x for x in labels if corner_of(x, corners) == corner]
+    if len(found) != 1:
+        raise MeasureError(f"{bench_folder}: {len(found)} runs at {corner}, not one")
+    return os.path.join(bench_folder, found[0], "sp_wide.raw")
+
+
+def table(bench_folders, names, corners):
+    """The stability-60g record's table: one line a corner and extraction."""
+    rows = [("extraction", "corner", "K least (GHz)", "mu least (GHz)", "mu least >1 GHz (GHz)",
+             "|S22| greatest (GHz)", "K > 1 over (GHz)")]
+    for folder, name in zip(bench_folders, names):
+        for corner in corners:
+            path = run_raw(folder, corner, corners)
+            wide = rawfile.read(path)
+            f = frequency(wide, path, 10e6, 10e6)
+            fig = wide_figures(wide, path, (10e6, f[-1]))
+            k = rollett_k(*require(wide, Y_NAMES, path))
+            rows.append((name, corner, f"{fig['k_min']:.4g} ({fig['k_min_ghz']:.4g})",
+                         f"{fig['mu_min']:.5g} ({fig['mu_min_ghz']:.4g})",
+                         f"{fig['mu_min_1g']:.4g} ({fig['mu_min_1g_ghz']:.4g})",
+                         f"{fig['s22_max']:.4g} ({fig['s22_max_ghz']:.4g})", spans_text(f, k)))
+    widths = [max(len(r[i]) for r in rows) for i in range(len(rows[0]))]
+    return ["  ".join(c.ljust(w) for c, w in zip(r, widths)).rstrip() for r in rows]
+
+
+def main(argv=None):
+    """python3 -m slodrive.stability table FOLDER [FOLDER ...] --corners C,C,... --names NAME [NAME ...]"""
+    p = argparse.ArgumentParser(prog="python3 -m slodrive.stability", description=main.__doc__)
+    p.add_argument("command", choices=["table"])
+    p.add_argument("folders", nargs="+", help="a bench folder (spec/BENCH) of each extraction")
+    p.add_argument("--corners", required=True)
+    p.add_argument("--names", nargs="+", required=True)
+    args = p.parse_args(sys.argv[1:] if argv is None else argv)
+    if len(args.names) != len(args.folders):
+        print("slodrive.stability: one --names entry a folder", file=sys.stderr)
+        return 1
+    return print_lines("slodrive.stability", lambda: table(args.folders, args.names, args.corners.split(",")))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -250,3 +250,38 @@ def test_wide_figures_refuse_a_short_sweep():
     vec, _, _ = wide_case(np.logspace(7, 10, 601))
     with pytest.raises(MeasureError, match="not 1e\\+07-6e\\+10 Hz"):
         wide_figures(vec, "w", (10e6, 60e9))
+
+
+def test_corner_of_labels():
+    from slodrive.stability import corner_of
+    corners = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+    assert corner_of("ss_hot_fstop_60000000000.0", corners) == "ss_hot"
+    assert corner_of("tt", corners) == "tt" and corner_of("ttx", corners) is None
+
+
+def test_table_reads_each_corners_run(tmp_path):
+    from conftest import write_raw
+    from slodrive.stability import main
+    f = np.logspace(7, np.log10(60e9), 757)
+    for ext, dip in (("c", 30e9), ("rc", None)):
+        for corner in ("tt", "ss_hot"):
+            d = tmp_path / ext / f"{corner}_fstop_60000000000.0"
+            d.mkdir(parents=True)
+            write_raw(d / "sp_wide.raw", wide_case(f, k_dip_at=dip)[0])
+    args = ["table", str(tmp_path / "c"), str(tmp_path / "rc"), "--corners", "tt,ss_hot", "--names", "C only", "RC"]
+    assert main(args) == 0
+    assert main(["table", str(tmp_path / "c"), "--corners", "tt,ff_cold", "--names", "C only"]) == 1
+    assert main(["table", str(tmp_path / "c"), "--corners", "tt", "--names", "C only", "RC"]) == 1
+
+
+def test_table_lines(tmp_path):
+    from conftest import write_raw
+    from slodrive.stability import table
+    f = np.logspace(7, np.log10(60e9), 757)
+    (tmp_path / "c" / "tt").mkdir(parents=True)
+    write_raw(tmp_path / "c" / "tt" / "sp_wide.raw", wide_case(f, k_dip_at=30e9)[0])
+    (tmp_path / "rc" / "tt").mkdir(parents=True)
+    write_raw(tmp_path / "rc" / "tt" / "sp_wide.raw", wide_case(f)[0])
+    lines = table([str(tmp_path / "c"), str(tmp_path / "rc")], ["C only", "RC"], ["tt"])
+    assert lines[1].startswith("C only") and "GHz" in lines[1] and not lines[1].endswith("all (0.01-60 GHz)")
+    assert lines[2].startswith("RC") and lines[2].endswith("all (0.01-60 GHz)")
