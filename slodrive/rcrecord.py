@@ -5,8 +5,8 @@
 FOLDER holds what make rc-extraction wrote: wireres.txt (python3 -m slodrive.wireres on the RC
 netlist) and the printed output of each `signoff sim` run, KIND.BENCH.log with KIND c (C only) or rc:
 sparam at the five corners, zbias at tt and ss_hot, compress_short (the shortened staircase) at tt and
-ss_hot. A run prints `BENCH LABEL: name=value, ...`, where LABEL is the corner, or the corner followed
-by _NAME_VALUE for each --at parameter. Prints one line a target, met or MISSED, and exits 1 if any is
+ss_hot. A run prints `BENCH LABEL: name=value, ...`, where LABEL is the corner, followed by NAME=VALUE
+for each --at parameter. Prints one line a target, met or MISSED, and exits 1 if any is
 missed; a missing log, figure or corner exits 1 as well (a target that cannot be judged fails).
 
 Targets: g to M1's gates <= 2 ohm and vss to M1's sources <= 0.4 ohm (wireres); S21 (least in band)
@@ -21,7 +21,7 @@ import sys
 from . import MeasureError
 from .cli import print_verdict
 
-RUN_LINE = re.compile(r"^(?P<bench>[A-Za-z_]\w*) (?P<label>[A-Za-z_][\w.+-]*): (?P<pairs>\w+=\S+(?:, \w+=\S+)*)$")
+RUN_LINE = re.compile(r"^(?P<bench>[A-Za-z_]\w*) (?P<label>[A-Za-z_]\w*(?: \w+=[\w.+-]+)*): (?P<pairs>\w+=\S+(?:, \w+=\S+)*)$")
 FIVE = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 TWO = ("tt", "ss_hot")
 
@@ -33,8 +33,7 @@ def runs(text, bench):
         m = RUN_LINE.match(line.strip())
         if not m or m["bench"] != bench:
             continue
-        corner = next((c for c in sorted(FIVE, key=len, reverse=True)
-                       if m["label"] == c or m["label"].startswith(c + "_")), m["label"])
+        corner = m["label"].split()[0]
         if corner in found:
             raise MeasureError(f"{bench}: two runs at {corner}")
         values = {}

@@ -20,7 +20,7 @@ import tomllib
 
 from . import MeasureError
 
-RUN_LINE = re.compile(r"^(?P<bench>[A-Za-z_]\w*) (?P<corner>[A-Za-z_][\w.+-]*): (?P<pairs>\w+=\S+(?:, \w+=\S+)*)$")
+RUN_LINE = re.compile(r"^(?P<bench>[A-Za-z_]\w*) (?P<corner>[A-Za-z_]\w*(?: \w+=[\w.+-]+)*): (?P<pairs>\w+=\S+(?:, \w+=\S+)*)$")
 
 
 def figures(text, bench):

@@ -23,8 +23,8 @@ def write_folder(tmp_path, k_ff_cold=1.6, s21_rc_tt=16.0, z=15.0, op=6.0, g=1.5,
         (tmp_path / f"{kind}.zbias.log").write_text(
             f"zbias tt: zmax_ohm=12.3, zmin_ohm=6.7\nzbias ss_hot: zmax_ohm={z if kind == 'rc' else 15.7}, zmin_ohm=6.8\n")
         (tmp_path / f"{kind}.compress_short.log").write_text(
-            f"compress_short tt_first_dbm_-14.0_nsteps_14.0: op1db_dbm={op + 2}, ip1db_dbm=-7\n"
-            f"compress_short ss_hot_first_dbm_-14.0_nsteps_14.0: op1db_dbm={op}, ip1db_dbm=-8\n")
+            f"compress_short tt first_dbm=-14.0 nsteps=14.0: op1db_dbm={op + 2}, ip1db_dbm=-7\n"
+            f"compress_short ss_hot first_dbm=-14.0 nsteps=14.0: op1db_dbm={op}, ip1db_dbm=-8\n")
     return tmp_path
 
 
@@ -68,8 +68,8 @@ def test_missing_or_garbled_input_fails(tmp_path, capsys):
 
 
 def test_labels_with_parameters_count_for_their_corner():
-    found = rcrecord.runs("compress_short ss_hot_first_dbm_-14.0_nsteps_14.0: op1db_dbm=6.1\n"
+    found = rcrecord.runs("compress_short ss_hot first_dbm=-14.0 nsteps=14.0: op1db_dbm=6.1\n"
                           "compress_short ss_cold: op1db_dbm=7\n", "compress_short")
     assert found == {"ss_hot": {"op1db_dbm": 6.1}, "ss_cold": {"op1db_dbm": 7.0}}
     with pytest.raises(MeasureError, match="two runs at tt"):
-        rcrecord.runs("sparam tt: k_min=1\nsparam tt_x_1: k_min=2\n", "sparam")
+        rcrecord.runs("sparam tt: k_min=1\nsparam tt x=1: k_min=2\n", "sparam")

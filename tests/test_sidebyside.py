@@ -55,3 +55,12 @@ def test_differences_ignore_parasitics_only():
     sweep["cell"] = [cell | {"layout": "b.gds"}]
     assert sidebyside.differences(sweep, signoff, "core", ["zbias"]) == ["[[cell]] core (other than parasitics)",
                                                                           "[[bench]] zbias"]
+
+
+def test_figures_of_runs_with_parameters():
+    from slodrive.sidebyside import figures
+    text = ("compress_short tt first_dbm=-18.0 nsteps=18.0: op1db_dbm=4.4448, ip1db_dbm=-7.8997\n"
+            "compress_short ss_hot first_dbm=-18.0 nsteps=18.0: op1db_dbm=1.0191, ip1db_dbm=-9.3762\n")
+    found = figures(text, "compress_short")
+    assert found[("tt first_dbm=-18.0 nsteps=18.0", "op1db_dbm")] == 4.4448
+    assert found[("ss_hot first_dbm=-18.0 nsteps=18.0", "ip1db_dbm")] == -9.3762

@@ -154,6 +154,7 @@ Both build what they need first: the venv, the leaf netlists (`make netlist`, to
 and the layout (`make layout`, Magic, to `build/layout/`). `.ci/run` installs what the project uses
 and runs `make test` on a clean clone. Recorded runs outside CI, each writing its output to
 `doc/runs/` with the line that generated it: `make crossings`, `make mismatch`, `make rc-extraction`,
-`make twotone-spacing`, `make twotone-settling`, `make stress`, `make datasheet-plots`, `make linearity`,
-`make spacing`, `make follower-ab`, `make model-plots` (mk/*.mk); `make layout-png` draws
+`make stability-60g`, `make replica-lod`, `make twotone-spacing`, `make twotone-settling`, `make stress`,
+`make datasheet-plots`, `make linearity`, `make spacing`, `make follower-ab`, `make model-plots`
+(mk/*.mk); `make layout-png` draws
 `doc/slodrive_core_layout.png`. The datasheet is `doc/datasheet.md`.
