@@ -6,8 +6,8 @@
 # their drawn parts (one instance a diffusion), each with its nf and its sa, sb, sd; and written once more
 # with sa = sb = sd = 0 (plain), the same split, so that the two differ in the annotation alone. The core
 # bench (benches/core.sp, figure core.idd_ma) runs on both through the scratch configuration sweeps/lod.toml
-# (-D lod=plain|annotated, --schematic; it repeats signoff/slodrive_core.toml's cell, corners and bench,
-# checked first), and on sign-off's C-only extraction beside them (signoff/slodrive_core.toml). A few
+# (-D lod=plain|annotated, --schematic; it repeats signoff/slodrive_core.toml's cell, corners, bench and
+# row core_idd, checked first), and on sign-off's C-only extraction beside them (signoff/slodrive_core.toml). A few
 # seconds a run.
 # The parts list: build/layout/lod.txt when make layout writes it, else tests/cases/lod.txt (written by
 # hand for the layout of d9ebd76), as the record's header says.

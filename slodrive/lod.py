@@ -22,7 +22,7 @@ two netlists differ in the annotation alone. Devices not listed are left as they
 
 table prints one bench's figures at each corner from two `signoff sim` logs (plain and annotated)
 and what the annotation moved. check fails unless SWEEP.toml repeats CORE.toml's [[cell]] entries,
-corners, kind, kit, library cells and the bench BENCH unchanged (its schematic path may differ). A missing or garbled file, a device not found once, or fingers that
+corners, rows ([[spec]]), kind, kit, library cells and the bench BENCH unchanged (its schematic path may differ). A missing or garbled file, a device not found once, or fingers that
 do not add up exits 1 with one line on stderr.
 """
 
@@ -165,7 +165,7 @@ def table(plain_text, annotated_text, bench):
 
 def differences(sweep, core, bench):
     """What the sweep's repeated part does not share with the core's configuration."""
-    out = [key for key in ("kind", "kit", "cell", "corner") if sweep.get(key) != core.get(key)]
+    out = [key for key in ("kind", "kit", "cell", "corner", "spec") if sweep.get(key) != core.get(key)]
     if sweep.get("library", {}).get("cells") != core.get("library", {}).get("cells"):
         out.append("[library] cells")
     one = lambda data: [b for b in data.get("bench", []) if b.get("name") == bench]
@@ -191,7 +191,7 @@ def main(argv=None):
             diff = differences(load(argv[1]), load(argv[2]), argv[3])
             if diff:
                 raise MeasureError(f"{argv[1]} differs from {argv[2]} in: " + ", ".join(diff))
-            return [f"{argv[1]} repeats {argv[2]}'s cell, corners and bench {argv[3]}"]
+            return [f"{argv[1]} repeats {argv[2]}'s cell, corners, rows and bench {argv[3]}"]
         if len(argv) == 4 and argv[0] == "table":
             return table(read(argv[1]), read(argv[2]), argv[3])
         raise MeasureError("usage: python3 -m slodrive.lod annotate LOD.txt NETLIST OUT [--plain] "

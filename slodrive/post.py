@@ -1,14 +1,15 @@
 """The benches' post scripts: read a run's raw files and print its figures as `name = number`.
 
     python3 -m slodrive.post sparam
-    python3 -m slodrive.post sparam_wide [--fstop 60e9]
+    python3 -m slodrive.post sparam_wide [--fstop 60e9] [--per-decade 200]
     python3 -m slodrive.post compress --t0 T0 --window W [--f0 2.45e9] [--step 20e-9]
                                       [--first-dbm -25] [--flat-steps 3]
     python3 -m slodrive.post twotone [--f1 2.40e9] [--f2 2.42e9 | --spacing 20e6] [--periods 1]
     python3 -m slodrive.post asymmetry [--f1 2.40e9] [--f2 2.42e9 | --spacing 20e6] [--periods 1]
 
 The run folder is $SIGNOFF_DIR (or --dir). Files: sparam sp_wide.raw and sp_band.raw; sparam_wide
-sp_wide.raw alone, which must reach --fstop (K, load-plane mu and |S22| over it: make stability-60g); compress
+sp_wide.raw alone, which must reach its last grid point at or below --fstop (K, load-plane mu and
+|S22| over it: make stability-60g); compress
 compress.raw; twotone tt_a.raw and tt_b.raw (the two low levels); asymmetry tt_hi.raw (the high
 level). A missing, garbled or unusable input exits 1 with one line on stderr and prints no figure.
 """
@@ -44,7 +45,8 @@ def run_sparam(folder, args):
 def run_sparam_wide(folder, args):
     """Figures of the wide sweep to --fstop: K, mu and |S22| (stability.wide_figures)."""
     wide, path = load(folder, "sp_wide.raw")
-    return naming(path, stability.wide_figures, wide, path, (10e6, args.fstop))
+    # a sweep of N points a decade from 10 MHz ends on its last point at or below fstop
+    return naming(path, stability.wide_figures, wide, path, (10e6, args.fstop * 10 ** (-1 / args.per_decade)))
 
 
 def run_compress(folder, args):
@@ -86,6 +88,7 @@ def parser():
     sub.add_parser("sparam", help="S21, S11, S22 in band; K and |delta| over 10 MHz-10 GHz")
     w = sub.add_parser("sparam_wide", help="K, load-plane mu and |S22| from 10 MHz to --fstop")
     w.add_argument("--fstop", type=float, default=60e9, help="the sweep's stop frequency, Hz")
+    w.add_argument("--per-decade", type=int, default=200, help="the sweep's points a decade")
     c = sub.add_parser("compress", help="OP1dB, IP1dB, PAE, small-signal gain, device voltage")
     c.add_argument("--f0", type=float, default=2.45e9, help="tone, Hz")
     c.add_argument("--t0", type=float, required=True, help="start of the first step, s")

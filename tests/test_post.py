@@ -219,4 +219,17 @@ def test_sparam_wide_prints_its_figures_and_refuses_a_short_sweep(tmp_path):
                          "s22_max", "s22_max_ghz", "k_gt1_to_ghz", "k_le1_points", "f_stop_ghz"]
     assert fig["f_stop_ghz"] == pytest.approx(60)
     code, fig, err = post(tmp_path, "sparam_wide", "--fstop", "100e9")
-    assert code == 1 and not fig and "not 1e+07-1e+11 Hz" in err
+    assert code == 1 and not fig and "not 1e+07-9.886e+10 Hz" in err
+
+
+def test_sparam_wide_takes_the_last_grid_point_below_fstop(tmp_path):
+    """sp dec 200 10meg 60g ends at 59.57 GHz, the last point of its grid: that covers --fstop 60e9."""
+    f = 10 ** (7 + np.arange(0, 756) / 200)
+    assert 59.5e9 < f[-1] < 60e9
+    sp_file(tmp_path / "sp_wide.raw", f, amplifier_y(f))
+    code, fig, err = post(tmp_path, "sparam_wide", "--fstop", "60e9")
+    assert code == 0, err
+    assert fig["f_stop_ghz"] == pytest.approx(f[-1] / 1e9)
+    sp_file(tmp_path / "sp_wide.raw", f[:-2], amplifier_y(f[:-2]))
+    code, fig, err = post(tmp_path, "sparam_wide", "--fstop", "60e9")
+    assert code == 1 and not fig

@@ -339,3 +339,74 @@ the source from here on.
 - Cause: the command runs the compress deck itself; signoff renames an inner probe x1.n to the flat
   net x1_n in the decks it runs, but not in a command's.
 - Fix: the model renames xcore.A.B to xcore.A_B where the corner's cells hold the flat net A_B.
+
+## Issue 12: the drawn core with its wiring's resistance (records)
+
+### N-R1. The RC compress transient did not end: ngspice's default solver on the RC netlist
+- What failed: `make rc-extraction` ran compress on the RC extraction for more than 120 minutes a
+  corner without ending (design review R27; doc/runs/rc_extraction.txt at d9ebd76), so OP1dB with the
+  wiring's resistance was never measured.
+- Cause: the RC netlist adds 3,199 wiring nodes and 12,359 resistors to the same 849 devices
+  (layout of d9ebd76); Magic's extresist writes each contact group as a full mesh, 1,337 of the
+  resistors above 1 Mohm beside paths of ohms. ngspice's default solver (Sparse 1.3) spends its time
+  in the matrix: a 60 ns piece of the deck (tt, scratch run of the run folder's own deck and start-up
+  file, 2026-12-24) had not ended after 660 s on Sparse, and took 210 s on KLU. The C-only netlist
+  takes about 7 minutes for the whole 600 ns.
+- Fix: sweeps/rc.toml runs both extractions on KLU (`[spice] options = "klu"`; no bench there runs
+  .noise, which KLU breaks), and the record runs the compress deck on a staircase of 18 steps from
+  -18 dBm (380 ns) for both extractions, beside CI's full C-only staircase (design review R27's second
+  remedy). The deck's defaults stay CI's staircase (first_dbm -25, nsteps 29): CI's compress bench
+  gives 8.4066 and 6.0282 dBm at tt and ss_hot again. On C only at tt, KLU gives Sparse's sparam and
+  zbias figures to every printed digit (S and Y within 2e-5 relative); at ss_hot its zbias reads
+  15.701 ohm against Sparse's 15.733. No element of the RC network is reduced: dropping the resistors
+  above 1 Mohm would move the port-to-finger resistances by at most 0.00003 ohm (above 10 kohm, 0.1
+  ohm), but the solver and the staircase were enough.
+- Then (`make rc-extraction`, layout of d9ebd76, 2026-12-24): the RC compress at tt and ss_hot side by
+  side in 1963 s wall, OP1dB on RC 4.44 dBm at tt and 1.02 dBm at ss_hot (short staircase; C only on
+  the same staircase 8.65 and 6.25 dBm, CI's full staircase 8.41 and 6.03 dBm, so the shortening reads
+  0.22-0.24 dB high). The ss_hot target (4 dBm) is missed on that layout, with S21, zbias, K at
+  ff_cold and both wiring resistances: the layout's fix, not the record's.
+
+### N-R2. signoff refused the compress deck's new parameters as unused
+- What failed: `signoff sim sweeps/rc.toml compress --at nsteps=2` stopped with "the deck of bench
+  compress never uses {nsteps}" while the deck did use it, in `.csparam tstop={(1 + nsteps)*20n}`,
+  and then `{first_dbm}` in `.param env_scale={pwr(10, (first_dbm + 25)/20)}`.
+- Cause: signoff looks for the name in the deck's expressions, where it reads a `.param` value only up
+  to its first space, and reads no `.csparam` line at all.
+- Fix: the expressions written without spaces, and the control block's stop time taken from a
+  `.param` (`.param tstop_s={(1+nsteps)*20n}`, `.csparam tstop={tstop_s}`); ngspice resolves every
+  `.param` before it substitutes, so signoff's own `.param nsteps=...` after the deck still wins (a
+  scratch deck with the same order printed the overridden stop time).
+
+### N-R3. Design note N22's 2.2 ohm from vss to M1's sources could not be reproduced
+- What failed: N22 gives 2.2 ohm from vss to M1's sources and 7.5 ohm from g to M1's gates after its
+  fix, without its method; design review R26 found 0.96 ohm and 7.46 ohm on the same layout, solved for
+  equal current into every finger.
+- Cause: the method. `python3 -m slodrive.wireres` on the RC netlist of `signoff sim sweeps/rc.toml
+  zbias --corner tt` (layout of d9ebd76, 2026-12-24): equal current into each of the 120 fingers
+  gives 0.9634 ohm (vss) and 7.463 ohm (g), as R26; all 120 finger nodes tied together gives 0.9630
+  and 7.181 ohm; one finger alone 47-93 ohm (vss) and 544-555 ohm (g, the one-ended poly contact),
+  whose mean over 120 is 0.41 ohm and 4.57 ohm. None of these gives 2.2 ohm: N22's figure stands
+  unexplained and is superseded by the method in slodrive/wireres.py, which the RC record prints.
+
+### N-R4. The replica's stress environment differs from M1's (design review R25), unseen by sign-off
+- What failed: nothing in sign-off can see it. With the drawn geometry's sa, sb and sd on the gain
+  array's schematic devices (`make replica-lod`, layout of d9ebd76, 2026-12-24), the core's idle supply
+  current rises from 16.596 to 17.910 mA at tt (+7.9 %) and from 16.486 to 17.607 mA at ss_hot (+6.8 %),
+  against 16.612 and 16.410 mA on sign-off's C-only extraction; design review R25 found the stage
+  current 14.34 -> 15.42 mA at ss_hot.
+- Cause: every part of the array is a generator cell of its own diffusion ending 0.31 um past its outer
+  gates (sd 0.33 um). BSIM4 averages the stress over the fingers: for M1's and M2's 60-finger rows the
+  single-finger equivalent sa and sb are 5.62 um, for the 6-finger MR and MRC 0.95 um (the kit's saref
+  is 3 um), so the replica's threshold and mobility move against M1's and the mirror ratio with them.
+  Magic's extraction writes no sa or sb, so the kit's stress terms never act in sign-off's netlists.
+- How it is recorded: `python3 -m slodrive.lod annotate` splits each of M1, M2, MR and MRC in the drawn
+  core's schematic netlist into its drawn parts (one instance a diffusion, on the same nodes, each with
+  its nf and W = nf x 2 um) and gives each part its sa, sb, sd from a parts list (LAYOUTNAME
+  SCHEMATIC_DEVICE nf sa sb sd); the same split with sa = sb = sd = 0 is the reference, so the two
+  netlists differ in the annotation alone (the split alone moves nothing: 16.5965 against 16.5965 mA
+  at tt on the unsplit schematic). The core bench runs on both as schematics through sweeps/lod.toml.
+  The list comes from `make layout` (build/layout/lod.txt) once the layout writes it; until then
+  tests/cases/lod.txt, read off the generator's cells for the layout of d9ebd76.
+- Fix: the layout's (MR and MRC abutted into M1's and M2's diffusion, or given dummies so that their
+  equivalent sa matches); the record then books what remains.
