@@ -105,11 +105,21 @@ Recorded runs outside CI, in `doc/runs/` (each with its generating line):
   every crossing, extracted core, 2026-12-23, commit d9ebd76): worst gate-bias impedance 19.39 ohm
   (sf, 85 C, 1.71 V, sample 16; plan budget 20, limit 25), 15.97 ohm at ss_hot, 17.73 ohm at the fs-hot
   crossing; supply current sigma 0.29-0.32 mA on 16.4-16.5 mA, gain sigma 0.05 dB.
-- `make rc-extraction` (the one RC extraction against C only at tt and ss_hot, extracted core, commit
-  d9ebd76; design note N22): with wire resistance S21 13.39 dB at tt and 11.55 dB at ss_hot (C only
-  16.55, 14.98), S11 -9.30 dB, K 1.34, gate-bias impedance 12.33 ohm at tt and 21.57 ohm at ss_hot (C
-  only 15.73); OP1dB not measured there: the RC compress transient had not ended after 120 minutes
-  (the target records that and fails).
+- `make rc-extraction` (doc/runs/rc_extraction.txt; Magic's RC extraction against the C-only one, both
+  on ngspice's KLU solver, extracted core, 2026-12-24, commit b0c8999, layout of d9ebd76, to be rerun
+  on the redrawn gain array): wiring resistance solved for equal current into every finger 7.463 ohm
+  from g to M1's gates and 0.9634 ohm from vss to M1's sources (targets 2 and 0.4 ohm); with resistance
+  S21 13.39 dB at tt and 11.55 dB at ss_hot (C only 16.55, 14.98), K 0.962 at ff_cold (below 1 from
+  3.4 to 4.0 GHz), gate-bias impedance 21.57 ohm at ss_hot; OP1dB on a shortened staircase (18 steps
+  from -18 dBm, which reads 0.22-0.24 dB above CI's full one on C only) 4.44 dBm at tt and 1.02 dBm at
+  ss_hot; 5 of 12 targets met. The RC compress runs in 33 minutes for both corners side by side.
+- `make stability-60g` (doc/runs/stability_60g.txt, same commit and layout): K, load-plane mu and |S22|
+  from 10 MHz to 59.6 GHz at five corners on both extractions: the C-only netlist falls below K = 1
+  from 18-41 GHz up (least 0.574 at 55.6 GHz, ss_cold, |S22| 1.003), the RC extraction keeps K > 1
+  over the whole span at four corners and dips to 0.962 at 3.67 GHz at ff_cold.
+- `make replica-lod` (doc/runs/replica_lod.txt, same commit and layout; schematic annotated with the
+  drawn sa, sb, sd of the gain array, design note N-R4): the core's idle current rises 7.9 % at tt and
+  6.8 % at ss_hot (16.49 -> 17.61 mA) with the stress terms that the extraction cannot show.
 - `make stress` (doc/runs/stress.txt, extracted core, 2026-12-23, commit 77f98dc): into a 2:1 VSWR
   load behind a line at eight phases, every corner, |Gamma_in| < 1 and mu_load > 1 from 10 MHz to
   10 GHz (least mu_load 1.0315 above 1 GHz, ff_cold); after 200 ns at IP1dB + 4 dB the gain is back
