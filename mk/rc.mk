@@ -84,6 +84,8 @@ rc-extraction: netlist layout venv $(RC_LOGS)
 	         for x in c rc; do tail -4 build/rc/$$x.$$b.log | sed "s/^/$$x: /"; done; }; echo; done; \
 	  echo "== CI's full staircase, C only (signoff/slodrive.toml compress: 29 steps from -25 dBm, 600 ns)"; \
 	  grep '^compress ' build/rc/ci.compress.log || { echo "== FAILED: CI's compress gave no figures"; tail -4 build/rc/ci.compress.log; }; \
+	  echo; echo "== What the shortening costs, C only: the short staircase against CI's full one (python3 -m slodrive.rcrecord shortening)"; \
+	  $(PYTHON) -m slodrive.rcrecord shortening build/rc 2>&1 || echo "== FAILED: the shortening's cost not known"; \
 	  echo; echo "== Targets (python3 -m slodrive.rcrecord targets build/rc)"; \
 	  $(PYTHON) -m slodrive.rcrecord targets build/rc 2>&1 || echo "== FAILED: a target missed or not judged"; \
 	  echo; echo "== Rows as signoff judged them"; \

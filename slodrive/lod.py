@@ -104,32 +104,34 @@ def annotate(netlist, parts, plain=False):
         by_device.setdefault(p["device"], []).append(p)
     replace = {}
     for device, its_parts in by_device.items():
-        found = [(a, b, t) for a, b, t in lines if t.split() and t.split()[0] == f"X{device}"]
+        # the schematic device as xschem names its instance: M1 is XM1 (XM1 itself is taken as it is)
+        inst = device if device.upper().startswith("XM") else f"X{device}"
+        found = [(a, b, t) for a, b, t in lines if t.split() and t.split()[0] == inst]
         if len(found) != 1:
-            raise MeasureError(f"instance X{device} found {len(found)} times in the netlist, not once")
+            raise MeasureError(f"instance {inst} found {len(found)} times in the netlist, not once")
         a, b, text = found[0]
         try:
             nf = int(float(param(text, "nf")))
             w = float(param(text, "W"))
             l_um = float(param(text, "L"))
         except ValueError:
-            raise MeasureError(f"X{device}: W, L or nf is not a number") from None
+            raise MeasureError(f"{inst}: W, L or nf is not a number") from None
         drawn = sum(p["nf"] for p in its_parts)
         if drawn != nf:
-            raise MeasureError(f"X{device}: schematic nf {nf}, drawn parts {drawn} fingers")
+            raise MeasureError(f"{inst}: schematic nf {nf}, drawn parts {drawn} fingers")
         new = []
         for p in its_parts:
-            line = re.sub(r"^\S+", f"X{device}_{p['layout']}", text)
+            line = re.sub(r"^\S+", f"{inst}_{p['layout']}", text)
             line = set_param(line, "W", f"{w / nf * p['nf']:g}")
             line = set_param(line, "nf", str(p["nf"]))
             for key in ("sa", "sb", "sd"):
                 line = set_param(line, key, "0" if plain else f"{p[key]:g}")
             new.append(line)
-            notes.append(f"X{device}_{p['layout']}: nf {p['nf']}, W {w / nf * p['nf']:g}, L {l_um:g}, sa {p['sa']:g}, "
+            notes.append(f"{inst}_{p['layout']}: nf {p['nf']}, W {w / nf * p['nf']:g}, L {l_um:g}, sa {p['sa']:g}, "
                          f"sb {p['sb']:g}, sd {p['sd']:g} um (single-finger equivalent sa "
                          f"{equivalent_sa(p['nf'], p['sa'], p['sd'], l_um):.3g}, sb "
                          f"{equivalent_sa(p['nf'], p['sb'], p['sd'], l_um):.3g} um)" + (": written as 0" if plain else ""))
-        replace[a] = (b, [f"* X{device} (W={w:g} L={l_um:g} nf={nf}) split as drawn"
+        replace[a] = (b, [f"* {inst} (W={w:g} L={l_um:g} nf={nf}) split as drawn"
                           + (" (no stress: sa sb sd 0)" if plain else ", with the drawn sa sb sd (um)")] + new)
     out, i = [], 0
     while i < len(raw):

@@ -1,6 +1,7 @@
 """The RC record's targets (make rc-extraction; design review R23, R26, R27), judged from its run logs.
 
     python3 -m slodrive.rcrecord targets FOLDER
+    python3 -m slodrive.rcrecord shortening FOLDER
 
 FOLDER holds what make rc-extraction wrote: wireres.txt (python3 -m slodrive.wireres on the RC
 netlist) and the printed output of each `signoff sim` run, KIND.BENCH.log with KIND c (C only) or rc:
@@ -8,6 +9,9 @@ sparam at the five corners, zbias at tt and ss_hot, compress_short (the shortene
 ss_hot. A run prints `BENCH LABEL: name=value, ...`, where LABEL is the corner, followed by NAME=VALUE
 for each --at parameter. Prints one line a target, met or MISSED, and exits 1 if any is
 missed; a missing log, figure or corner exits 1 as well (a target that cannot be judged fails).
+
+shortening: what the short staircase costs, from c.compress_short.log against ci.compress.log (CI's
+full staircase, C only): each compress figure at tt and ss_hot, short - full.
 
 Targets: g to M1's gates <= 2 ohm and vss to M1's sources <= 0.4 ohm (wireres); S21 (least in band)
 on RC within 1.0 dB of C only at tt and ss_hot; the gate-bias impedance on RC <= 20 ohm at ss_hot;
@@ -19,7 +23,7 @@ import re
 import sys
 
 from . import MeasureError
-from .cli import print_verdict
+from .cli import print_lines, print_verdict
 
 RUN_LINE = re.compile(r"^(?P<bench>[A-Za-z_]\w*) (?P<label>[A-Za-z_]\w*(?: \w+=[\w.+-]+)*): (?P<pairs>\w+=\S+(?:, \w+=\S+)*)$")
 FIVE = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -112,12 +116,26 @@ def verdict(folder):
     return missed == 0, "\n".join(lines)
 
 
+def shortening(folder):
+    """Lines: each compress figure on C only, the short staircase against CI's full one."""
+    short, full = read_log(folder, "c", "compress_short"), read_log(folder, "ci", "compress")
+    lines = []
+    for corner in TWO:
+        for name in ("op1db_dbm", "ip1db_dbm", "gain_ss_db", "pae_pct", "vmax_v"):
+            a = figure(short, corner, name, "compress_short, C only")
+            b = figure(full, corner, name, "compress, CI's full staircase")
+            lines.append(f"{corner:7s} {name:11s} short {a:<9.5g} full {b:<9.5g} short - full {a - b:+.4g}")
+    return lines
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2 or argv[0] != "targets":
-        print("usage: python3 -m slodrive.rcrecord targets FOLDER", file=sys.stderr)
-        return 1
-    return print_verdict("slodrive.rcrecord", lambda: verdict(argv[1]))
+    if len(argv) == 2 and argv[0] == "targets":
+        return print_verdict("slodrive.rcrecord", lambda: verdict(argv[1]))
+    if len(argv) == 2 and argv[0] == "shortening":
+        return print_lines("slodrive.rcrecord", lambda: shortening(argv[1]))
+    print("usage: python3 -m slodrive.rcrecord targets|shortening FOLDER", file=sys.stderr)
+    return 1
 
 
 if __name__ == "__main__":

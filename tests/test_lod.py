@@ -114,3 +114,8 @@ def test_check_of_the_sweep():
     assert lod.differences(same, core, "core") == []
     assert lod.differences(dict(same, corner=[{"name": "ss"}]), core, "core") == ["corner"]
     assert lod.differences(dict(same, bench=[{"name": "core", "deck": "e"}]), core, "core") == ["[[bench]] core"]
+
+
+def test_instance_name_as_xschem_writes_it():
+    text, _ = lod.annotate(NETLIST, lod.read_lod("m1a XM1 60 0.31 0.31 0.33\nm1b XM1 60 0.31 0.31 0.33\n"))
+    assert [l.split()[0] for l in text.splitlines() if l.startswith("XM1")] == ["XM1_m1a", "XM1_m1b"]

@@ -73,3 +73,22 @@ def test_labels_with_parameters_count_for_their_corner():
     assert found == {"ss_hot": {"op1db_dbm": 6.1}, "ss_cold": {"op1db_dbm": 7.0}}
     with pytest.raises(MeasureError, match="two runs at tt"):
         rcrecord.runs("sparam tt: k_min=1\nsparam tt x=1: k_min=2\n", "sparam")
+
+
+def test_shortening(tmp_path, capsys):
+    folder = write_folder(tmp_path)
+    (folder / "ci.compress.log").write_text(
+        "compress tt: op1db_dbm=7.75, ip1db_dbm=-7.2, pae_pct=20, gain_ss_db=16.6, vmax_v=1.75\n"
+        "compress ss_hot: op1db_dbm=6.25, ip1db_dbm=-8.0, pae_pct=13, gain_ss_db=15.0, vmax_v=1.64\n")
+    for kind in ("c",):
+        (folder / f"{kind}.compress_short.log").write_text(
+            "compress_short tt first_dbm=-18.0 nsteps=18.0: op1db_dbm=8.0, ip1db_dbm=-6.9, pae_pct=21,"
+            " gain_ss_db=16.5, vmax_v=1.78\n"
+            "compress_short ss_hot first_dbm=-18.0 nsteps=18.0: op1db_dbm=6.0, ip1db_dbm=-7.7, pae_pct=14,"
+            " gain_ss_db=14.9, vmax_v=1.64\n")
+    assert rcrecord.main(["shortening", str(folder)]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[0].startswith("tt") and out[0].endswith("short - full +0.25")
+    assert out[5].startswith("ss_hot") and out[5].endswith("short - full -0.25")
+    (folder / "ci.compress.log").write_text("compress tt: op1db_dbm=7.75\n")
+    assert rcrecord.main(["shortening", str(folder)]) == 1
