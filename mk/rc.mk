@@ -13,7 +13,8 @@
 #                        five corners on both extractions (a few minutes)
 #
 # Each signoff sim run is a file build/rc/KIND.BENCH.log (KIND c or rc), remade when the layout, the
-# netlists, the deck or sweeps/rc.toml change; `rm -rf build/rc` runs everything again. A log ends with
+# netlists, the deck, sweeps/rc.toml or the staircase (RC_FIRST_DBM, RC_NSTEPS) change; `rm -rf build/rc`
+# runs everything again. A log ends with
 # the run's exit status and wall time, and with the md5 of the layout and netlists at its start and end.
 RC_CONFIG := sweeps/rc.toml
 RC_FIVE := tt,ss_cold,ss_hot,ff_cold,ff_hot
@@ -47,7 +48,12 @@ build/rc/c.sparam.log build/rc/rc.sparam.log: build/rc/%.sparam.log: $(RC_INPUTS
 	$(call rc_run,$*,sparam,$(RC_FIVE),,$(RC_CONFIG))
 build/rc/c.zbias.log build/rc/rc.zbias.log: build/rc/%.zbias.log: $(RC_INPUTS) benches/zbias.sp | rc-check
 	$(call rc_run,$*,zbias,$(RC_TWO),,$(RC_CONFIG))
-build/rc/c.compress_short.log build/rc/rc.compress_short.log: build/rc/%.compress_short.log: $(RC_INPUTS) benches/compress.sp | rc-check
+# the staircase's arguments as a file that changes only when they do (make rc-extraction RC_FIRST_DBM=...)
+build/rc/stair.txt: FORCE
+	@mkdir -p build/rc; echo '$(RC_STAIR)' | cmp -s - $@ || echo '$(RC_STAIR)' > $@
+.PHONY: FORCE
+FORCE:
+build/rc/c.compress_short.log build/rc/rc.compress_short.log: build/rc/%.compress_short.log: $(RC_INPUTS) benches/compress.sp build/rc/stair.txt | rc-check
 	$(call rc_run,$*,compress_short,$(RC_TWO),$(RC_STAIR),$(RC_CONFIG))
 # CI's own compress bench, full staircase, C only: what the shortening costs
 build/rc/ci.compress.log: $(RC_INPUTS) benches/compress.sp signoff/slodrive.toml | rc-check
