@@ -5,8 +5,8 @@
 #
 #   make rc-extraction   doc/runs/rc_extraction.txt (about 50 minutes at JOBS=2 on the layout of d9ebd76:
 #                        the RC compress 33 minutes for both corners side by side, CI's compress 9, the
-#                        C-only short one 5, the rest 2): wireres (python3 -m slodrive.wireres) on the RC netlist; sparam at the
-#                        five corners, zbias at tt and ss_hot, both extractions; compress on a shorter
+#                        C-only short one 5, the rest 2): wireres (python3 -m slodrive.wireres) on the
+#                        RC netlist; sparam at the five corners, zbias at tt and ss_hot, both extractions; compress on a shorter
 #                        staircase (RC_FIRST_DBM, RC_NSTEPS) on both at tt and ss_hot, and CI's full
 #                        staircase on C only beside it (signoff/slodrive.toml's own compress bench); the
 #                        core's area from the GDS; the targets (python3 -m slodrive.rcrecord)
@@ -15,7 +15,8 @@
 #
 # Each signoff sim run is a file build/rc/KIND.BENCH.log (KIND c or rc), remade when the layout, the
 # netlists, the deck, sweeps/rc.toml or the staircase (RC_FIRST_DBM, RC_NSTEPS) change; `rm -rf build/rc`
-# runs everything again. A log ends with the run's exit status and wall time, and with the md5 of the layout and netlists at its start and end.
+# runs everything again. A log ends with the run's exit status and wall time, and with the md5 of the
+# layout and netlists at its start and end.
 RC_CONFIG := sweeps/rc.toml
 RC_FIVE := tt,ss_cold,ss_hot,ff_cold,ff_hot
 RC_TWO := tt,ss_hot
