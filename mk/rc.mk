@@ -21,10 +21,12 @@ RC_CONFIG := sweeps/rc.toml
 RC_FIVE := tt,ss_cold,ss_hot,ff_cold,ff_hot
 RC_TWO := tt,ss_hot
 # The shortened staircase: 1 dB steps of 20 ns from RC_FIRST_DBM, RC_NSTEPS of them (CI's: -25 dBm, 29).
-# IP1dB lies near -7 dBm (C only) to -4.5 dBm (RC, layout of d9ebd76): the first three steps, which give
-# the small-signal gain, sit 10 dB or more below it, the last step 3 dB or more above.
-RC_FIRST_DBM := -18
-RC_NSTEPS := 18
+# IP1dB lies near -7 to -8 dBm (C only) and -8 to -9.5 dBm (RC, layout of d9ebd76): the three steps that
+# give the small-signal gain sit 13 dB or more below it, the last step 7 dB or more above (440 ns). On C only
+# (layout of d9ebd76) this staircase reads OP1dB 0.11 dB (tt) and 0.08 dB (ss_hot) above CI's full one,
+# 18 steps from -18 dBm 0.24 and 0.22 dB: the record prints the cost each time.
+RC_FIRST_DBM := -21
+RC_NSTEPS := 21
 RC_STAIR := --at first_dbm=$(RC_FIRST_DBM) --at nsteps=$(RC_NSTEPS)
 RC_INPUTS := build/layout/slodrive_core.gds $(NETLISTS) $(RC_CONFIG) spice/slodrive.spice benches/supply.inc
 RC_FP = cat build/layout/slodrive_core.gds build/netlist/*.spice | md5sum | cut -c1-12
