@@ -200,7 +200,7 @@ it. "Row" means a row of ``signoff/slodrive.toml`` (with the locked limits it in
      - high
      - the reference's range stated (80-120 uA, an untrimmed on-chip reference) and the benches'
        reference a parameter (``.param iref``); vcas's divider Rt from L 25.62 to 20 um, s1 0.11 V
-       higher (design note N-V1); the absolute-maximum input from the compress post's ``--vlimit``
+       higher (design note N29); the absolute-maximum input from the compress post's ``--vlimit``
        (doc/datasheet.md)
      - rows ``device_voltage`` (100 uA, every corner) and ``device_voltage_iref`` (120 uA, ff_cold)
    * - R28

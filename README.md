@@ -101,7 +101,7 @@ above is from the design before vcas's divider changed:
 - The reference current: 100 uA nominal, **80-120 uA accepted** (an untrimmed on-chip reference);
   the benches' reference is the parameter `iref` (`.param iref=100u` in `benches/supply.inc`). With
   120 uA M2's device voltage at the 1 dB step was 2.0185 V at ff_cold (limit 1.95 V): Rt of vcas's
-  divider from L 25.62 to 20 um lifts s1 by 0.11 V (design note N-V1), and the new project row
+  divider from L 25.62 to 20 um lifts s1 by 0.11 V (design note N29), and the new project row
   device_voltage_iref (120 uA, ff_cold) reads 1.862 V (1.738 V with 100 uA, 1.841 V before;
   1.570 V with 80 uA). OP1dB rose to 7.07 dBm at ss_hot (6.03) and
   8.71 dBm at tt; K 1.557 at ff_cold (1.613), the bias loop's margin 56.78 deg (57.04); the other rows
@@ -138,7 +138,7 @@ Recorded runs outside CI, in `doc/runs/` (each with its generating line):
   from 18-41 GHz up (least 0.574 at 55.6 GHz, ss_cold, |S22| 1.003), the RC extraction keeps K > 1
   over the whole span at four corners and dips to 0.962 at 3.67 GHz at ff_cold.
 - `make replica-lod` (doc/runs/replica_lod.txt, same commit and layout; schematic annotated with the
-  drawn sa, sb, sd of the gain array, design note N-R4): the core's idle current rises 7.9 % at tt and
+  drawn sa, sb, sd of the gain array, design note N39): the core's idle current rises 7.9 % at tt and
   6.8 % at ss_hot (16.49 -> 17.61 mA) with the stress terms that the extraction cannot show.
 - `make stress` (doc/runs/stress.txt, extracted core, 2026-12-23, commit 77f98dc): into a 2:1 VSWR
   load behind a line at eight phases, every corner, |Gamma_in| < 1 and mu_load > 1 from 10 MHz to

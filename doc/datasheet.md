@@ -93,7 +93,7 @@ and ff_cold; DRC clean, LVS match, the layout fault caught.
 The IP takes its reference from an untrimmed on-chip source: **100 uA nominal, 80 to 120 uA
 accepted** (+- 20 %). Two things follow iref: the stage current (the replica mirror), and vcas with
 s1, which fall as iref rises, because vcas's divider takes a net 0.6 iref out of its node (design
-note N-V1). Both raise M2's device voltage at the top of the range. The project row device_voltage
+note N29). Both raise M2's device voltage at the top of the range. The project row device_voltage
 holds 1.95 V at 100 uA at every corner; device_voltage_iref holds it with 120 uA at ff_cold, where
 the voltage peaks (highest supply, fast devices, cold). Before this issue's change of Rt (L 25.62 to
 20 um, s1 0.11 V higher), ff_cold with 120 uA gave 2.0185 V (extracted, the tree of commit 2d31137).
@@ -244,7 +244,7 @@ both feeds stay within a few hundredths of a dB of symmetric from 100 kHz to 20 
   (doc/runs/follower_ab.txt), no run void; `make model-plots` drew the two model plots from them.
 
 - The table "Every row at every corner" and the model's table are from the design before this
-  issue's change of Rt (vcas's divider, design note N-V1); the rows that the change can move were run
+  issue's change of Rt (vcas's divider, design note N29); the rows that the change can move were run
   again at their tight corners (section "Reference range and absolute-maximum input"), and the whole
   table waits for the next CI run.
 - Plan budgets missed (no limit of the specification): the bias loop's phase margin 57.0 deg against a

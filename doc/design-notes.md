@@ -342,7 +342,7 @@ the source from here on.
 
 ## Issue 12: the device voltage over the reference's range, the model fault, the amplifier's symbol
 
-### N-V1. M2's device voltage passed 1.95 V with the reference at the top of its range (design review R24)
+### N29. M2's device voltage passed 1.95 V with the reference at the top of its range (design review R24)
 - What failed: with iref at 120 uA (the top of an untrimmed on-chip reference's 100 uA +- 20 %),
   M2's |Vds| over the 1 dB step at ff_cold was 2.0185 V against the project's 1.95 V (`signoff sim
   signoff/slodrive.toml compress --corner ff_cold --at iref=120u`, extracted core, the tree of commit 2d31137;
@@ -376,7 +376,7 @@ slodrive_core.spice), solved for equal current into every finger with the port n
 (scratch numpy, /tmp; for vcas, every Ccas terminal grounded as one node). S-parameters: `signoff sim
 sweeps/rc.toml sparam` (RC) and `signoff sim signoff/slodrive.toml sparam` (C only), -j 2, --samples 0.
 
-### L1. K below 1 on the RC extraction at ff_cold: M2's gates sat some 100 ohm from Ccas
+### N30. K below 1 on the RC extraction at ff_cold: M2's gates sat some 100 ohm from Ccas
 - What failed: on the layout of a29bbab, k_min 0.962 at ff_cold on the RC extraction (C only 1.613;
   design review R23).
 - Cause: vcas left the M2 rows by one drop at M2b's end strap and ran on the 0.5 um met2 track about
@@ -388,7 +388,7 @@ sweeps/rc.toml sparam` (RC) and `signoff sim signoff/slodrive.toml sparam` (C on
   Ccas's signal bar: 2.84 ohm from Ccas to M2's gates. K on the RC extraction at the layout of b4817ac:
   tt 1.81, ss_cold 1.73, ss_hot 2.16, ff_cold 1.49, ff_hot 1.68 (C only 1.65, 1.58, 1.86, 1.40, 1.55).
 
-### L2. The generator alternates the gate contacts at L 0.15 um
+### N31. The generator alternates the gate contacts at L 0.15 um
 - What failed: at L 0.15 um the nfet generator contacts each finger at one end only, alternating
   (542 ohm a finger in the RC extraction, 4.53 of the 7.46 ohm from g to M1's gates; design review R26).
 - Cause: `sky130::mos_draw` alternates below `min_allc` (0.26 um), where two 0.33 um poly heads do not
@@ -402,7 +402,7 @@ sweeps/rc.toml sparam` (RC) and `signoff sim signoff/slodrive.toml sparam` (C on
   lowered the C-only stage: S21 at tt 16.55 to 16.12 dB, S11 at tt -13.59 to -10.23 dB, K at ff_cold
   1.613 to 1.40 (C only, layouts of a29bbab and b4817ac).
 
-### L3. First LVS after the redraw: vcas shorted to s1 and rs
+### N32. First LVS after the redraw: vcas shorted to s1 and rs
 - What failed: `signoff extract signoff/slodrive_core.toml slodrive_core`: 22 nets against 24, vcas,
   s1 and rs one net.
 - Cause: M2a and MRC kept their end straps (met1, right end) while the gaps between M2a, MRC and M2b
@@ -410,7 +410,7 @@ sweeps/rc.toml sparam` (RC) and `signoff sim signoff/slodrive.toml sparam` (C on
 - Fix: no end strap on M2a and MRC (their gate bars are joined across the row already); M2b keeps
   its strap, where vcas also drops to its track. LVS matched.
 
-### L4. Gate and source resistance: targets below what 2 um fingers allow (not met)
+### N33. Gate and source resistance: targets below what 2 um fingers allow (not met)
 - What failed: g to M1's gates 2.58 ohm (target 2; 7.46 at a29bbab) and vss to M1's sources 0.86 ohm
   (target 0.4; 0.96), layout of b4817ac.
 - Cause: with the wiring's resistors (20 ohm or less) shorted, the solve still gives 2.26 ohm on g and
@@ -419,11 +419,11 @@ sweeps/rc.toml sparam` (RC) and `signoff sim signoff/slodrive.toml sparam` (C on
   source contacts' count is set by M1's total width, whatever the finger width.
 - Tried: a g strip (met4) over M1 fed from Cin and at its middle on met5, 2x2-cut via stacks, the
   bottom gate buses fed at every strap period, the g pin moved onto the met4 where Lg joins (7.46 to
-  3.45 to 2.58 ohm); two-cut via2 on every strap (0.94 to 0.86 ohm with the vss changes of L5).
+  3.45 to 2.58 ohm); two-cut via2 on every strap (0.94 to 0.86 ohm with the vss changes of N34).
 - Not fixed here: g under 2 ohm asks for 1 um fingers (about 0.74 ohm of finger part), twice the
   array's length; vss under 0.4 ohm is not reached by any finger width.
 
-### L5. S21 on the RC extraction 3.5 dB below C only after the first cut (1.6 dB at the end; not met)
+### N34. S21 on the RC extraction 3.5 dB below C only after the first cut (1.6 dB at the end; not met)
 - What failed: at commit 53dcbd2, S21's least over 2.40-2.50 GHz was 12.72 dB at tt and 11.01 dB at
   ss_hot on the RC extraction against 16.18 and 14.63 dB on C only (target: within 1.0 dB).
 - Cause, by elimination (scratch ngspice runs of signoff's tt run.sp, one net's resistors scaled by
@@ -436,11 +436,11 @@ sweeps/rc.toml sparam` (RC) and `signoff sim signoff/slodrive.toml sparam` (C on
   At b4817ac: 14.55 dB at tt, 12.90 dB at ss_hot on RC against 16.12 and 14.57 dB on C only (gaps
   1.57 and 1.67 dB).
 - Not fixed: the same elimination at b4817ac (tt, 14.55 dB) gives vss +0.97 dB, of which the
-  resistors on M1's 120 source terminals alone (diffusion and licon, L4) +0.60 dB; s1 +0.14, rfout
+  resistors on M1's 120 source terminals alone (diffusion and licon, N33) +0.60 dB; s1 +0.14, rfout
   +0.08, g +0.05, d +0.04 dB. With every wire ideal the gap would still be near 1 dB: the 1.0 dB
   target is missed.
 
-### L6. The gate-bias impedance on the RC extraction above 20 ohm at ss_hot
+### N35. The gate-bias impedance on the RC extraction above 20 ohm at ss_hot
 - What failed: zbias at ss_hot on the RC extraction, 21.47 ohm at 53dcbd2 (21.57 at a29bbab; limit
   25, target 20).
 - Cause, by elimination on signoff's zbias run.sp at ss_hot: vss -3.4 ohm, vdd -3.2 ohm, vbf -0.9 ohm.
@@ -451,7 +451,7 @@ sweeps/rc.toml sparam` (RC) and `signoff sim signoff/slodrive.toml sparam` (C on
 
 ## Issue 12: the drawn core with its wiring's resistance (records)
 
-### N-R1. The RC compress transient did not end: ngspice's default solver on the RC netlist
+### N36. The RC compress transient did not end: ngspice's default solver on the RC netlist
 - What failed: `make rc-extraction` ran compress on the RC extraction for more than 120 minutes a
   corner without ending (design review R27; doc/runs/rc_extraction.txt at d9ebd76), so OP1dB with the
   wiring's resistance was never measured.
@@ -476,7 +476,7 @@ sweeps/rc.toml sparam` (RC) and `signoff sim signoff/slodrive.toml sparam` (C on
   0.22-0.24 dB high). The ss_hot target (4 dBm) is missed on that layout, with S21, zbias, K at
   ff_cold and both wiring resistances: the layout's fix, not the record's.
 
-### N-R2. signoff refused the compress deck's new parameters as unused
+### N37. signoff refused the compress deck's new parameters as unused
 - What failed: `signoff sim sweeps/rc.toml compress --at nsteps=2` stopped with "the deck of bench
   compress never uses {nsteps}" while the deck did use it, in `.csparam tstop={(1 + nsteps)*20n}`,
   and then `{first_dbm}` in `.param env_scale={pwr(10, (first_dbm + 25)/20)}`.
@@ -487,7 +487,7 @@ sweeps/rc.toml sparam` (RC) and `signoff sim signoff/slodrive.toml sparam` (C on
   `.param` before it substitutes, so signoff's own `.param nsteps=...` after the deck still wins (a
   scratch deck with the same order printed the overridden stop time).
 
-### N-R3. Design note N22's 2.2 ohm from vss to M1's sources could not be reproduced
+### N38. Design note N22's 2.2 ohm from vss to M1's sources could not be reproduced
 - What failed: N22 gives 2.2 ohm from vss to M1's sources and 7.5 ohm from g to M1's gates after its
   fix, without its method; design review R26 found 0.96 ohm and 7.46 ohm on the same layout, solved for
   equal current into every finger.
@@ -498,7 +498,7 @@ sweeps/rc.toml sparam` (RC) and `signoff sim signoff/slodrive.toml sparam` (C on
   whose mean over 120 is 0.41 ohm and 4.57 ohm. None of these gives 2.2 ohm: N22's figure stands
   unexplained and is superseded by the method in slodrive/wireres.py, which the RC record prints.
 
-### N-R4. The replica's stress environment differs from M1's (design review R25), unseen by sign-off
+### N39. The replica's stress environment differs from M1's (design review R25), unseen by sign-off
 - What failed: nothing in sign-off can see it. With the drawn geometry's sa, sb and sd on the gain
   array's schematic devices (`make replica-lod`, layout of d9ebd76, 2026-12-24), the core's idle supply
   current rises from 16.596 to 17.910 mA at tt (+7.9 %) and from 16.486 to 17.607 mA at ss_hot (+6.8 %),
