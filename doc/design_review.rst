@@ -2,7 +2,8 @@ Slodrive: the review table
 ==========================
 
 Every finding of the design reviews, in one table: the plan's first review (R1-R11), the second
-review's cases (C1, C2) and the review of the first circuit (R12-R22). Each row gives the failing
+review's cases (C1, C2), the review of the first circuit (R12-R22) and the review of the drawn core
+and the model (R23-R29). Each row gives the failing
 case, its severity (high: a row or sign-off would be void or wrong; medium: a margin, a record or a
 check is missing; low: readability), the fix, and the bench, row, test or recorded run that covers
 it. "Row" means a row of ``signoff/slodrive.toml`` (with the locked limits it includes) or
@@ -194,6 +195,17 @@ it. "Row" means a row of ``signoff/slodrive.toml`` (with the locked limits it in
        Rls; Cls 30 x 30, Cc 12 x 12 (design note N20); the locked row ``zbias_mismatch`` at every
        corner; the phase-margin budget then missed on the extracted core (design note N21)
      - row ``zbias_mismatch``; ``make mismatch`` (doc/runs/mismatch.txt)
+   * - R23
+     - stability is not shown with the wiring's resistance at the fast corners, nor above 10 GHz
+     - the sparam deck on the RC extraction (layout of a29bbab): K 0.962 at 3.69 GHz at ff_cold
+       (C only 1.613); the C-only netlist below K = 1 above about 20 GHz (0.57 at 55 GHz, ss_cold)
+     - high
+     - vcas, which sat about 105 ohm of wiring from Ccas, brought to M2's gates on met2 buses, a met4
+       strip and a met5 strap to Ccas (2.8 ohm; design note N30); the datasheet states the span and
+       the extraction over which stability is shown
+     - ``make rc-extraction`` (rows k and delta on the RC extraction at five corners,
+       doc/runs/rc_extraction.txt); ``make stability-60g`` (K, mu, abs(S22) 10 MHz-60 GHz, five
+       corners, both extractions, doc/runs/stability_60g.txt); rows ``k`` and ``delta``
    * - R24
      - the device-voltage row sees one step at one reference current
      - at ff_cold with iref 120 uA, M2's Vds at the 1 dB step 2.018 V (project limit 1.95 V)
@@ -203,6 +215,35 @@ it. "Row" means a row of ``signoff/slodrive.toml`` (with the locked limits it in
        higher (design note N29); the absolute-maximum input from the compress post's ``--vlimit``
        (doc/datasheet.md)
      - rows ``device_voltage`` (100 uA, every corner) and ``device_voltage_iref`` (120 uA, ff_cold)
+   * - R25
+     - the replica's stress environment differs from M1's
+     - MR and MRC 6-finger islands 1.3 um from M1: with the drawn sa, sb the kit's stress terms raise
+       the stage current 14.34 -> 15.42 mA at ss_hot; the extraction writes no sa or sb
+     - medium
+     - MR abutted into M1's diffusion (shared vss source columns); MRC, which shares no net with M2,
+       an island with M2's own diffusion ends (design notes N31, N39); the layout writes the drawn
+       sa, sb, sd (build/layout/lod.txt)
+     - ``make replica-lod`` (doc/runs/replica_lod.txt: the schematic annotated from the drawn
+       geometry); row ``core_idd``
+   * - R26
+     - the gate and the source are not contacted as the plan says
+     - 7.46 ohm from g to M1's gates (4.53 ohm in one-ended finger contacts), 0.96 ohm from vss to
+       M1's sources; S21 on the RC extraction 3.2 dB below C only at tt
+     - high
+     - every gain-array finger contacted at both ends (the generator's min_allc and min_effl, 0.54 um
+       pitch); g on a met4 strip fed from Cin and at its middle on met5; two-cut via2 on every strap;
+       vb, rfout, vss and vdd widened (design notes N31, N33-N35). The targets g <= 2 ohm, vss <= 0.4
+       ohm and S21 within 1 dB of C only are not met (``signoff/pending``, three attempts each)
+     - ``make rc-extraction``: the wiring's resistance solved for equal current into every finger
+       (``python3 -m slodrive.wireres``), S21 and the gate-bias impedance on both extractions
+   * - R27
+     - OP1dB is not known with the wiring's resistance
+     - the RC compress transient had not ended after 120 minutes
+     - medium
+     - the record's runs on ngspice's KLU solver and a staircase of 21 steps from -21 dBm for the RC
+       record alone, run on C only beside it and against CI's full staircase (design note N36); no
+       element of the RC network dropped
+     - ``make rc-extraction`` (OP1dB on the RC extraction at tt and ss_hot)
    * - R28
      - the model fault aims at the one figure no slip can reach
      - no stable slip moves the model's IMD3 asymmetry past 0.015 dB against 1 dB (design note N26)
@@ -210,3 +251,11 @@ it. "Row" means a row of ``signoff/slodrive.toml`` (with the locked limits it in
      - the model's OP1dB held at ss_hot, the corner of least OP1dB, to the specification's 4 dBm;
        the slip Ld written 0.55n for 5.5n moves it to -8.71 dBm
      - row ``model_op1db``; [[fault]] ``ld_decimal_slip`` (``tests/faults/ld_decimal_slip.patch``)
+   * - R29
+     - CI has room for one product only
+     - CI 1228 s with nothing beside it; the variant adds as many rows again
+     - medium
+     - this issue adds only the CPU its new rows need (one compress run at ff_cold for
+       ``device_voltage_iref``, one model run at ss_hot for the fault ``ld_decimal_slip``); the cut
+       that makes room for the variant is the variant's issue
+     - CI time in the closing note

@@ -517,5 +517,13 @@ sweeps/rc.toml sparam` (RC) and `signoff sim signoff/slodrive.toml sparam` (C on
   at tt on the unsplit schematic). The core bench runs on both as schematics through sweeps/lod.toml.
   The list comes from `make layout` (build/layout/lod.txt) once the layout writes it; until then
   tests/cases/lod.txt, read off the generator's cells for the layout of d9ebd76.
-- Fix: the layout's (MR and MRC abutted into M1's and M2's diffusion, or given dummies so that their
-  equivalent sa matches); the record then books what remains.
+- Fix (layout, design note N31's redraw): MR abutted into M1's diffusion between M1a and M1b, sharing
+  their vss source columns, so that its fingers lie 32.7 um from either end of the one diffusion, and
+  M1's halves reach 36 um past their inner ends; MRC shares no net with M2 and stays an island with
+  M2's own diffusion ends (sa = sb = 0.34 um both). `make layout` writes the drawn sa, sb, sd
+  (build/layout/lod.txt).
+- Then (`make replica-lod`, commit 42ff973, doc/runs/replica_lod.txt): the drawn stress moves the core's
+  idle current from 16.612 to 16.619 mA at tt (+0.04 %) and from 16.484 to 16.499 mA at ss_hot
+  (+0.09 %), where it moved +7.9 % and +6.8 %. Booked as the remaining error of the replica's
+  stress: 0.1 % of the stage current. MRC's equivalent sa (1.05 um against M2's 6.23 um) is left:
+  MRC sets MR's drain voltage, not a current, and the record shows it moves nothing that counts.
