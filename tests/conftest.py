@@ -8,6 +8,7 @@ The signals stand in for the benches' decks with known answers:
 """
 
 import numpy as np
+import skrf
 
 R0 = 50.0
 
@@ -30,6 +31,17 @@ def write_raw(path, vectors, title="slodrive test"):
         f.write(("\n".join(lines) + "\n").encode("ascii"))
         f.write(data.astype("<f8").tobytes())
     return path
+
+
+def sp_vectors_from_y(f, y):
+    """The vectors of an ngspice sp plot (frequency, S and Y) of the two-port with Y (n, 2, 2); S from skrf."""
+    s = skrf.network.y2s(y, z0=50)
+    vec = {"frequency": f + 0j}
+    for i in range(2):
+        for j in range(2):
+            vec[f"s_{i + 1}_{j + 1}"] = s[:, i, j]
+            vec[f"y_{i + 1}_{j + 1}"] = y[:, i, j]
+    return vec, s
 
 
 def rapp(a, gain, asat, p):

@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 import skrf
 
-from conftest import compress_vectors, twotone_vectors, write_raw
+from conftest import compress_vectors, sp_vectors_from_y, twotone_vectors, write_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 COMPRESS_ARGS = ["compress", "--t0", "5e-9", "--step", "10e-9", "--window", "5e-9"]
@@ -35,12 +35,7 @@ def post(folder, *args, env_dir=True):
 
 def sp_file(path, f, y):
     """Write an sp raw file of the two-port with Y (n, 2, 2), and its S from skrf."""
-    s = skrf.network.y2s(y, z0=50)
-    vec = {"frequency": f + 0j}
-    for i in range(2):
-        for j in range(2):
-            vec[f"s_{i + 1}_{j + 1}"] = s[:, i, j]
-            vec[f"y_{i + 1}_{j + 1}"] = y[:, i, j]
+    vec, _ = sp_vectors_from_y(f, y)
     return write_raw(path, vec)
 
 

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 import skrf
 
+from conftest import sp_vectors_from_y
 from slodrive import MeasureError
 from slodrive.rawfile import read
 from slodrive.stability import delta, measure, rollett_k
@@ -217,12 +218,7 @@ def wide_case(f, k_dip_at=None):
     y[:, 1, 0] = 0.08 - 1j * w * 20e-15
     if k_dip_at is not None:
         y[:, 1, 1] -= 0.0195 * np.exp(-((np.log(f / k_dip_at)) / 0.05) ** 2)
-    s = skrf.network.y2s(y, z0=50)
-    vec = {"frequency": f + 0j}
-    for i in range(2):
-        for j in range(2):
-            vec[f"s_{i + 1}_{j + 1}"] = s[:, i, j]
-            vec[f"y_{i + 1}_{j + 1}"] = y[:, i, j]
+    vec, s = sp_vectors_from_y(f, y)
     return vec, s, k_of(y)
 
 
