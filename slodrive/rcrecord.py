@@ -30,14 +30,22 @@ FIVE = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 TWO = ("tt", "ss_hot")
 
 
+# Parameters that another row of the configuration runs the same bench at (device_voltage_iref's
+# iref = 120u): signoff sim runs them too, and this record compares the reference condition only.
+OTHER_ROWS = ("iref",)
+
+
 def runs(text, bench):
-    """{corner: {name: value}} of bench's lines; a label CORNER_NAME_VALUE... counts for CORNER."""
+    """{corner: {name: value}} of bench's lines; a label CORNER NAME=VALUE... counts for CORNER,
+    except one that names a parameter of OTHER_ROWS (a run at another row's condition)."""
     found = {}
     for line in text.splitlines():
         m = RUN_LINE.match(line.strip())
         if not m or m["bench"] != bench:
             continue
-        corner = m["label"].split()[0]
+        corner, *params = m["label"].split()
+        if any(p.split("=", 1)[0] in OTHER_ROWS for p in params):
+            continue
         if corner in found:
             raise MeasureError(f"{bench}: two runs at {corner}")
         values = {}

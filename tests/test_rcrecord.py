@@ -75,6 +75,13 @@ def test_labels_with_parameters_count_for_their_corner():
         rcrecord.runs("sparam tt: k_min=1\nsparam tt x=1: k_min=2\n", "sparam")
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_runs_at_another_rows_reference_current_are_left_to_that_row(order):
+    lines = ["compress tt: op1db_dbm=8.5", "compress tt iref=120u: op1db_dbm=9.2"]
+    found = rcrecord.runs("\n".join(lines[::1 if order else -1]) + "\n", "compress")
+    assert found == {"tt": {"op1db_dbm": 8.5}}
+
+
 def test_shortening(tmp_path, capsys):
     folder = write_folder(tmp_path)
     (folder / "ci.compress.log").write_text(

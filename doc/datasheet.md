@@ -32,7 +32,7 @@ KLayout's deck and Magic's full rules, LVS match).
 | pin | function | rating (the kit's 1.8 V devices) |
 |---|---|---|
 | rfin | RF input, 50 ohm, DC blocked by Cin | absolute maximum -5 dBm available, 2.45 GHz (device voltage 1.938 V there at ff_cold with iref 120 uA; see "Reference range and absolute-maximum input"); the recorded overdrive test went to IP1dB + 4 dB (-3.2 dBm at tt) |
-| rfout | RF output, 50 ohm, DC blocked by Cout | into 50 ohm; stable into any passive load (K > 1, \|delta\| < 1); 2:1 VSWR at 8 phases recorded |
+| rfout | RF output, 50 ohm, DC blocked by Cout | into 50 ohm; stable into any passive load (K > 1, \|delta\| < 1) from 10 MHz to 60 GHz on the RC extraction at every corner, and from 10 MHz to 10 GHz on the C-only one (the rows k, delta); see "Wiring resistance and stability"; 2:1 VSWR at 8 phases recorded |
 | vdd | supply, 1.71-1.89 V | device voltages <= 1.95 V at the 1 dB step (project rows device_voltage, and device_voltage_iref at 120 uA) |
 | iref | reference current in, 100 uA nominal, 80-120 uA accepted | an untrimmed on-chip reference (100 uA +- 20 %); iref off powers the stage down: vb pulled to vss (row switch_off) |
 | vss | ground, the substrate tap | |
@@ -87,6 +87,43 @@ A dash: the row runs at tt only. Every row is met at every corner.
 
 The drawn core alone (`signoff/slodrive_core.toml`, the same run): core_idd 14-19 mA, met at tt, ss_hot
 and ff_cold; DRC clean, LVS match, the layout fault caught.
+
+## Wiring resistance and stability
+
+Sign-off simulates the drawn core from Magic's C-only extraction. The core's one RC extraction (Magic's
+resistance and capacitance, 17,957 resistors) is a recorded run outside CI, `make rc-extraction`
+(doc/runs/rc_extraction.txt, commit @RCCOMMIT@, 2026-12-24; both extractions on ngspice's KLU solver, the
+coils' schematic models):
+
+| figure | corner | C only | RC | limit or target |
+|---|---|---|---|---|
+@RCTABLE@
+
+OP1dB on the RC extraction comes from a staircase of 21 steps of 1 dB from -21 dBm (440 ns, for this
+record alone), run on both extractions; on C only that staircase reads OP1dB @SHORTCOST@ than CI's
+full staircase of 29 steps from -25 dBm, which the record prints beside it (design note N36). The
+wiring's resistance is solved for equal current into every finger (`python3 -m slodrive.wireres`, on
+the RC netlist of the zbias run at tt): the port at 0 V, I/N into each finger's terminal node, the
+resistance the mean finger-node voltage over I. Three of the record's targets are not met (g to M1's
+gates <= 2 ohm, vss to M1's sources <= 0.4 ohm, S21 within 1.0 dB of C only): with every wire shorted,
+Magic's extraction still puts 2.26 ohm and 0.70 ohm in the fingers' own poly, diffusion and contacts
+(design notes N33, N34; `signoff/pending`). Every specification row that the record runs is met with
+resistance.
+
+Stability (`make stability-60g`, doc/runs/stability_60g.txt, commit 762e2cd, 2026-12-24: the sparam deck
+from 10 MHz to 59.6 GHz, 200 points a decade, five corners, both extractions): on the RC extraction K > 1
+over the whole span at every corner (least 1.458 at 5.8 GHz, ff_cold; load-plane mu above 1 GHz least
+1.061, ff_cold; |S22| at most 0.9999); on the C-only extraction K > 1 over the whole span at four corners
+and up to 29.5 GHz at ss_cold (least 0.936 at 52 GHz, |S22| 1.000 there). The kit's MOS models carry no
+gate resistance and the C-only extraction none of the poly's, so above about 20 GHz the C-only netlist is
+pessimistic and the RC extraction is the fairer test. Stability into any passive load is therefore shown
+from 10 MHz to 60 GHz on the RC extraction at every corner, and from 10 MHz to 10 GHz on the C-only
+extraction by the rows k and delta at every corner in CI.
+
+The replica's stress (`make replica-lod`, doc/runs/replica_lod.txt, commit 42ff973): with the drawn sa, sb,
+sd of the gain array annotated on the core's schematic (the extraction writes none), the core's idle
+current moves +0.04 % at tt and +0.09 % at ss_hot (schematic; +7.9 % and +6.8 % before MR was abutted
+into M1's diffusion, design note N39).
 
 ## Reference range and absolute-maximum input
 
