@@ -41,7 +41,7 @@ as it lies (pins: rfin left edge, rfout right edge, the others on the channel's 
 
 | cell | block | written as |
 |---|---|---|
-| `slodrive` | top level; joins vbf to vb | hand-written SPICE, `spice/slodrive.spice` |
+| `slodrive` | top level; joins vbf to vb | hand-written SPICE, `spice/slodrive.spice`; xschem symbol `xschem/slodrive.sym` for an integrator's sheets |
 | `slodrive_core` | the drawn core: cascode, bias, MIM network | hand-written SPICE, `spice/slodrive_core.spice`; layout `layout/slodrive_core.tcl` |
 | `slodrive_cascode` | M1, M2, Rq | xschem, `xschem/slodrive_cascode.sch` |
 | `slodrive_bias` | replica bias, follower, vcas, power-down | xschem, `xschem/slodrive_bias.sch` |
@@ -51,72 +51,99 @@ as it lies (pins: rfin left edge, rfout right edge, the others on the channel's 
 
 ## Results
 
-The transistor figures below come from one run of `.ci/run` (which runs `signoff run` on each
-configuration in `signoff/`) on a clean clone of commit 6ad3494, 2026-12-23, 1234 s on this machine's
-8 cores, with other jobs running beside it; the model's two rows from the next CI run, on a clean clone
-of commit ba10893 (2245 s, with recorded sweeps running beside it), which gave the same transistor
-figures. The last two CI runs, on clean clones with an empty HOME and nothing else running
-(2026-12-23: commit 60fed8b, 2399 s, 257 min of CPU on 8 cores; commit 132621b, 1916 s, 197 min),
-gave every figure of this table again and SIGNOFF PASS on both configurations. The full table at every corner is in `doc/datasheet.md`. Every row was simulated on the drawn core's **extraction** (C only,
-Magic, from `layout/slodrive_core.tcl`) with the coils' cells from their schematics; signoff's table
-words each row "met on the schematic" because those coil cells, which are never drawn, come from
-their netlists (the run's `cells.spice` begins with "slodrive_core, extracted by Magic"). Kit models
-from `libs.tech/combined`. Corners: tt (1.8 V, 27 C); ss_cold and ss_hot (ss, 1.71 V, -40 and 85 C,
-resistors and capacitors high); ff_cold and ff_hot (ff, 1.89 V, -40 and 85 C, resistors and
-capacitors low). The model's rows are the behavioural model's (slodrive/model/), its parameters from
-block simulations of the extracted core at the same corner.
+Every figure of this table comes from one run of `.ci/run` (which runs `signoff run` on each
+configuration in `signoff/`) on a clean clone of commit 0edd2b6 with an empty HOME and nothing else
+running, 2026-12-24, 1709 s on this machine's 8 cores: `signoff run signoff/slodrive.toml` **SIGNOFF
+PASS** (19 of 19 rows, both circuit faults caught), `signoff run signoff/slodrive_core.toml` **SIGNOFF
+PASS**. Commits after it change docs and records only. The full table at every corner is in
+`doc/datasheet.md`. Every row was simulated on the drawn core's **extraction** (C only, Magic, from
+`layout/slodrive_core.tcl`) with the coils' cells from their schematics; signoff's table words each row
+"met on the schematic" because those coil cells, which are never drawn, come from their netlists (the
+run's `cells.spice` begins with "slodrive_core, extracted by Magic"). Kit models from
+`libs.tech/combined`. Corners: tt (1.8 V, 27 C); ss_cold and ss_hot (ss, 1.71 V, -40 and 85 C,
+resistors and capacitors high); ff_cold and ff_hot (ff, 1.89 V, -40 and 85 C, resistors and capacitors
+low). The model's rows are the behavioural model's (slodrive/model/), its parameters from block
+simulations of the extracted core at the same corner. The reference current is 100 uA except where a
+row says otherwise (the IP accepts 80-120 uA).
 
 | row | limit | tt | worst (corner) | bench |
 |---|---|---|---|---|
-| function_tt: gain, 2.45 GHz at -20 dBm | >= 9 dB | 16.56 dB | - | function |
-| function: the same at every corner | >= 9 dB | 16.56 dB | 15.00 dB (ss_hot) | function |
-| s21, least over 2.40-2.50 GHz | >= 9 dB | 16.55 dB | 14.98 dB (ss_hot) | sparam |
-| s11, greatest over 2.40-2.50 GHz | <= -7 dB | -13.59 dB | -11.48 dB (ss_hot) | sparam |
-| k, Rollett K, least over 10 MHz-10 GHz (200 points a decade) | > 1 | 1.841 | 1.613 (ff_cold) | sparam |
+| function_tt: gain, 2.45 GHz at -20 dBm | >= 9 dB | 16.32 dB | - | function |
+| function: the same at every corner | >= 9 dB | 16.32 dB | 14.90 dB (ss_hot) | function |
+| s21, least over 2.40-2.50 GHz | >= 9 dB | 16.24 dB | 14.81 dB (ss_hot) | sparam |
+| s11, greatest over 2.40-2.50 GHz | <= -7 dB | -10.16 dB | -9.292 dB (ss_cold) | sparam |
+| k, Rollett K, least over 10 MHz-10 GHz (200 points a decade) | > 1 | 1.612 | 1.337 (ff_cold) | sparam |
 | delta, greatest over 10 MHz-10 GHz | < 1 | 0.99996 | 0.99997 (ff_cold) | sparam |
-| op1db | >= 4 dBm | 8.407 dBm | 6.028 dBm (ss_hot) | compress |
-| zbias, 1 kHz-20 MHz at g | <= 25 ohm | 11.81 ohm | 15.73 ohm (ss_hot) | zbias |
-| zbias_mismatch, 30 samples at every corner | <= 25 ohm | - | 15.97 ohm (ss_hot, sample 10) | zbias |
-| pdc, no RF, reference included | <= 45 mW | 29.90 mW | - | function |
-| bias_pm, loop broken in the vbf-vb wire | >= 45 deg | 61.14 deg | 57.04 deg (ff_cold) | loop |
-| startup, stage current within 2% | <= 2 us | 0.457 us | 0.552 us (ss_hot) | startup |
-| imd3_symmetry (model), 100 kHz-20 MHz | <= 1 dB | 0.0508 dB | 0.0544 dB (ss_cold) | model |
-| model_gain (model against transistors, -20 dBm to IP1dB) | <= 0.5 dB | 0.0259 dB | - | model |
-| oip3 (stretch) | >= 13 dBm | 18.50 dBm | - | twotone |
-| pae at OP1dB (stretch) | >= 10 % | 20.22 % | - | compress |
-| device_voltage (project): at the 1 dB step | <= 1.95 V | 1.747 V | 1.841 V (ff_cold) | compress |
-| switch_off (project): iref off | <= 2 us | 0.141 us | 0.186 us (ss_hot) | startup |
-| imd3_symmetry_transistors (project): 20 MHz spacing | <= 1 dB | 0.0489 dB | 0.0489 dB (tt) | asymmetry |
-| core_idd (project, `signoff/slodrive_core.toml`): the core alone, idle | 14-19 mA | 16.61 mA | 16.41-16.83 mA (ss_hot, ff_cold) | core |
+| op1db | >= 4 dBm | 8.523 dBm | 6.959 dBm (ss_hot) | compress |
+| zbias, 1 kHz-20 MHz at g | <= 25 ohm | 11.75 ohm | 15.55 ohm (ss_hot) | zbias |
+| zbias_mismatch, 30 samples at every corner | <= 25 ohm | 11.92 ohm (worst sample) | 15.84 ohm (ss_hot, sample 25) | zbias |
+| pdc, no RF, reference included | <= 45 mW | 29.93 mW | - | function |
+| bias_pm, loop broken in the vbf-vb wire | >= 45 deg | 60.60 deg | 56.49 deg (ff_cold) | loop |
+| startup, stage current within 2% | <= 2 us | 0.450 us | 0.538 us (ss_hot) | startup |
+| imd3_symmetry (model), 100 kHz-20 MHz | <= 1 dB | 0.1025 dB | 0.1031 dB (ss_cold) | model |
+| model_gain (model against transistors, -20 dBm to IP1dB) | <= 0.5 dB | 0.0213 dB | - | model |
+| oip3 (stretch) | >= 13 dBm | 18.76 dBm | - | twotone |
+| pae at OP1dB (stretch) | >= 10 % | 20.50 % | - | compress |
+| device_voltage (project): at the 1 dB step | <= 1.95 V | 1.720 V | 1.767 V (ff_cold) | compress |
+| device_voltage_iref (project): the same with iref 120 uA, at ff_cold, where it peaks | <= 1.95 V | - | 1.894 V (ff_cold) | compress |
+| switch_off (project): iref off | <= 2 us | 0.141 us | 0.187 us (ss_hot) | startup |
+| imd3_symmetry_transistors (project): 20 MHz spacing | <= 1 dB | 0.0890 dB | 0.0891 dB (ss_cold) | asymmetry |
+| model_op1db (project): the model's OP1dB at ss_hot, the corner of least OP1dB | >= 4 dBm | - | 6.878 dBm (ss_hot) | model |
+| core_idd (project, `signoff/slodrive_core.toml`): the core alone, idle | 14-19 mA | 16.63 mA | 16.41-16.87 mA (ss_hot, ff_cold) | core |
 
 The drawn core (`signoff run signoff/slodrive_core.toml` in the same CI run): zero DRC errors in
-KLayout's deck and Magic's full rules, an LVS match, area 178,274 um^2 (536.0 x 332.6 um; plan
-0.15 mm^2, design note N23), the layout fault caught by LVS: SIGNOFF PASS. `signoff run
-signoff/slodrive.toml` ended SIGNOFF OPEN then with only the two model rows open; at ba10893 it ends
-SIGNOFF PASS, every row met and its circuit fault caught.
+KLayout's deck and Magic's full rules, an LVS match, its LEF abstract judged by the lef check, area
+178,274 um^2 (536.0 x 332.6 um; plan 0.15 mm^2, design note N23), the layout fault caught by LVS.
 
-Issue 12 (the reference's range, the model fault, the amplifier's symbol), figures from `signoff sim`
-on the extracted core at commits dd38479 and 1eb2412 (2026-12-24), not yet from a CI run; the table
-above is from the design before vcas's divider changed:
-- The reference current: 100 uA nominal, **80-120 uA accepted** (an untrimmed on-chip reference);
-  the benches' reference is the parameter `iref` (`.param iref=100u` in `benches/supply.inc`). With
-  120 uA M2's device voltage at the 1 dB step was 2.0185 V at ff_cold (limit 1.95 V): Rt of vcas's
-  divider from L 25.62 to 20 um lifts s1 by 0.11 V (design note N29), and the new project row
-  device_voltage_iref (120 uA, ff_cold) reads 1.862 V (1.738 V with 100 uA, 1.841 V before;
-  1.570 V with 80 uA). OP1dB rose to 7.07 dBm at ss_hot (6.03) and
-  8.71 dBm at tt; K 1.557 at ff_cold (1.613), the bias loop's margin 56.78 deg (57.04); the other rows
-  moved little (doc/datasheet.md, "Reference range and absolute-maximum input").
-- Absolute-maximum input: **-5 dBm** available at 2.45 GHz, the greatest 1 dB step whose device
-  voltage stays within 1.95 V at ff_cold with 120 uA (1.938 V there); at tt the voltage stays within
-  1.95 V to the deck's last step, +3 dBm (1.947 V). The compress post prints it with `--vlimit V`.
-- The model fault (design review R28): the project row model_op1db holds the model's OP1dB to 4 dBm
-  at ss_hot (7.01 dBm); the slip Ld written 0.55n for 5.5n (`tests/faults/ld_decimal_slip.patch`)
-  takes it to -8.71 dBm on a patched clone. fault-model has left `signoff/pending`.
-- The whole amplifier's xschem symbol `xschem/slodrive.sym`: an instance netlists to `slodrive` and
-  includes `build/netlist/slodrive.spice`, its SPICE level in one file (`make netlist`);
-  `tests/test_symbol.py` checks it with xschem.
+What this issue changed (design review R23-R29; the figures above are the changed design's):
+- The gain array redrawn (design notes N30-N35): every finger of M1, M2 and the replica contacted at
+  both ends, MR abutted into M1's diffusion, g on a met4 strip fed at its middle, vcas on a met5 strap
+  to Ccas (the cascode gate sat about 105 ohm of wiring from its decoupling, which left K below 1 at
+  ff_cold on the RC extraction), two-cut via2 on every strap, vb, rfout, vss and vdd widened. The
+  C-only stage lost a little: S21 16.55 to 16.24 dB at tt, K 1.613 to 1.337 at ff_cold, S11 -13.59 to
+  -10.16 dB at tt; and the IMD3 asymmetry rose from 0.05 to 0.10 dB, the model's and the
+  transistors' alike (design note N40). With the wiring's resistance every specification row that
+  the RC record runs is met; three of its targets are not (below, and `signoff/pending`).
+- The reference current: 100 uA nominal, **80-120 uA accepted** (an untrimmed on-chip reference); the
+  benches' reference is the parameter `iref` (`.param iref=100u` in `benches/supply.inc`). With 120 uA
+  M2's device voltage at the 1 dB step was 2.0185 V at ff_cold: Rt of vcas's divider from L 25.62 to
+  20 um lifts s1 by 0.11 V (design note N29), and the project row device_voltage_iref holds it (1.894 V).
+- Absolute-maximum input: **-6 dBm** available at 2.45 GHz, the greatest 1 dB step of the compress
+  deck whose device voltage stays within 1.95 V at ff_cold with iref 120 uA (1.937 V there); -2 dBm at
+  ff_cold with 100 uA (1.948 V), +2 dBm at tt (1.937 V). From this CI run's compress runs, with the
+  post's `--vlimit 1.95` (`python3 -m slodrive.post --dir RUN compress ... --vlimit 1.95`).
+- The model fault (design review R28): the project row model_op1db holds the model's OP1dB to 4 dBm at
+  ss_hot; the planted slip Ld written 0.55n for 5.5n (`tests/faults/ld_decimal_slip.patch`) fails it
+  (caught in this CI run: -8.86 dBm under the fault). Three faults now: two in
+  circuits (coil_q_slip, caught by zbias; ld_decimal_slip, by the model's OP1dB), one in the layout.
+- The integrator's views: the core's LEF abstract (`make layout` writes `build/layout/slodrive_core.lef`
+  with Magic, size, pins on metal, the other metal as obstruction; judged by the lef check) and the
+  amplifier's xschem symbol `xschem/slodrive.sym`, whose instance netlists to `slodrive` and includes
+  `build/netlist/slodrive.spice`, its SPICE level in one file (`make netlist`; `tests/test_symbol.py`).
 
 Recorded runs outside CI, in `doc/runs/` (each with its generating line):
+- `make rc-extraction` (doc/runs/rc_extraction.txt; Magic's RC extraction against the C-only one, both
+  on ngspice's KLU solver; the redrawn core, runs on the layout of commit 762e2cd, record written at
+  94a811a, 2026-12-24; about 50 minutes, the RC compress 2603 s for both corners side by side): the
+  wiring's resistance solved for equal current into every finger, 2.581 ohm from g to M1's gates and
+  0.860 ohm from vss to M1's sources (targets 2 and 0.4 ohm: missed; 7.46 and 0.96 ohm before the
+  redraw); with resistance S21 at least 13.20 dB (ss_hot; 1.56 and 1.61 dB below C only at tt and
+  ss_hot, target 1.0 dB: missed), S11 at most -8.97 dB, K at least 1.458 (ff_cold) at all five
+  corners, gate-bias impedance 18.54 ohm at ss_hot (target 20), OP1dB 7.42 dBm at tt and 5.24 dBm at
+  ss_hot on a staircase of 21 steps from -21 dBm (which reads 0.07 dB above CI's full one on C only);
+  8 of 12 targets met, every specification row that the record runs met with resistance.
+- `make stability-60g` (doc/runs/stability_60g.txt, commit 762e2cd, 75 s): K, load-plane mu and |S22|
+  from 10 MHz to 59.6 GHz at five corners on both extractions: on the RC extraction K > 1 over the
+  whole span at every corner (least 1.458 at 5.8 GHz, ff_cold); the C-only netlist, whose devices
+  carry no gate resistance, keeps K > 1 to 59.6 GHz at four corners and to 29.5 GHz at ss_cold (least
+  0.936 at 52 GHz).
+- `make replica-lod` (doc/runs/replica_lod.txt, commit 42ff973; the core's schematic annotated with the
+  drawn sa, sb, sd of the gain array, design note N39): with MR abutted into M1's diffusion the stress
+  terms that the extraction cannot show move the core's idle current +0.04 % at tt and +0.09 % at
+  ss_hot (+7.9 % and +6.8 % before the redraw).
+
+The records below were made before this issue's redraw of the gain array and its change of Rt (design
+notes N29-N35) and were not run again; their figures are the older design's:
 - `make crossings` (eleven crossings of process, supply, temperature and passives, extracted core,
   2026-12-23, commit d9ebd76): every row met, the worst S21 14.87 dB, S11 -10.99 dB, K 1.44, OP1dB
   6.66 dBm, gate-bias impedance 18.76 ohm, device voltage 1.856 V; the plan's budgets met but the bias
@@ -125,21 +152,6 @@ Recorded runs outside CI, in `doc/runs/` (each with its generating line):
   every crossing, extracted core, 2026-12-23, commit d9ebd76): worst gate-bias impedance 19.39 ohm
   (sf, 85 C, 1.71 V, sample 16; plan budget 20, limit 25), 15.97 ohm at ss_hot, 17.73 ohm at the fs-hot
   crossing; supply current sigma 0.29-0.32 mA on 16.4-16.5 mA, gain sigma 0.05 dB.
-- `make rc-extraction` (doc/runs/rc_extraction.txt; Magic's RC extraction against the C-only one, both
-  on ngspice's KLU solver, extracted core, 2026-12-24, commit b0c8999, layout of d9ebd76, to be rerun
-  on the redrawn gain array): wiring resistance solved for equal current into every finger 7.463 ohm
-  from g to M1's gates and 0.9634 ohm from vss to M1's sources (targets 2 and 0.4 ohm); with resistance
-  S21 13.39 dB at tt and 11.55 dB at ss_hot (C only 16.55, 14.98), K 0.962 at ff_cold (below 1 from
-  3.4 to 4.0 GHz), gate-bias impedance 21.57 ohm at ss_hot; OP1dB on a shortened staircase (18 steps
-  from -18 dBm, which reads 0.22-0.24 dB above CI's full one on C only) 4.44 dBm at tt and 1.02 dBm at
-  ss_hot; 5 of 12 targets met. The RC compress runs in 33 minutes for both corners side by side.
-- `make stability-60g` (doc/runs/stability_60g.txt, same commit and layout): K, load-plane mu and |S22|
-  from 10 MHz to 59.6 GHz at five corners on both extractions: the C-only netlist falls below K = 1
-  from 18-41 GHz up (least 0.574 at 55.6 GHz, ss_cold, |S22| 1.003), the RC extraction keeps K > 1
-  over the whole span at four corners and dips to 0.962 at 3.67 GHz at ff_cold.
-- `make replica-lod` (doc/runs/replica_lod.txt, same commit and layout; schematic annotated with the
-  drawn sa, sb, sd of the gain array, design note N39): the core's idle current rises 7.9 % at tt and
-  6.8 % at ss_hot (16.49 -> 17.61 mA) with the stress terms that the extraction cannot show.
 - `make stress` (doc/runs/stress.txt, extracted core, 2026-12-23, commit 77f98dc): into a 2:1 VSWR
   load behind a line at eight phases, every corner, |Gamma_in| < 1 and mu_load > 1 from 10 MHz to
   10 GHz (least mu_load 1.0315 above 1 GHz, ff_cold); after 200 ns at IP1dB + 4 dB the gain is back
@@ -181,7 +193,8 @@ pending list):
     make test
 
 Both build what they need first: the venv, the leaf netlists (`make netlist`, to `build/netlist/`)
-and the layout (`make layout`, Magic, to `build/layout/`). `.ci/run` installs what the project uses
+and the layout (`make layout`, Magic, to `build/layout/`: the GDS, the LEF abstract `slodrive_core.lef` and
+the gain array's drawn sa, sb, sd in `lod.txt`). `.ci/run` installs what the project uses
 and runs `make test` on a clean clone. Recorded runs outside CI, each writing its output to
 `doc/runs/` with the line that generated it: `make crossings`, `make mismatch`, `make rc-extraction`,
 `make stability-60g`, `make replica-lod`, `make twotone-spacing`, `make twotone-settling`, `make stress`,

@@ -31,7 +31,7 @@ KLayout's deck and Magic's full rules, LVS match).
 
 | pin | function | rating (the kit's 1.8 V devices) |
 |---|---|---|
-| rfin | RF input, 50 ohm, DC blocked by Cin | absolute maximum -5 dBm available, 2.45 GHz (device voltage 1.938 V there at ff_cold with iref 120 uA; see "Reference range and absolute-maximum input"); the recorded overdrive test went to IP1dB + 4 dB (-3.2 dBm at tt) |
+| rfin | RF input, 50 ohm, DC blocked by Cin | absolute maximum -6 dBm available, 2.45 GHz (device voltage 1.937 V there at ff_cold with iref 120 uA; see "Reference range and absolute-maximum input"); the recorded overdrive test went to IP1dB + 4 dB (-3.2 dBm at tt) |
 | rfout | RF output, 50 ohm, DC blocked by Cout | into 50 ohm; stable into any passive load (K > 1, \|delta\| < 1) from 10 MHz to 60 GHz on the RC extraction at every corner, and from 10 MHz to 10 GHz on the C-only one (the rows k, delta); see "Wiring resistance and stability"; 2:1 VSWR at 8 phases recorded |
 | vdd | supply, 1.71-1.89 V | device voltages <= 1.95 V at the 1 dB step (project rows device_voltage, and device_voltage_iref at 120 uA) |
 | iref | reference current in, 100 uA nominal, 80-120 uA accepted | an untrimmed on-chip reference (100 uA +- 20 %); iref off powers the stage down: vb pulled to vss (row switch_off) |
@@ -51,56 +51,84 @@ KLayout's deck and Magic's full rules, LVS match).
 
 ## Every row at every corner
 
-From one run of `.ci/run` on a clean clone of commit ba10893 (2026-12-23, 2245 s with other jobs
-beside it; `signoff run signoff/slodrive.toml` ended **SIGNOFF PASS**, `signoff/slodrive_core.toml`
-SIGNOFF PASS), copied from signoff's values.csv; the CI runs on clean clones of commits 60fed8b
-(2026-12-23, 2399 s) and 132621b (1916 s) gave the same figures and the same verdicts. "extracted": the drawn core's C-only extraction with
-the coils' schematic models (signoff's table words these "met on the schematic" because the coils are
-never drawn); "model": the behavioural model, its parameters from block simulations of the same
-extracted core at the corner. Limits: function and function_tt >= 9 dB, s21 >= 9 dB, s11 <= -7 dB,
-k > 1, delta < 1, op1db >= 4 dBm, zbias and zbias_mismatch <= 25 ohm, imd3_symmetry <= 1 dB, pdc <= 45
-mW, bias_pm >= 45 deg, startup <= 2 us, model_gain <= 0.5 dB; stretch: oip3 >= 13 dBm, pae >= 10 %;
-the project's own: device_voltage <= 1.95 V, switch_off <= 2 us, imd3_symmetry_transistors <= 1 dB.
-A dash: the row runs at tt only. Every row is met at every corner.
+From one run of `.ci/run` on a clean clone of commit 0edd2b6 with an empty HOME and nothing else
+running (2026-12-24, 1709 s on 8 cores; `signoff run signoff/slodrive.toml` ended **SIGNOFF PASS**,
+`signoff/slodrive_core.toml` SIGNOFF PASS), copied from signoff's values.csv. "extracted": the drawn
+core's C-only extraction with the coils' schematic models (signoff's table words these "met on the
+schematic" because the coils are never drawn); "model": the behavioural model, its parameters from
+block simulations of the same extracted core at the corner. Reference current 100 uA unless the row
+says otherwise. Limits: function and function_tt >= 9 dB, s21 >= 9 dB, s11 <= -7 dB, k > 1, delta < 1,
+op1db >= 4 dBm, zbias and zbias_mismatch <= 25 ohm, imd3_symmetry <= 1 dB, pdc <= 45 mW, bias_pm >= 45
+deg, startup <= 2 us, model_gain <= 0.5 dB; stretch: oip3 >= 13 dBm, pae >= 10 %; the project's own:
+device_voltage and device_voltage_iref <= 1.95 V, switch_off <= 2 us, imd3_symmetry_transistors <= 1
+dB, model_op1db >= 4 dBm. A dash: the row runs at the corners it names only. Every row is met at
+every corner it runs at.
 
 | row | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
 |---|---|---|---|---|---|---|---|
-| function_tt | dB | 16.56 | - | - | - | - | extracted |
-| function | dB | 16.56 | 17 | 14.99 | 17.79 | 16.56 | extracted |
-| s21 | dB | 16.55 | 16.99 | 14.98 | 17.81 | 16.57 | extracted |
-| s11 | dB | -13.59 | -11.55 | -11.48 | -13.04 | -13.63 | extracted |
-| k |  | 1.841 | 1.768 | 2.015 | 1.613 | 1.738 | extracted |
+| function_tt | dB | 16.32 | - | - | - | - | extracted |
+| function | dB | 16.32 | 16.8 | 14.9 | 17.51 | 16.32 | extracted |
+| s21 | dB | 16.24 | 16.72 | 14.81 | 17.45 | 16.25 | extracted |
+| s11 | dB | -10.16 | -9.292 | -9.325 | -9.717 | -10.06 | extracted |
+| k |  | 1.612 | 1.533 | 1.799 | 1.336 | 1.487 | extracted |
 | delta |  | 0.99996 | 0.99995 | 0.99995 | 0.99997 | 0.99997 | extracted |
-| op1db | dBm | 8.407 | 7.599 | 6.028 | 9.378 | 8.687 | extracted |
-| zbias | ohm | 11.81 | 13.51 | 15.73 | 9.831 | 13.86 | extracted |
-| zbias_mismatch | ohm | 11.94 (worst of 30) | 14.52 (worst of 30) | 15.97 (worst of 30) | 9.941 (worst of 30) | 14.41 (worst of 30) | extracted |
-| imd3_symmetry | dB | 0.05076 | 0.05437 | 0.04872 | 0.04721 | 0.04229 | model |
-| pdc | mW | 29.9 | - | - | - | - | extracted |
-| bias_pm | deg | 61.14 | 69.86 | 69.86 | 57.04 | 66.15 | extracted |
-| startup | us | 0.4565 | 0.5436 | 0.552 | 0.3876 | 0.3902 | extracted |
-| model_gain | dB | 0.02589 | - | - | - | - | model |
-| oip3 | dBm | 18.5 | - | - | - | - | extracted |
-| pae | % | 20.22 | - | - | - | - | extracted |
-| device_voltage | V | 1.747 | 1.728 | 1.641 | 1.841 | 1.784 | extracted |
-| switch_off | us | 0.1413 | 0.1449 | 0.1865 | 0.1111 | 0.1454 | extracted |
-| imd3_symmetry_transistors | dB | 0.04888 | 0.04572 | 0.04171 | 0.04328 | 0.03878 | extracted |
+| op1db | dBm | 8.523 | 8.099 | 6.959 | 9.038 | 8.533 | extracted |
+| zbias | ohm | 11.75 | 13.52 | 15.55 | 9.794 | 13.54 | extracted |
+| zbias_mismatch | ohm | 11.92 (worst of 30) | 14.38 (worst of 30) | 15.84 (worst of 30) | 9.927 (worst of 30) | 14.19 (worst of 30) | extracted |
+| imd3_symmetry | dB | 0.1025 | 0.1031 | 0.09504 | 0.09418 | 0.09507 | model |
+| pdc | mW | 29.93 | - | - | - | - | extracted |
+| bias_pm | deg | 60.6 | 69.69 | 69.27 | 56.48 | 65.13 | extracted |
+| startup | us | 0.4499 | 0.5366 | 0.5378 | 0.384 | 0.3804 | extracted |
+| model_gain | dB | 0.02128 | - | - | - | - | model |
+| oip3 | dBm | 18.76 | - | - | - | - | extracted |
+| pae | % | 20.5 | - | - | - | - | extracted |
+| device_voltage | V | 1.72 | 1.706 | 1.63 | 1.767 | 1.723 | extracted |
+| device_voltage_iref | V | - | - | - | 1.894 (120 uA) | - | extracted |
+| switch_off | us | 0.1414 | 0.1446 | 0.1867 | 0.1111 | 0.1463 | extracted |
+| imd3_symmetry_transistors | dB | 0.089 | 0.08911 | 0.08559 | 0.08062 | 0.07717 | extracted |
+| model_op1db | dBm | - | - | 6.878 | - | - | model |
 
-The drawn core alone (`signoff/slodrive_core.toml`, the same run): core_idd 14-19 mA, met at tt, ss_hot
-and ff_cold; DRC clean, LVS match, the layout fault caught.
+The drawn core alone (`signoff/slodrive_core.toml`, the same run): core_idd 16.63 mA at tt, 16.41 at
+ss_hot, 16.87 at ff_cold (limit 14-19 mA); DRC clean, LVS match, the LEF abstract passes the lef check,
+the layout fault caught.
 
 ## Wiring resistance and stability
 
 Sign-off simulates the drawn core from Magic's C-only extraction. The core's one RC extraction (Magic's
-resistance and capacitance, 17,957 resistors) is a recorded run outside CI, `make rc-extraction`
-(doc/runs/rc_extraction.txt, commit @RCCOMMIT@, 2026-12-24; both extractions on ngspice's KLU solver, the
+resistance and capacitance, 17,946 resistors in the core) is a recorded run outside CI, `make rc-extraction`
+(doc/runs/rc_extraction.txt, commit 94a811a, its runs on the layout of 762e2cd, 2026-12-24; both extractions on ngspice's KLU solver, the
 coils' schematic models):
 
 | figure | corner | C only | RC | limit or target |
 |---|---|---|---|---|
-@RCTABLE@
+| g to M1's gates, equal current into every finger | tt | - | 2.581 ohm | target <= 2 ohm: missed |
+| vss to M1's sources, likewise | tt | - | 0.860 ohm | target <= 0.4 ohm: missed |
+| d to M2's drains; s1 between M1's drains and M2's sources | tt | - | 0.729 ohm; 1.164 ohm | - |
+| S21, least over 2.40-2.50 GHz | tt | 16.24 dB | 14.68 dB | >= 9 dB (row s21); target RC within 1.0 dB of C only: missed (1.56 dB) |
+| | ss_cold | 16.72 dB | 15.02 dB | |
+| | ss_hot | 14.81 dB | 13.20 dB | target: missed (1.61 dB) |
+| | ff_cold | 17.45 dB | 15.93 dB | |
+| | ff_hot | 16.25 dB | 14.83 dB | |
+| S11, greatest over 2.40-2.50 GHz | tt | -10.16 dB | -9.83 dB | <= -7 dB (row s11) |
+| | ss_cold | -9.29 dB | -8.97 dB | |
+| | ss_hot | -9.32 dB | -9.03 dB | |
+| | ff_cold | -9.72 dB | -9.66 dB | |
+| | ff_hot | -10.06 dB | -9.93 dB | |
+| Rollett K, least over 10 MHz-10 GHz | tt | 1.612 | 1.775 | > 1 (row k), at every corner on RC: met |
+| | ss_cold | 1.533 | 1.691 | |
+| | ss_hot | 1.800 | 2.082 | |
+| | ff_cold | 1.337 | 1.458 | (0.962 on the RC extraction of a29bbab) |
+| | ff_hot | 1.487 | 1.646 | |
+| \|delta\|, greatest over 10 MHz-10 GHz | every corner | 0.99997 at most | 0.99996 at most | < 1 (row delta) |
+| gate-bias impedance, greatest over 1 kHz-20 MHz | tt | 11.72 ohm | 12.48 ohm | <= 25 ohm (row zbias) |
+| | ss_hot | 15.55 ohm | 18.54 ohm | target <= 20 ohm on RC: met (21.57 at a29bbab) |
+| OP1dB (the record's short staircase) | tt | 8.60 dBm | 7.42 dBm | >= 4 dBm (row op1db): met |
+| | ss_hot | 7.02 dBm | 5.24 dBm | met |
+| PAE at OP1dB (same runs) | tt | 20.80 % | 16.18 % | >= 10 % (stretch row pae, tt) |
+| | ss_hot | 16.07 % | 10.90 % | |
 
 OP1dB on the RC extraction comes from a staircase of 21 steps of 1 dB from -21 dBm (440 ns, for this
-record alone), run on both extractions; on C only that staircase reads OP1dB @SHORTCOST@ than CI's
+record alone), run on both extractions; on C only that staircase reads OP1dB 0.07 dB higher at tt and at ss_hot than CI's
 full staircase of 29 steps from -25 dBm, which the record prints beside it (design note N36). The
 wiring's resistance is solved for equal current into every finger (`python3 -m slodrive.wireres`, on
 the RC netlist of the zbias run at tt): the port at 0 V, I/N into each finger's terminal node, the
@@ -139,24 +167,27 @@ The absolute-maximum input is the greatest input step of the compress deck (1 dB
 -25 to +3 dBm available) whose device voltage, and every lower step's, stays within 1.95 V
 (`python3 -m slodrive.post compress ... --vlimit 1.95` on the run's compress.raw).
 
-| corner | iref | OP1dB (dBm) | device voltage at the 1 dB step (V) | absolute-maximum input (dBm available) | device voltage there (V) |
-|---|---|---|---|---|---|
-| ff_cold | 120 uA | 10.07 | 1.862 | **-5.0** (the -4 dBm step gives 1.973 V) | 1.938 |
-| ff_cold | 100 uA | 9.24 | 1.738 | -2.0 | 1.935 |
-| ff_cold | 80 uA | 8.30 | 1.570 | +1.0 | 1.945 |
-| ss_hot | 120 uA | 7.01 | 1.672 | - | - |
-| ss_hot | 100 uA | 7.07 | 1.583 | - | - |
-| ss_hot | 80 uA | 6.46 | 1.473 | - | - |
-| tt | 100 uA | 8.71 | 1.662 | at least +3 (the deck's last step) | 1.947 at +3 dBm |
+| corner | iref | OP1dB (dBm) | device voltage at the 1 dB step (V) | absolute-maximum input (dBm available) | device voltage there (V) | run |
+|---|---|---|---|---|---|---|
+| ff_cold | 120 uA | 9.85 | 1.894 | **-6.0** | 1.937 | CI, 0edd2b6 |
+| ff_cold | 100 uA | 9.04 | 1.767 | -2.0 | 1.948 | CI, 0edd2b6 |
+| tt | 100 uA | 8.52 | 1.720 | +2.0 | 1.937 | CI, 0edd2b6 |
+| ff_cold | 80 uA | 8.30 | 1.570 | +1.0 | 1.945 | dd38479 |
+| ss_hot | 120 uA | 7.01 | 1.672 | - | - | dd38479 |
+| ss_hot | 100 uA | 7.07 | 1.583 | - | - | dd38479 |
+| ss_hot | 80 uA | 6.46 | 1.473 | - | - | dd38479 |
 
-(`signoff sim signoff/slodrive.toml compress --corner C --at iref=I`, extracted core, commit dd38479,
-2026-12-24; the post with `--vlimit 1.95` on each run's compress.raw. At tt the device voltage stays
-within 1.95 V to the deck's last step, so the post gives no step: the absolute maximum there is at
-least +3 dBm.) The datasheet's absolute-maximum input is the worst of these, **-5 dBm** available
-at 2.45 GHz. The recorded overdrive test (IP1dB + 4 dB, -3.2 dBm at tt) lies above it at ff_cold.
+"CI, 0edd2b6": the compress runs of the CI run of commit 0edd2b6 (extracted core, 2026-12-24), the post
+run again on each run's compress.raw with `--vlimit 1.95`. "dd38479": `signoff sim
+signoff/slodrive.toml compress --corner C --at iref=I` on the extracted core of commit dd38479, after
+Rt's change but before the redraw of the gain array (2026-12-24); not run again on the redrawn core.
+The datasheet's absolute-maximum input is the worst of these, **-6 dBm** available at 2.45 GHz (the
+-5 dBm step gives more than 1.95 V at ff_cold with 120 uA). The recorded overdrive test (IP1dB + 4 dB,
+-3.2 dBm at tt, before the redraw) lies above it at ff_cold.
 
-After the change of Rt, the rows that it can move, at their tight corners (extracted, commit dd38479,
-2026-12-24, `signoff sim`; CI's table above is from the design before it): S21 17.91 dB, S11
+After the change of Rt and before the redraw of the gain array, the rows that it can move, at their
+tight corners (extracted, commit dd38479, 2026-12-24, `signoff sim`; CI's table above is the redrawn
+core's): S21 17.91 dB, S11
 -12.89 dB, K 1.557 at ff_cold (1.613 before); S21 15.23 dB, S11 -11.46 dB, K 1.938 at ss_hot; bias
 loop phase margin 56.78 deg at ff_cold (57.04 before); gate-bias impedance 15.55 ohm at ss_hot, worst
 of 30 mismatch samples 15.91 ohm; startup 0.537 us and switch-off 0.187 us at ss_hot; gain 16.69 dB
@@ -167,7 +198,7 @@ runs): K 1.787 at tt, 1.712 at ss_cold, 1.688 at ff_hot (S21 16.68, 17.15, 16.69
 -11.52, -13.51 dB); bias loop 60.86 deg at tt, 69.85 at ss_cold, 65.31 at ff_hot.
 
 The other rows at the reference's ends, where each is tight (extracted, `signoff sim ... --at
-iref=I`, the tree of commit 72e90db, 2026-12-24; no row runs them): with 80 uA at ss_hot, S21
+iref=I`, the tree of commit 72e90db, before the redraw, 2026-12-24; no row runs them): with 80 uA at ss_hot, S21
 14.81 dB, S11 -11.50 dB, K 1.957, gate-bias impedance 15.52 ohm (worst mismatch sample 15.68 ohm),
 startup 0.585 us, switch-off 0.185 us, OP1dB 6.46 dBm; with 120 uA at ff_cold, S21 18.26 dB, K 1.525,
 bias loop 56.50 deg (56.93 deg with 80 uA); with 120 uA at tt, pdc 35.61 mW (19.79 mA) and gain
@@ -191,8 +222,10 @@ the gate (`bias_envelope.sp`). Nothing is fitted to the whole amplifier's compre
 | ff_cold | 9.38 | 0.047 (20 MHz) | 4.50 | 5.27 |
 | ff_hot | 8.64 | 0.042 (20 MHz) | 4.56 | 5.71 |
 
-(`signoff sim signoff/slodrive.toml model` at each corner, 2026-12-23, the code of commit ba10893;
-model, its blocks simulated on the extracted core. At every corner the asymmetry grows with the
+(`signoff sim signoff/slodrive.toml model` at each corner, 2026-12-23, the code of commit ba10893,
+before this issue's change of Rt and redraw of the gain array; model, its blocks simulated on the
+extracted core. The CI run of commit 0edd2b6, on the redrawn core, gives the model's greatest
+asymmetry 0.094-0.103 dB at the five corners and its OP1dB 6.88 dBm at ss_hot; design note N40. At every corner the asymmetry grows with the
 spacing, upper below lower, and is greatest at 20 MHz.)
 
 Noise is the model's `.noise` of the whole amplifier at idle (`benches/model/noise.sp`, the default
@@ -203,7 +236,8 @@ The model against the transistors (extracted core), at tt:
 - compression: the model's gain follows the transistors' compress run (the same 1 dB staircase of 20 ns
   steps) within 0.026 dB from -20 dBm input to the transistors' IP1dB of -7.18 dBm (row model_gain,
   limit 0.5 dB); the model's steady-tone IP1dB is -7.31 dBm and OP1dB 8.34 dBm, the transistors'
-  -7.18 and 8.41 dBm (model bench at tt, extracted, 2026-12-23).
+  -7.18 and 8.41 dBm (model bench at tt, extracted, 2026-12-23, before this issue's redraw; the CI
+  run of commit 0edd2b6 on the redrawn core gives model_gain 0.021 dB).
 - IMD3 asymmetry (upper less lower, each tone OP1dB - 6 dB; transistors from the asymmetry deck, 1 MHz
   after 1 us of settling, the others after 100 ns; model from its block simulations at the corner):
 
@@ -276,20 +310,19 @@ both feeds stay within a few hundredths of a dB of symmetric from 100 kHz to 20 
 
 ## Misses and open items
 
-- The recorded model sweeps were run whole at commit 74c27d7 on 2026-12-23: `make linearity`
-  (doc/runs/linearity.txt), `make spacing` (doc/runs/spacing.txt) and `make follower-ab`
-  (doc/runs/follower_ab.txt), no run void; `make model-plots` drew the two model plots from them.
-
-- The table "Every row at every corner" and the model's table are from the design before this
-  issue's change of Rt (vcas's divider, design note N29); the rows that the change can move were run
-  again at their tight corners (section "Reference range and absolute-maximum input"), and the whole
-  table waits for the next CI run.
-- Plan budgets missed (no limit of the specification): the bias loop's phase margin 57.0 deg against a
-  60 deg budget (limit 45; N21); the core's area 0.178 mm^2 against 0.15 mm^2 (N23).
-- Wire resistance is not in sign-off (C-only extraction). The one RC extraction (`make rc-extraction`,
-  doc/runs/rc_extraction.txt) gives S21 13.39 dB at tt and 11.55 dB at ss_hot (C only 16.55, 14.98), S11
-  -9.30 dB, K 1.34, gate-bias impedance 21.57 ohm at ss_hot: every limit still met where measured;
-  OP1dB with resistance was not measured (its transient did not end in 120 minutes). Poly straps at
-  both ends of the gain fingers, the next layout step, are not drawn.
-- |S22| is only about -2.5 to -2.9 dB in band: the output is matched for power (R_L about 58 ohm), not
-  for return loss; no limit is set on it.
+- Issue targets of the RC record not met (`signoff/pending`, three recorded attempts each; design
+  notes N33, N34): g to M1's gates 2.581 ohm (target 2), vss to M1's sources 0.860 ohm (target 0.4),
+  S21 on the RC extraction 1.56 dB (tt) and 1.61 dB (ss_hot) below C only (target 1.0 dB). With every
+  wire shorted Magic's extraction still puts 2.26 ohm and 0.70 ohm in the 2 um fingers' own poly,
+  diffusion and contacts; 1 um fingers, twice the array's length, would reach the g target only. Every
+  specification row that the RC record runs is met with resistance.
+- Wire resistance is not in sign-off, which simulates the C-only extraction; the RC extraction is the
+  recorded run above (section "Wiring resistance and stability").
+- Plan budgets missed (no limit of the specification): the bias loop's phase margin 56.5 deg at ff_cold
+  against a 60 deg budget (limit 45; N21); the core's area 0.178 mm^2 against 0.15 mm^2 (N23).
+- Records made before this issue's redraw of the gain array and its change of Rt, not run again:
+  `make crossings`, `make mismatch` (commit d9ebd76), `make stress` (77f98dc), `make linearity`,
+  `make spacing`, `make follower-ab` (74c27d7) and the model plots drawn from them; their figures
+  above are the older design's.
+- |S22| is only about -2.6 to -2.9 dB in band on C only (-3.3 to -3.8 dB with resistance): the output
+  is matched for power (R_L about 58 ohm), not for return loss; no limit is set on it.

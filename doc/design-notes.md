@@ -439,6 +439,10 @@ sweeps/rc.toml sparam` (RC) and `signoff sim signoff/slodrive.toml sparam` (C on
   resistors on M1's 120 source terminals alone (diffusion and licon, N33) +0.60 dB; s1 +0.14, rfout
   +0.08, g +0.05, d +0.04 dB. With every wire ideal the gap would still be near 1 dB: the 1.0 dB
   target is missed.
+- Recorded (`make rc-extraction`, record at 94a811a): 14.68 dB at tt and 13.20 dB at ss_hot on RC
+  against 16.24 and 14.81 dB on C only, gaps 1.56 and 1.61 dB; K on RC 1.458-2.082 at the five
+  corners; g 2.581 ohm and vss 0.860 ohm by `python3 -m slodrive.wireres`. Listed in `signoff/pending`
+  (rc-gate-resistance, rc-source-resistance, rc-s21-gap).
 
 ### N35. The gate-bias impedance on the RC extraction above 20 ohm at ss_hot
 - What failed: zbias at ss_hot on the RC extraction, 21.47 ohm at 53dcbd2 (21.57 at a29bbab; limit
@@ -475,6 +479,10 @@ sweeps/rc.toml sparam` (RC) and `signoff sim signoff/slodrive.toml sparam` (C on
   the same staircase 8.65 and 6.25 dBm, CI's full staircase 8.41 and 6.03 dBm, so the shortening reads
   0.22-0.24 dB high). The ss_hot target (4 dBm) is missed on that layout, with S21, zbias, K at
   ff_cold and both wiring resistances: the layout's fix, not the record's.
+- On the redrawn core (`make rc-extraction`, record at 94a811a, runs on the layout of 762e2cd, staircase
+  of 21 steps from -21 dBm, which reads 0.07 dB above CI's full staircase on C only): OP1dB on RC 7.42
+  dBm at tt and 5.24 dBm at ss_hot (C only 8.60 and 7.02), both targets met; the RC compress 2603 s
+  for both corners side by side, 17,946 resistors in the core.
 
 ### N37. signoff refused the compress deck's new parameters as unused
 - What failed: `signoff sim sweeps/rc.toml compress --at nsteps=2` stopped with "the deck of bench
@@ -527,3 +535,19 @@ sweeps/rc.toml sparam` (RC) and `signoff sim signoff/slodrive.toml sparam` (C on
   (+0.09 %), where it moved +7.9 % and +6.8 %. Booked as the remaining error of the replica's
   stress: 0.1 % of the stage current. MRC's equivalent sa (1.05 um against M2's 6.23 um) is left:
   MRC sets MR's drain voltage, not a current, and the record shows it moves nothing that counts.
+
+## Issue 12: what the CI run of the redrawn core showed
+
+### N40. The IMD3 asymmetry doubled with the redrawn gain array (no limit missed; cause not isolated)
+- What was seen: the CI run of commit 0edd2b6 (extracted core, C only) gives the model's greatest
+  upper-less-lower IMD3 magnitude over 100 kHz-20 MHz 0.094-0.103 dB at the five corners, and the
+  transistors' at 20 MHz 0.077-0.089 dB, where the CI runs before this issue gave 0.042-0.054 and
+  0.039-0.049 dB (limit 1 dB). Rt's change alone did not do it: the model bench at ss_hot after it, on
+  the old gain array (design note N29's runs, commit 1eb2412), gave 0.0525 dB against 0.0487 before.
+- Cause: not isolated in this issue. The redraw moved the C-only stage itself (S21 16.55 to 16.24 dB
+  at tt, K 1.613 to 1.337 at ff_cold: the 0.54 um pitch's longer columns, the g and vcas strips over
+  the array), and the model, fitted to block simulations of the same extraction, follows the
+  transistors (model_gain 0.021 dB); which of the new capacitances sets the larger asymmetry was not
+  run down.
+- Fix: none needed for the limit (ten times inside it); a run of the asymmetry deck with the g strip's
+  and the vcas strap's capacitance removed one at a time is the next step, if the margin matters.
