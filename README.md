@@ -52,7 +52,7 @@ as it lies (pins: rfin left edge, rfout right edge, the others on the channel's 
 ## Results
 
 Every figure of this table comes from one run of `.ci/run` (which runs `signoff run` on each
-configuration in `signoff/`) on a clean clone of commit 0edd2b6 with an empty HOME and nothing else
+configuration in `signoff/`) on a clean clone of commit 0edd2b6 with an empty HOME and no other simulation
 running, 2026-12-24, 1709 s on this machine's 8 cores: `signoff run signoff/slodrive.toml` **SIGNOFF
 PASS** (19 of 19 rows, both circuit faults caught), `signoff run signoff/slodrive_core.toml` **SIGNOFF
 PASS**. Commits after it change docs and records only. The full table at every corner is in
@@ -197,7 +197,7 @@ and the layout (`make layout`, Magic, to `build/layout/`: the GDS, the LEF abstr
 the gain array's drawn sa, sb, sd in `lod.txt`). `.ci/run` installs what the project uses
 and runs `make test` on a clean clone. Recorded runs outside CI, each writing its output to
 `doc/runs/` with the line that generated it: `make crossings`, `make mismatch`, `make rc-extraction`,
-`make stability-60g`, `make replica-lod`, `make twotone-spacing`, `make twotone-settling`, `make stress`,
+`make stability-60g`, `make replica-lod`, `make reference-range`, `make twotone-spacing`, `make twotone-settling`, `make stress`,
 `make datasheet-plots`, `make linearity`, `make spacing`, `make follower-ab`, `make model-plots`
 (mk/*.mk); `make layout-png` draws
 `doc/slodrive_core_layout.png`. The datasheet is `doc/datasheet.md`.

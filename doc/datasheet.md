@@ -51,7 +51,7 @@ KLayout's deck and Magic's full rules, LVS match).
 
 ## Every row at every corner
 
-From one run of `.ci/run` on a clean clone of commit 0edd2b6 with an empty HOME and nothing else
+From one run of `.ci/run` on a clean clone of commit 0edd2b6 with an empty HOME and no other simulation
 running (2026-12-24, 1709 s on 8 cores; `signoff run signoff/slodrive.toml` ended **SIGNOFF PASS**,
 `signoff/slodrive_core.toml` SIGNOFF PASS), copied from signoff's values.csv. "extracted": the drawn
 core's C-only extraction with the coils' schematic models (signoff's table words these "met on the
