@@ -4,7 +4,7 @@
 #   make sim       each bench once at tt through `signoff sim`, then the results table
 #   make test      Python tests, then `signoff run` whole on each configuration, then signoff/pending
 #   recorded sweeps (mk/*.mk): make linearity, spacing, follower-ab, stress, datasheet-plots, model-plots,
-#   rc-extraction, stability-60g, replica-lod
+#   rc-extraction, stability-60g, replica-lod, reference-range
 SHELL := /bin/bash
 # Python: a venv from requirements.txt, made by the first target that needs it; every Python step,
 # and signoff's posts (python3 -m slodrive.post), run from it.
@@ -160,7 +160,7 @@ test: netlist pytest signoff
 	@echo "== signoff/pending"; cat signoff/pending
 
 # Recorded sweeps of their own (make stress, spacing, follower-ab, datasheet-plots, rc-extraction,
-# stability-60g, replica-lod): one file each in mk/.
+# stability-60g, replica-lod, reference-range): one file each in mk/.
 include $(wildcard mk/*.mk)
 
 clean:
