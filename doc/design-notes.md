@@ -422,6 +422,11 @@ sweeps/rc.toml sparam` (RC) and `signoff sim signoff/slodrive.toml sparam` (C on
   3.45 to 2.58 ohm); two-cut via2 on every strap (0.94 to 0.86 ohm with the vss changes of N34).
 - Not fixed here: g under 2 ohm asks for 1 um fingers (about 0.74 ohm of finger part), twice the
   array's length; vss under 0.4 ohm is not reached by any finger width.
+- Not drawn: via1 along each whole source and drain column. Each row's S bus (met2) lies over the
+  lower half of the columns and its D bus over the upper half, so via1 covers half of each column;
+  whole-column via1 needs a met2 stripe a column with the buses moved to met3. With every wire shorted
+  vss still reads 0.70 ohm of its 0.86 ohm, so no wiring change, this one included, reaches 0.4 ohm
+  (`signoff/pending`, rc-via1-columns).
 
 ### N34. S21 on the RC extraction 3.5 dB below C only after the first cut (1.6 dB at the end; not met)
 - What failed: at commit 53dcbd2, S21's least over 2.40-2.50 GHz was 12.72 dB at tt and 11.01 dB at
