@@ -142,6 +142,10 @@ Recorded runs outside CI, in `doc/runs/` (each with its generating line):
   terms that the extraction cannot show move the core's idle current +0.04 % at tt and +0.09 % at
   ss_hot (+7.9 % and +6.8 % before the redraw).
 
+- `make datasheet-plots` (doc/runs/datasheet_plots.txt, the redrawn core, C-only extraction,
+  2026-12-24, commit 0edd2b6; 1413 s at JOBS=6): the datasheet's S-parameter, K, gate-bias impedance
+  and compression plots at the five corners, their figures those of the CI run.
+
 The records below were made before this issue's redraw of the gain array and its change of Rt (design
 notes N29-N35) and were not run again; their figures are the older design's:
 - `make crossings` (eleven crossings of process, supply, temperature and passives, extracted core,
@@ -156,8 +160,6 @@ notes N29-N35) and were not run again; their figures are the older design's:
   load behind a line at eight phases, every corner, |Gamma_in| < 1 and mu_load > 1 from 10 MHz to
   10 GHz (least mu_load 1.0315 above 1 GHz, ff_cold); after 200 ns at IP1dB + 4 dB the gain is back
   within 0.1 dB in 2.1 ns (tt) and 1.3 ns (ss_hot).
-- `make datasheet-plots` (doc/runs/datasheet_plots.txt, extracted core, 2026-12-23, commit 77f98dc):
-  the datasheet's S-parameter, K, gate-bias impedance and compression plots at the five corners.
 - `make linearity`, `make spacing`, `make follower-ab` (doc/runs/linearity.txt, spacing.txt,
   follower_ab.txt; model from block simulations of the extracted core, transistors on the extracted
   core; 2026-12-23, commit 74c27d7) and `make model-plots` (doc/plot_linearity.png,
