@@ -110,8 +110,10 @@ What this issue changed (design review R23-R29; the figures above are the change
   20 um lifts s1 by 0.11 V (design note N29), and the project row device_voltage_iref holds it (1.894 V).
 - Absolute-maximum input: **-6 dBm** available at 2.45 GHz, the greatest 1 dB step of the compress
   deck whose device voltage stays within 1.95 V at ff_cold with iref 120 uA (1.937 V there); -2 dBm at
-  ff_cold with 100 uA (1.948 V), +2 dBm at tt (1.937 V). From this CI run's compress runs, with the
-  post's `--vlimit 1.95` (`python3 -m slodrive.post --dir RUN compress ... --vlimit 1.95`).
+  ff_cold with 100 uA (1.948 V), +2 dBm at tt (1.937 V); `make reference-range`
+  (doc/runs/reference_range.txt, commit 7b40762: compress at tt, ss_hot and ff_cold with 80, 100 and
+  120 uA, extracted core, the post's `--vlimit 1.95` on each run), whose least OP1dB over the range is
+  6.32 dBm (ss_hot, 80 uA).
 - The model fault (design review R28): the project row model_op1db holds the model's OP1dB to 4 dBm at
   ss_hot; the planted slip Ld written 0.55n for 5.5n (`tests/faults/ld_decimal_slip.patch`) fails it
   (caught in this CI run: -8.86 dBm under the fault). Three faults now: two in

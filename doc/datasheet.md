@@ -167,23 +167,25 @@ The absolute-maximum input is the greatest input step of the compress deck (1 dB
 -25 to +3 dBm available) whose device voltage, and every lower step's, stays within 1.95 V
 (`python3 -m slodrive.post compress ... --vlimit 1.95` on the run's compress.raw).
 
-| corner | iref | OP1dB (dBm) | device voltage at the 1 dB step (V) | absolute-maximum input (dBm available) | device voltage there (V) | run |
-|---|---|---|---|---|---|---|
-| ff_cold | 120 uA | 9.85 | 1.894 | **-6.0** | 1.937 | CI, 0edd2b6 |
-| ff_cold | 100 uA | 9.04 | 1.767 | -2.0 | 1.948 | CI, 0edd2b6 |
-| tt | 100 uA | 8.52 | 1.720 | +2.0 | 1.937 | CI, 0edd2b6 |
-| ff_cold | 80 uA | 8.30 | 1.570 | +1.0 | 1.945 | dd38479 |
-| ss_hot | 120 uA | 7.01 | 1.672 | - | - | dd38479 |
-| ss_hot | 100 uA | 7.07 | 1.583 | - | - | dd38479 |
-| ss_hot | 80 uA | 6.46 | 1.473 | - | - | dd38479 |
+| corner | iref | OP1dB (dBm) | device voltage at the 1 dB step (V) | absolute-maximum input (dBm available) | device voltage there (V) |
+|---|---|---|---|---|---|
+| ff_cold | 120 uA | 9.85 | 1.894 | **-6.0** | 1.937 |
+| ff_cold | 100 uA | 9.04 | 1.767 | -2.0 | 1.948 |
+| ff_cold | 80 uA | 8.12 | 1.628 | 0.0 | 1.929 |
+| tt | 120 uA | 9.17 | 1.843 | -1.0 | 1.942 |
+| tt | 100 uA | 8.52 | 1.720 | +2.0 | 1.937 |
+| tt | 80 uA | 7.56 | 1.557 | at least +3 (1.897 V at the deck's last step) | - |
+| ss_hot | 120 uA | 6.89 | 1.694 | at least +3 (1.890 V) | - |
+| ss_hot | 100 uA | 6.96 | 1.630 | at least +3 (1.842 V) | - |
+| ss_hot | 80 uA | 6.32 | 1.490 | at least +3 (1.793 V) | - |
 
-"CI, 0edd2b6": the compress runs of the CI run of commit 0edd2b6 (extracted core, 2026-12-24), the post
-run again on each run's compress.raw with `--vlimit 1.95`. "dd38479": `signoff sim
-signoff/slodrive.toml compress --corner C --at iref=I` on the extracted core of commit dd38479, after
-Rt's change but before the redraw of the gain array (2026-12-24); not run again on the redrawn core.
-The datasheet's absolute-maximum input is the worst of these, **-6 dBm** available at 2.45 GHz (the
--5 dBm step gives more than 1.95 V at ff_cold with 120 uA). The recorded overdrive test (IP1dB + 4 dB,
--3.2 dBm at tt, before the redraw) lies above it at ff_cold.
+(`make reference-range`, doc/runs/reference_range.txt, commit 7b40762, 2026-12-24: `signoff sim
+signoff/slodrive.toml compress --corner tt,ss_hot,ff_cold --at iref=80u,100u,120u` on the extracted
+core, C only, then the post with `--vlimit 1.95` on each run's compress.raw; the 100 uA runs equal the
+CI run's.) The datasheet's absolute-maximum input is the worst of these, **-6 dBm** available at
+2.45 GHz (the -5 dBm step gives more than 1.95 V at ff_cold with 120 uA). The least OP1dB over the
+range is 6.32 dBm (ss_hot, 80 uA; limit 4 dBm). The recorded overdrive test (IP1dB + 4 dB, -3.2 dBm at
+tt, before the redraw) lies above the absolute maximum at ff_cold.
 
 After the change of Rt and before the redraw of the gain array, the rows that it can move, at their
 tight corners (extracted, commit dd38479, 2026-12-24, `signoff sim`; CI's table above is the redrawn
