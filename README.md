@@ -143,6 +143,10 @@ Recorded runs outside CI, in `doc/runs/` (each with its generating line):
   drawn sa, sb, sd of the gain array, design note N39): with MR abutted into M1's diffusion the stress
   terms that the extraction cannot show move the core's idle current +0.04 % at tt and +0.09 % at
   ss_hot (+7.9 % and +6.8 % before the redraw).
+- `make reference-range` (doc/runs/reference_range.txt, commit 7b40762, about 34 minutes at JOBS=3 with
+  another record beside it): compress at tt, ss_hot and ff_cold with iref 80, 100 and 120 uA, extracted
+  core: device voltage at the 1 dB step at most 1.894 V (ff_cold, 120 uA), OP1dB at least 6.32 dBm
+  (ss_hot, 80 uA), absolute-maximum input -6 dBm (ff_cold, 120 uA).
 
 - `make datasheet-plots` (doc/runs/datasheet_plots.txt, the redrawn core, C-only extraction,
   2026-12-24, commit 0edd2b6; 1413 s at JOBS=6): the datasheet's S-parameter, K, gate-bias impedance
