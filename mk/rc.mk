@@ -3,9 +3,11 @@
 # make checks that its benches equal signoff/slodrive.toml's). Records committed in doc/runs/, each with
 # its generating line; a missed target is recorded first, then the target fails.
 #
-#   make rc-extraction   doc/runs/rc_extraction.txt (about 50 minutes at JOBS=2 on the layout of d9ebd76:
-#                        the RC compress 33 minutes for both corners side by side, CI's compress 9, the
-#                        C-only short one 5, the rest 2): wireres (python3 -m slodrive.wireres) on the
+#   make rc-extraction   doc/runs/rc_extraction.txt (about 45 minutes at JOBS=2 on the layout of d9ebd76:
+#                        the RC compress 28 minutes for both corners side by side, CI's compress 9, the
+#                        C-only short one 4, the rest 2; run it without make's -j, so that no more than
+#                        JOBS ngspice runs go at once; on the redrawn core of 762e2cd, 17,946
+#                        resistors, the RC compress took 2603 s): wireres (python3 -m slodrive.wireres) on the
 #                        RC netlist; sparam at the five corners, zbias at tt and ss_hot, both extractions; compress on a shorter
 #                        staircase (RC_FIRST_DBM, RC_NSTEPS) on both at tt and ss_hot, and CI's full
 #                        staircase on C only beside it (signoff/slodrive.toml's own compress bench); the

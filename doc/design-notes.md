@@ -471,19 +471,22 @@ sweeps/rc.toml sparam` (RC) and `signoff sim signoff/slodrive.toml sparam` (C on
   file, 2026-12-24) had not ended after 660 s on Sparse, and took 210 s on KLU. The C-only netlist
   takes about 7 minutes for the whole 600 ns.
 - Fix: sweeps/rc.toml runs both extractions on KLU (`[spice] options = "klu"`; no bench there runs
-  .noise, which KLU breaks), and the record runs the compress deck on a staircase of 18 steps from
-  -18 dBm (380 ns) for both extractions, beside CI's full C-only staircase (design review R27's second
-  remedy). The deck's defaults stay CI's staircase (first_dbm -25, nsteps 29): CI's compress bench
+  .noise, which KLU breaks), and the record runs the compress deck on a shorter staircase for both
+  extractions, beside CI's full C-only staircase (design review R27's second remedy): first 18 steps
+  from -18 dBm (380 ns), then 21 steps from -21 dBm (440 ns), which on C only reads OP1dB 0.11 dB (tt)
+  and 0.08 dB (ss_hot) above CI's full staircase where the first read 0.24 and 0.22 dB (its three
+  small-signal steps sat close enough to IP1dB to compress 0.08-0.09 dB). The deck's defaults stay
+  CI's staircase (first_dbm -25, nsteps 29): CI's compress bench
   gives 8.4066 and 6.0282 dBm at tt and ss_hot again. On C only at tt, KLU gives Sparse's sparam and
   zbias figures to every printed digit (S and Y within 2e-5 relative); at ss_hot its zbias reads
   15.701 ohm against Sparse's 15.733. No element of the RC network is reduced: dropping the resistors
   above 1 Mohm would move the port-to-finger resistances by at most 0.00003 ohm (above 10 kohm, 0.1
   ohm), but the solver and the staircase were enough.
-- Then (`make rc-extraction`, layout of d9ebd76, 2026-12-24): the RC compress at tt and ss_hot side by
-  side in 1963 s wall, OP1dB on RC 4.44 dBm at tt and 1.02 dBm at ss_hot (short staircase; C only on
-  the same staircase 8.65 and 6.25 dBm, CI's full staircase 8.41 and 6.03 dBm, so the shortening reads
-  0.22-0.24 dB high). The ss_hot target (4 dBm) is missed on that layout, with S21, zbias, K at
-  ff_cold and both wiring resistances: the layout's fix, not the record's.
+- Then (`make rc-extraction`, layout of d9ebd76, 2026-12-24, the record at b6a78cf): the RC compress
+  at tt and ss_hot side by side in 1691 s wall (1963 s for the 380 ns staircase, with more jobs beside
+  it); OP1dB on RC 4.33 dBm at tt and 0.68 dBm at ss_hot (C only on the same staircase 8.51 and 6.11
+  dBm, CI's full staircase 8.41 and 6.03 dBm). The ss_hot target (4 dBm) is missed on that layout,
+  with S21, zbias, K at ff_cold and both wiring resistances: the layout's fix, not the record's.
 - On the redrawn core (`make rc-extraction`, record at 94a811a, runs on the layout of 762e2cd, staircase
   of 21 steps from -21 dBm, which reads 0.07 dB above CI's full staircase on C only): OP1dB on RC 7.42
   dBm at tt and 5.24 dBm at ss_hot (C only 8.60 and 7.02), both targets met; the RC compress 2603 s
