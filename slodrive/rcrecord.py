@@ -24,8 +24,8 @@ import sys
 
 from . import MeasureError
 from .cli import print_lines, print_verdict
+from .sidebyside import run_lines
 
-RUN_LINE = re.compile(r"^(?P<bench>[A-Za-z_]\w*) (?P<label>[A-Za-z_]\w*(?: \w+=[\w.+-]+)*): (?P<pairs>\w+=\S+(?:, \w+=\S+)*)$")
 FIVE = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 TWO = ("tt", "ss_hot")
 
@@ -39,22 +39,12 @@ def runs(text, bench):
     """{corner: {name: value}} of bench's lines; a label CORNER NAME=VALUE... counts for CORNER,
     except one that names a parameter of OTHER_ROWS (a run at another row's condition)."""
     found = {}
-    for line in text.splitlines():
-        m = RUN_LINE.match(line.strip())
-        if not m or m["bench"] != bench:
-            continue
-        corner, *params = m["label"].split()
+    for label, values in run_lines(text, bench):
+        corner, *params = label.split()
         if any(p.split("=", 1)[0] in OTHER_ROWS for p in params):
             continue
         if corner in found:
             raise MeasureError(f"{bench}: two runs at {corner}")
-        values = {}
-        for pair in m["pairs"].split(", "):
-            name, value = pair.split("=", 1)
-            try:
-                values[name] = float(value)
-            except ValueError:
-                raise MeasureError(f"{bench} {m['label']}: {name} is no number ({value})") from None
         found[corner] = values
     return found
 

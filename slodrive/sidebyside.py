@@ -23,20 +23,26 @@ from . import MeasureError
 RUN_LINE = re.compile(r"^(?P<bench>[A-Za-z_]\w*) (?P<corner>[A-Za-z_]\w*(?: \w+=[\w.+-]+)*): (?P<pairs>\w+=\S+(?:, \w+=\S+)*)$")
 
 
-def figures(text, bench):
-    """{(corner, name): value} of bench's `BENCH CORNER: name=value, ...` lines in text, in order."""
-    found = {}
+def run_lines(text, bench):
+    """(corner, {name: value}) of each of bench's `BENCH CORNER: name=value, ...` lines in text, in
+    order; CORNER is the corner followed by NAME=VALUE for each --at parameter of the run."""
     for line in text.splitlines():
         m = RUN_LINE.match(line.strip())
         if not m or m["bench"] != bench:
             continue
+        values = {}
         for pair in m["pairs"].split(", "):
             name, value = pair.split("=", 1)
             try:
-                found[(m["corner"], name)] = float(value)
+                values[name] = float(value)
             except ValueError:
                 raise MeasureError(f"{bench} {m['corner']}: {name} is no number ({value})") from None
-    return found
+        yield m["corner"], values
+
+
+def figures(text, bench):
+    """{(corner, name): value} of bench's `BENCH CORNER: name=value, ...` lines in text, in order."""
+    return {(corner, name): v for corner, values in run_lines(text, bench) for name, v in values.items()}
 
 
 def moved(name, c, rc):
