@@ -78,12 +78,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -550 -400 1 0 {name=Cin model=cap_mim_m3_1 W=2
 T {Cin ~2.7 pF (2 x 26 x 26): input series arm, X ~24 ohm; the parallel R at g
 is near 50 ohm (Rq 60 ohm), so Cin mainly blocks DC and trims the match
 with Lg: S11 -24 dB at tt} -340 -415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -400 3 0 {name=Cout1 model=cap_mim_m3_1 W=29 L=29 MF=3 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -400 3 0 {name=Cout2 model=cap_mim_m3_1 W=29 L=29 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 -400 3 0 {name=Cout1 model=cap_mim_m3_1 W=28 L=28 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -400 3 0 {name=Cout2 model=cap_mim_m3_1 W=28 L=28 MF=3 spiceprefix=X}
 T {Cout: Cout1 and Cout2 in series; d swings to ~5.6 V peak at ff and rfout about 0,
 so one MIM (rated 5 V) would see up to ~4.7 V: the pair halves it.
-2 x (3 x 29 x 29) in series: ~2.55 pF at tt, X 25.5 ohm, R_L = 50 (1 + (X/50)^2)
-= 63 ohm at d (60 at ss_hot, 66 at ff_cold); with Ld's 482 ohm shunt loss 0.53 dB} 600 -415 0 0 0.2 0.2 {}
+2 x (3 x 28 x 28) in series: 2.38 pF at tt (2.67 ss_hot, 2.11 ff_cold), X 27.3 ohm,
+R_L = 50 (1 + (X/50)^2) = 64.8 ohm at d (61.7 at ss_hot, 69.0 at ff_cold); 55 ohm at d
+with Ld's 497 ohm and the damping's 1.4 kohm: output match loss 0.70 dB at tt} 600 -415 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 325 -460 0 0 {name=Rco1 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 325 -340 0 0 {name=Rco2 W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 325 -520 3 0 {name=l10 lab=vdd}

@@ -559,3 +559,70 @@ sweeps/rc.toml sparam` (RC) and `signoff sim signoff/slodrive.toml sparam` (C on
   run down.
 - Fix: none needed for the limit (ten times inside it); a run of the asymmetry deck with the g strip's
   and the vcas strap's capacitance removed one at a time is the next step, if the margin matters.
+
+## Issue 13: Slodrive HV, first whole circuit
+
+Figures in NA1-NA5 are from schematic netlists of the RF path's sheets (xschem/slodrive_hv_cascode,
+_mimnet, _lmatch_in, _lmatch_out) with a designer's scratch stand-in for slodrive_hv_bias, which was
+not built yet: vb from a 1:32 diode replica of M1 fed by an ideal current through an ideal follower
+and 15 ohm, vcas from 0.6 V plus a 1:32 diode replica of M2 through 200 ohm (I(M1) 35.7 mA at tt,
+34.8 at ff_cold, 36.3 at ss_hot; s1 0.64, 0.65, 0.63 V). The decks were the product's sparam,
+function and compress decks with the variant's names (the compress staircase from -15 dBm, 29 steps,
+the post's --first-dbm -15), run by `signoff sim` on a scratch configuration, 2026-12-24. Figures
+from other configurations of the block are from scratch ngspice runs of the same sparam deck.
+
+### NA1. S21 above the gain ceiling at ff_cold with a 150 ohm Rq (design review HV2)
+- What failed: with Rq 150 ohm (5.73 x 1.5), Cin 0.8 pF, Lg 2.5 nH and Ld 3.5 nH, S21 over the
+  band was 21.4-21.7 dB at ff_cold (ceiling 20 dB), 20.8 dB at tt, and S11 -7.2 dB at ff_cold.
+- Cause: the gain goes with the parallel resistance at g; with 150 ohm and Lg's loss it stays near
+  130 ohm. A grid over Rq, Cin and Lg at tt showed the matched gain still near 19 dB at Rq 71 ohm.
+- Fix: Rq 60 ohm (two 5.73 x 1 in parallel), which leaves the parallel R at g near 50 ohm, so Cin
+  mainly blocks DC and trims the match: Cin 2.7 pF (2 x 26 x 26), Lg 2.8 nH. S21 18.52-18.60 dB at tt,
+  19.35-19.43 dB at ff_cold (0.57 dB under the ceiling), 17.54-17.61 dB at ss_hot; S11 -23.6 dB at
+  tt, -16.0 dB at ff_cold, -26.2 dB at ss_hot. The margin to 20 dB at ff_cold is thin; the drawn
+  core's wiring will take some gain off.
+
+### NA2. K below 1 without output damping; the product's damping loads d in band
+- What failed: with the gain ceiling met and no damping at d, K fell to 0.38 at 8.5 GHz (tt), 0.23
+  at 10 GHz (ff_cold) and 0.60 at 7.5 GHz (ss_hot), with 125 fF from d to s1 (HV2).
+- Cause: M2's d-s1 coupling returns d's swing to s1, where M2 (common gate) amplifies it back to d:
+  a negative output conductance above about 7 GHz.
+- Fix: Csn1 - Rsn - Csn2 from d to vss, Rsn 150 ohm (5.73 x 1.5), its capacitor a series pair of
+  12 x 12 MIMs (0.15 pF together), their middle held at vdd/2 through Rbs (about 100 kohm) from the
+  Cout pair's middle (NA5), so that each MIM takes half of d's DC and swing. A sweep at ff_cold
+  (Rsn 100, 150, 200 ohm; arms 8, 10, 12 um) gave K 0.67-1.15 with 8-10 um arms and 1.81-1.93 with
+  12 um; Rsn 150 ohm gave the most (1.93). K least over 10 MHz-10 GHz: 2.363 at tt (9.9 GHz),
+  1.928 at ff_cold (10 GHz, the sweep's end), 2.830 at ss_hot. In band the branch is a 1.43 kohm
+  shunt at tt: 0.17 dB of the output match loss (the product's 100 ohm with 0.21 pF, tried first,
+  gave K 2.64 at ff_cold but loaded d harder).
+
+### NA3. Ld 3.5 nH left d detuned
+- What failed: with Ld 3.5 nH the admittance at d, stage biased, was +2.9 mS at 2.45 GHz (tt,
+  capacitive), and S22 about -3.7 dB.
+- Cause: M2's drain (1280 um of 5 V device), the wire load and the damping put about 0.6 pF at d,
+  more than the plan's 3.5 nH tunes together with Cout's shunt part.
+- Fix: Ld 3.2 nH with Cout 2.38 pF: +0.05 mS at d (tt). Its shunt loss is 497 ohm (Q 10).
+
+### NA4. OP1dB below the plan's budgets: M1's knee at s1 sets the compression (not met in the RF path)
+- What failed: OP1dB 14.52 dBm at tt (budget 14.5, met by 0.02 dB), 13.26 dBm at ss_hot (budget
+  13.5; limit 13), 15.60 dBm at ff_cold, with Cout 2.38 pF (R_L 64.8 ohm at tt); with Cout 2.55 pF
+  (R_L 62.9 ohm) 14.44 and 13.20 dBm.
+- Cause: at ss_hot's 1 dB step (-3 dBm in, 13.3 dBm out) d swings only 1.32-4.56 V, inside its
+  range, while s1 falls to 0.33 V at the current's crest with g at 1.27 V: M1 leaves saturation.
+  s1 swings 0.33-0.95 V about its 0.63 V because M2 (fixed at 1280/0.5) needs 0.3 V more Vgs for the
+  crest current. R_L moves it little: Cout 2.22 pF (R_L 67 ohm) gave 13.27 dBm at ss_hot, 14.53
+  at tt.
+- What moves it: s1. With the stand-in's vcas raised so that s1 sits near 0.78 V at ss_hot and
+  I(M1) held at 35.9 mA (its reference current lowered), OP1dB at ss_hot was 14.28 dBm. s1 is the
+  bias's (vcas = s1 + Vgs(M2)); the interface's 0.5-0.7 V window would need its top end or more at
+  ss_hot, with M1's voltage at ff_cold checked (M1's greatest |V| at the 1 dB step was 1.19 V at
+  ff_cold with s1 at 0.65 V). A wider M2 would lower s1's swing but changes the replica. Left to
+  the bias and the lead; not fixed here.
+
+### NA5. The Cout pair's middle node has no DC path
+- What failed: two MIMs in series (Cout, design review HV3's split of up to 4.7 V) leave their
+  middle floating at DC: the split of d's 3.1 V between them would be set by the dielectrics'
+  leakage, not halved, and ngspice has no operating point for the node.
+- Fix: Rco1 and Rco2 (0.35 x 50, about 50 kohm each) from vdd and vss hold the middle dco at vdd/2
+  (33 uA from vdd); at 2.45 GHz their 25 kohm is negligible beside Cout's 27 ohm. The damping's
+  pair (NA2) takes its middle from dco through Rbs. At the 1 dB step at ff_cold d reaches 5.56 V.
