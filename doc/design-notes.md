@@ -610,8 +610,8 @@ from other configurations of the block are from scratch ngspice runs of the same
 - Cause: at ss_hot's 1 dB step (-3 dBm in, 13.3 dBm out) d swings only 1.32-4.56 V, inside its
   range, while s1 falls to 0.33 V at the current's crest with g at 1.27 V: M1 leaves saturation.
   s1 swings 0.33-0.95 V about its 0.63 V because M2 (fixed at 1280/0.5) needs 0.3 V more Vgs for the
-  crest current. R_L moves it little: Cout 2.22 pF (R_L 67 ohm) gave 13.27 dBm at ss_hot, 14.53
-  at tt.
+  crest current. R_L moves it little: Cout about 2.22 pF (3 x 27 x 27 an arm, R_L about 67 ohm, Ld not retuned) gave 13.27 dBm at
+  ss_hot, 14.53 at tt.
 - What moves it: s1. With the stand-in's vcas raised so that s1 sits near 0.78 V at ss_hot and
   I(M1) held at 35.9 mA (its reference current lowered), OP1dB at ss_hot was 14.28 dBm. s1 is the
   bias's (vcas = s1 + Vgs(M2)); the interface's 0.5-0.7 V window would need its top end or more at
@@ -622,7 +622,10 @@ from other configurations of the block are from scratch ngspice runs of the same
 ### NA5. The Cout pair's middle node has no DC path
 - What failed: two MIMs in series (Cout, design review HV3's split of up to 4.7 V) leave their
   middle floating at DC: the split of d's 3.1 V between them would be set by the dielectrics'
-  leakage, not halved, and ngspice has no operating point for the node.
+  leakage, not halved.
 - Fix: Rco1 and Rco2 (0.35 x 50, about 50 kohm each) from vdd and vss hold the middle dco at vdd/2
   (33 uA from vdd); at 2.45 GHz their 25 kohm is negligible beside Cout's 27 ohm. The damping's
-  pair (NA2) takes its middle from dco through Rbs. At the 1 dB step at ff_cold d reaches 5.56 V.
+  pair (NA2) takes its middle from dco through Rbs. At the 1 dB step at ff_cold (-2 dBm in; a
+  scratch rerun of that compress run with dco, dsn and dsm saved) d reaches 5.56 V, and the greatest
+  voltage across one MIM is 2.15 V (Cout1), 2.33 V (Cout2), 2.66 V (Csn1), 2.82 V (Csn2), inside
+  the 5 V rating.
