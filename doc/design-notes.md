@@ -610,8 +610,8 @@ from other configurations of the block are from scratch ngspice runs of the same
 - Cause: at ss_hot's 1 dB step (-3 dBm in, 13.3 dBm out) d swings only 1.32-4.56 V, inside its
   range, while s1 falls to 0.33 V at the current's crest with g at 1.27 V: M1 leaves saturation.
   s1 swings 0.33-0.95 V about its 0.63 V because M2 (fixed at 1280/0.5) needs 0.3 V more Vgs for the
-  crest current. R_L moves it little: Cout about 2.22 pF (3 x 27 x 27 an arm, R_L about 67 ohm, Ld not retuned) gave 13.27 dBm at
-  ss_hot, 14.53 at tt.
+  crest current. R_L moves it little: Cout about 2.22 pF (3 x 27 x 27 an arm, R_L about 67 ohm,
+  Ld not retuned) gave 13.27 dBm at ss_hot, 14.53 at tt.
 - What moves it: s1. With the stand-in's vcas raised so that s1 sits near 0.78 V at ss_hot and
   I(M1) held at 35.9 mA (its reference current lowered), OP1dB at ss_hot was 14.28 dBm. s1 is the
   bias's (vcas = s1 + Vgs(M2)); the interface's 0.5-0.7 V window would need its top end or more at
