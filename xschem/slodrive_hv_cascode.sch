@@ -63,8 +63,8 @@ L 0.15, W 576 in 288 fingers of 2 um, gate contacted at both ends;
 C {sky130_fd_pr/res_high_po.sym} -400 230 0 0 {name=Rq W=5.73 L=1 model=res_high_po spiceprefix=X mult=2}
 C {devices/gnd.sym} -440 230 0 0 {name=l5 lab=vss global=false}
 T {Rq ~60 ohm (two 5.73 x 1 in parallel, ~120 ohm each): it sets
-the parallel R at g near 50 ohm, so the stage's gain: S21 18.4 dB
-at tt, 19.3 dB at ff_cold, the ceiling 20 dB (design review HV2);
+the parallel R at g near 50 ohm, so the stage's gain: S21 18.5 dB
+at tt, 19.4 dB at ff_cold, the ceiling 20 dB (design review HV2);
 150 ohm gave 21.4 dB at ff_cold.
 No DC current (M1's gate draws none)} -360 240 0 0 0.2 0.2 {}
 C {devices/capa.sym} 100 230 0 0 {name=Cwg m=1 value=60f}
