@@ -13,7 +13,8 @@ shunt device MS on vb. Loops: FVF (vbf, MF, MFC, X, xg, MS, vb) and replica (vb,
 Voltage: every device that can see more than 1.95 V (in power-down, over a supply ramp) is a 5 V device; the thin
 ones are MR (drain rs, gate vbr, at most s1's level), MS (gate xg = X Rg/(Rls + Rg) <= 1.2 V, drain vb) only.
 Without iref: q rises (Rpd), Mpd empties r, MF turns off, X rises (RX), MS pulls vb to vss: M1 off (R11);
-MP3 stops, vcas falls to vs (about 0.06 vdd), so s1 stays low.} -300 -420 0 0 0.25 0.25 {}
+MP3 stops and vcas decays towards vs (about 0.06 vdd) through MC: 0.87-0.95 V 2.8 us after iref stops,
+s1 0.52-0.66 V (scratch runs, five corners).} -300 -420 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 700 0 1 {name=p1 lab=iref}
 C {devices/iopin.sym} 5000 330 0 0 {name=p2 lab=vb}
 C {devices/iopin.sym} 5000 560 0 0 {name=p3 lab=vbf}
@@ -274,16 +275,16 @@ C {sky130_fd_pr/res_high_po.sym} 3900 80 0 0 {name=RX W=0.35 L=65 model=res_high
 C {devices/vdd.sym} 3900 50 0 0 {name=l45 lab=vdd global=false}
 N 3880 80 3860 80 {lab=vss}
 C {devices/gnd.sym} 3860 80 0 0 {name=l46 lab=vss global=false}
-T {about 65 kohm: lifts X to vdd
-without iref (R11); large so it
-does not lower the loop gain} 4015 35 0 0 0.15 0.15 {}
+T {about 65 kohm: lifts X without iref
+(R11), to about 0.53 vdd against Rls + Rg;
+large so it does not lower the loop gain} 4015 35 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 4100 200 0 0 {name=Rls W=0.35 L=48.6 model=res_high_po spiceprefix=X mult=1}
 N 4080 200 4060 200 {lab=vss}
 C {devices/gnd.sym} 4060 200 0 0 {name=l47 lab=vss global=false}
 T {about 50 kohm, with Rg a divider of
 matched resistors: xg = X / 3 sets X near
-1.8 V, and xg = vdd / 3 in power-down
-keeps MS (thin) below 1.95 V} 4215 275 0 0 0.15 0.15 {}
+2.1 V; xg is at most vdd / 3 (1.16 V),
+so MS (thin) stays below 1.95 V} 4215 275 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4480 200 0 0 {name=Cls model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 T {about 0.15 pF bypass (8 x 8): xg follows
 X above about 60 MHz; sets the FVF's

@@ -559,3 +559,32 @@ sweeps/rc.toml sparam` (RC) and `signoff sim signoff/slodrive.toml sparam` (C on
   run down.
 - Fix: none needed for the limit (ten times inside it); a run of the asymmetry deck with the g strip's
   and the vcas strap's capacitance removed one at a time is the next step, if the margin matters.
+
+## Issue 13: Slodrive HV, first whole circuit
+
+### NB1. The variant's follower loop: 41 deg of phase margin in the first cut
+- What failed: the first cut of slodrive_hv_bias (the product's follower with 5 V devices: MP2 L 1
+  W 120 for 0.6 mA into X, MFC as wide as MF, W 120, Cls 30 x 30, Rc about 12 kohm) gave a bias-loop
+  phase margin of 40.6 deg at tt, crossing at 130 MHz (limit 45, budget near 60), with the
+  gate-bias impedance at 6.7 ohm (schematic, scratch `signoff sim` of the loop and zbias decks with
+  the variant's names, on stand-in cascode and MIM cells of the plan's sizes, Cvb about 182 pF,
+  2026-12-24, on the tree of commit f11ef26 with the new sheet).
+- Cause: the follower's second pole, at X and at m (MF's drain), is low: MP2 at L 1 puts a large
+  drain capacitance on X, and MF and its cascode MFC at 5 uA/um are wide. Less current makes it
+  worse (MP2 W 80: 35.3 deg), since the pole at m is MFC's gm over its capacitance.
+- Attempts (same runs, tt; phase margin / zbias): MP2 W 180 at L 1: 51.1 deg / 7.1 ohm (bias current
+  over its budget); Cc 20 x 20: 36.6 / 6.6; Cc 6 x 6: 42.6 / 6.6; Cls 15 x 15: 45.7 / 7.9; MP2 at
+  L 0.5 W 60: 57.5 / 8.4 (0.8 mA, bias block 2.54 mA, over 2.5); MP2 L 0.5 W 40 with MFC W 60:
+  53.6 / 9.3; then Cls swept over 20, 16, 15, 12, 8 and 5 um at five corners.
+- Fix: MP2 at L 0.5 W 40 (about 0.55 mA; its ratio to MP0 at L 1 is not exact), MFC W 60, Cls
+  8 x 8 (about 0.15 pF), with Rc as in NB2: phase margin 58.1 deg at ff_cold to 68.6 deg at ss_hot
+  (63.0 at tt), zbias 8.9-15.0 ohm, at five corners (same runs).
+
+### NB2. The gate-bias impedance at 18 ohm at ff_hot: the follower at the edge of triode
+- What failed: with NB1's first mend (Cls 16 x 16, Rc about 12 kohm) zbias was 18.1 ohm at ff_hot
+  against 10.8 ohm at tt (budget 20, limit 25; same scratch runs).
+- Cause: MF's Vds is 25 uA x Rc less the extra Vgs of MFC, which runs at twice MD's density: 0.15 V
+  at ff_hot, where MF's saturation voltage is about that, so its output resistance and the
+  follower's gain fell.
+- Fix: Rc from L 24.5 to 40 (about 19 kohm): Vds(MF) 0.32 V at tt; zbias at ff_hot 15.0 ohm with
+  Cls 8 x 8 (nominal; worst of 30 mismatch samples 15.6 ohm), the worst of the five corners.
