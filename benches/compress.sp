@@ -16,22 +16,44 @@
 .include supply.inc
 
 .param f0=2.45e9
-.param first_dbm=-25 nsteps=29
+.param first_dbm=-25 nsteps=29 ts=20n
+* the idle window ti, each step's length ts and its ramp tr
+.param ti=20n tr=0.5n
 .param env_scale={pwr(10,(first_dbm+25)/20)}
-.param tstop_s={(1+nsteps)*20n}
+.param tstop_s={ti+nsteps*ts}
 .csparam tstop={tstop_s}
 * the envelope: EMF amplitude of each step, sqrt(8*50*P)
 Venv env 0 dc 0 pwl(
-+ 0 0  20n 0  20.5n 0.0355656  40n 0.0355656  40.5n 0.0399052  60n 0.0399052  60.5n 0.0447744
-+ 80n 0.0447744  80.5n 0.0502377  100n 0.0502377  100.5n 0.0563677  120n 0.0563677  120.5n 0.0632456
-+ 140n 0.0632456  140.5n 0.0709627  160n 0.0709627  160.5n 0.0796214  180n 0.0796214
-+ 180.5n 0.0893367  200n 0.0893367  200.5n 0.100237  220n 0.100237  220.5n 0.112468  240n 0.112468
-+ 240.5n 0.126191  260n 0.126191  260.5n 0.141589  280n 0.141589  280.5n 0.158866  300n 0.158866
-+ 300.5n 0.17825  320n 0.17825  320.5n 0.2  340n 0.2  340.5n 0.224404  360n 0.224404
-+ 360.5n 0.251785  380n 0.251785  380.5n 0.282508  400n 0.282508  400.5n 0.316979  420n 0.316979
-+ 420.5n 0.355656  440n 0.355656  440.5n 0.399052  460n 0.399052  460.5n 0.447744  480n 0.447744
-+ 480.5n 0.502377  500n 0.502377  500.5n 0.563677  520n 0.563677  520.5n 0.632456  540n 0.632456
-+ 540.5n 0.709627  560n 0.709627  560.5n 0.796214  580n 0.796214  580.5n 0.893367  600n 0.893367
++ 0 0  {ti} 0
++ {ti+0*ts+tr} 0.0355656  {ti+1*ts} 0.0355656
++ {ti+1*ts+tr} 0.0399052  {ti+2*ts} 0.0399052
++ {ti+2*ts+tr} 0.0447744  {ti+3*ts} 0.0447744
++ {ti+3*ts+tr} 0.0502377  {ti+4*ts} 0.0502377
++ {ti+4*ts+tr} 0.0563677  {ti+5*ts} 0.0563677
++ {ti+5*ts+tr} 0.0632456  {ti+6*ts} 0.0632456
++ {ti+6*ts+tr} 0.0709627  {ti+7*ts} 0.0709627
++ {ti+7*ts+tr} 0.0796214  {ti+8*ts} 0.0796214
++ {ti+8*ts+tr} 0.0893367  {ti+9*ts} 0.0893367
++ {ti+9*ts+tr} 0.100237  {ti+10*ts} 0.100237
++ {ti+10*ts+tr} 0.112468  {ti+11*ts} 0.112468
++ {ti+11*ts+tr} 0.126191  {ti+12*ts} 0.126191
++ {ti+12*ts+tr} 0.141589  {ti+13*ts} 0.141589
++ {ti+13*ts+tr} 0.158866  {ti+14*ts} 0.158866
++ {ti+14*ts+tr} 0.17825  {ti+15*ts} 0.17825
++ {ti+15*ts+tr} 0.2  {ti+16*ts} 0.2
++ {ti+16*ts+tr} 0.224404  {ti+17*ts} 0.224404
++ {ti+17*ts+tr} 0.251785  {ti+18*ts} 0.251785
++ {ti+18*ts+tr} 0.282508  {ti+19*ts} 0.282508
++ {ti+19*ts+tr} 0.316979  {ti+20*ts} 0.316979
++ {ti+20*ts+tr} 0.355656  {ti+21*ts} 0.355656
++ {ti+21*ts+tr} 0.399052  {ti+22*ts} 0.399052
++ {ti+22*ts+tr} 0.447744  {ti+23*ts} 0.447744
++ {ti+23*ts+tr} 0.502377  {ti+24*ts} 0.502377
++ {ti+24*ts+tr} 0.563677  {ti+25*ts} 0.563677
++ {ti+25*ts+tr} 0.632456  {ti+26*ts} 0.632456
++ {ti+26*ts+tr} 0.709627  {ti+27*ts} 0.709627
++ {ti+27*ts+tr} 0.796214  {ti+28*ts} 0.796214
++ {ti+28*ts+tr} 0.893367  {ti+29*ts} 0.893367
 + )
 Rload_env env 0 1meg
 Bsrc src 0 v = v(env)*{env_scale}*sin(2*pi*f0*time)
