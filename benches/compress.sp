@@ -1,14 +1,19 @@
-* Slodrive compress bench: one transient whose 2.45 GHz input rises in 1 dB steps of 20 ns, from
-* -25 dBm to +3 dBm available from 50 ohm (29 steps; IP1dB is near -5 dBm at tt, so the last step is
+* Slodrive compress bench: one transient whose 2.45 GHz input rises in 1 dB steps of 12 ns, from
+* -20 dBm to +3 dBm available from 50 ohm (24 steps; IP1dB is near -7 dBm at tt, so the last step is
 * well past it at every corner), after an idle window of 20 ns. Each step's amplitude ramps in 0.5 ns.
 * The run is resampled on a uniform grid of 80 points a cycle (5.10 ps) and written as compress.raw; the post
 * (python3 -m slodrive.post compress) measures each step over its last 20 whole cycles and prints
 * op1db_dbm, ip1db_dbm, pae_pct, gain_ss_db and vmax_v (the device voltage at the 1 dB step).
-* Two parameters shorten the staircase for a record that cannot afford it (make rc-extraction, design
-* review R27): first_dbm sets the first step's level (the whole staircase is scaled by
-* 10^((first_dbm + 25)/20)) and nsteps the number of steps (the run stops after 20 ns + nsteps x 20 ns).
-* Their defaults, -25 dBm and 29, give the staircase above exactly (a scale of 1, a stop at 600 ns); the
-* post's --first-dbm must name the same first level.
+* The staircase starts where the model's comparison with the transistors starts (-20 dBm, row
+* model_gain), and its steps of 12 ns (3.8 ns of settling after the ramp, then the 20-cycle window)
+* give the figures of steps of 20 ns: make staircase-study (doc/runs/staircase_study.txt) finds them
+* within 0.006 dB of OP1dB and 0.0004 V of device voltage at the five corners (steps of 20 ns from
+* -25 dBm, 29 of them, were CI's before: 600 ns; now 308 ns).
+* Parameters: first_dbm sets the first step's level (the whole table below, written from -25 dBm, is
+* scaled by 10^((first_dbm + 25)/20)), nsteps the number of steps, ts their length, ti the idle
+* window and tr the ramp; the run stops at ti + nsteps x ts. The post's --first-dbm and --step must
+* name the same first level and step (make rc-extraction's short staircase, design review R27, runs
+* with its own first_dbm and nsteps).
 * The deck builds the top level itself, as slodrive.spice does (vbf joined to vb), so that the probes
 * inside the core (M1-M2's node s1, vcas) start at the core's own instance xcore and still reach their
 * nets once the core is extracted flat (design review R17).
@@ -16,7 +21,7 @@
 .include supply.inc
 
 .param f0=2.45e9
-.param first_dbm=-25 nsteps=29 ts=20n
+.param first_dbm=-20 nsteps=24 ts=12n
 * the idle window ti, each step's length ts and its ramp tr
 .param ti=20n tr=0.5n
 .param env_scale={pwr(10,(first_dbm+25)/20)}

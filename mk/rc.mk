@@ -22,11 +22,13 @@
 RC_CONFIG := sweeps/rc.toml
 RC_FIVE := tt,ss_cold,ss_hot,ff_cold,ff_hot
 RC_TWO := tt,ss_hot
-# The shortened staircase: 1 dB steps of 20 ns from RC_FIRST_DBM, RC_NSTEPS of them (CI's: -25 dBm, 29).
+# The shortened staircase: 1 dB steps from RC_FIRST_DBM, RC_NSTEPS of them, of the deck's length (12 ns
+# since make staircase-study; the record of 94a811a ran steps of 20 ns against CI's 29 from -25 dBm; CI's
+# staircase is now 24 steps from -20 dBm).
 # IP1dB lies near -7 to -8 dBm (C only) and -8 to -9.5 dBm (RC, layout of d9ebd76): the three steps that
 # give the small-signal gain sit 13 dB or more below it, the last step 7 dB or more above (440 ns). On C only
 # (layout of d9ebd76) this staircase reads OP1dB 0.11 dB (tt) and 0.08 dB (ss_hot) above CI's full one,
-# 18 steps from -18 dBm 0.24 and 0.22 dB: the record prints the cost each time.
+# 18 steps from -18 dBm 0.24 and 0.22 dB (both on steps of 20 ns): the record prints the cost each time.
 RC_FIRST_DBM := -21
 RC_NSTEPS := 21
 RC_STAIR := --at first_dbm=$(RC_FIRST_DBM) --at nsteps=$(RC_NSTEPS)

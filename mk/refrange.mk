@@ -7,7 +7,7 @@
 # device voltage, and every lower step's, stays within 1.95 V (pin_vlimit_dbm, vmax_vlimit_v). Nine
 # compress runs of about 8 minutes each: about 20 minutes at JOBS=5.
 REFRANGE_OUT := build/signoff/refrange
-REFRANGE_POST := --f0 2.45e9 --t0 20e-9 --step 20e-9 --window 8.163265306e-9 --vlimit 1.95
+REFRANGE_POST := --f0 2.45e9 --t0 20e-9 --step 12e-9 --window 8.163265306e-9 --first-dbm -20 --vlimit 1.95
 
 .PHONY: reference-range
 reference-range: netlist layout venv

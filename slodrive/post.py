@@ -2,8 +2,8 @@
 
     python3 -m slodrive.post sparam
     python3 -m slodrive.post sparam_wide [--fstop 60e9] [--per-decade 200]
-    python3 -m slodrive.post compress --t0 T0 --window W [--f0 2.45e9] [--step 20e-9]
-                                      [--first-dbm -25] [--flat-steps 3] [--vlimit V]
+    python3 -m slodrive.post compress --t0 T0 --step S --window W --first-dbm DBM [--f0 2.45e9]
+                                      [--flat-steps 3] [--vlimit V]
     python3 -m slodrive.post twotone [--f1 2.40e9] [--f2 2.42e9 | --spacing 20e6] [--periods 1]
     python3 -m slodrive.post asymmetry [--f1 2.40e9] [--f2 2.42e9 | --spacing 20e6] [--periods 1]
 
@@ -92,10 +92,10 @@ def parser():
     c = sub.add_parser("compress", help="OP1dB, IP1dB, PAE, small-signal gain, device voltage")
     c.add_argument("--f0", type=float, default=2.45e9, help="tone, Hz")
     c.add_argument("--t0", type=float, required=True, help="start of the first step, s")
-    c.add_argument("--step", type=float, default=20e-9, help="length of each 1 dB step, s")
+    c.add_argument("--step", type=float, required=True, help="length of each 1 dB step, s")
     c.add_argument("--window", type=float, required=True,
                    help="measured end of each step, s (rounded down to whole cycles of f0)")
-    c.add_argument("--first-dbm", type=float, default=-25.0, help="first step's available input, dBm")
+    c.add_argument("--first-dbm", type=float, required=True, help="first step's available input, dBm")
     c.add_argument("--flat-steps", type=int, default=3, help="steps that give the small-signal gain")
     c.add_argument("--vlimit", type=float, help="device-voltage limit, V: also print the greatest input step "
                    "within it (pin_vlimit_dbm, the absolute-maximum input) and its device voltage (vmax_vlimit_v)")

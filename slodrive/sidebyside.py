@@ -1,6 +1,6 @@
 """Two extractions side by side: the figures of the same benches and corners from two `signoff sim` runs.
 
-    python3 -m slodrive.sidebyside check SWEEP.toml SIGNOFF.toml CELL BENCH [BENCH ...]
+    python3 -m slodrive.sidebyside check SWEEP.toml SIGNOFF.toml CELL [BENCH ...]
     python3 -m slodrive.sidebyside table FOLDER BENCH [BENCH ...]
 
 check: SWEEP.toml repeats part of SIGNOFF.toml (signoff lets no included [[cell]] be overridden);
@@ -101,7 +101,7 @@ def differences(sweep, signoff, cell, benches):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
-        if len(argv) >= 5 and argv[0] == "check":
+        if len(argv) >= 4 and argv[0] == "check":
             diff = differences(load(argv[1]), load(argv[2]), argv[3], argv[4:])
             if diff:
                 raise MeasureError(f"{argv[1]} differs from {argv[2]} in: " + "; ".join(diff))
@@ -120,7 +120,7 @@ def main(argv=None):
                 rows += table(*runs, bench)
             print("\n".join(aligned(rows)))
             return 0
-        raise MeasureError("usage: python3 -m slodrive.sidebyside check SWEEP SIGNOFF CELL BENCH... "
+        raise MeasureError("usage: python3 -m slodrive.sidebyside check SWEEP SIGNOFF CELL [BENCH...] "
                            "| table FOLDER BENCH...")
     except MeasureError as e:
         print(f"slodrive.sidebyside: {e}", file=sys.stderr)

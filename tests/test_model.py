@@ -8,6 +8,7 @@
 """
 
 import os
+import re
 
 import numpy as np
 import pytest
@@ -131,19 +132,37 @@ def test_compress_err_takes_the_worst_step_up_to_ip1db():
         figures.compress_err_db(pin[:10], g_m[:10], pin, g_tr, -6.5)
 
 
+def deck_staircase(text):
+    """(times, levels, params) of benches/compress.sp's envelope: its PWL knots evaluated with the
+    deck's own .param defaults (SPICE suffixes n and p), and the EMF of its steps after env_scale."""
+    suffix = lambda x: re.sub(r"(?<=[0-9.])n\b", "e-9", re.sub(r"(?<=[0-9.])p\b", "e-12", x))
+    params = {}
+    for line in text.splitlines():
+        if line.startswith(".param"):
+            for name, value in re.findall(r"(\w+)=(\S+)", line):
+                params[name] = value
+    num = {k: float(suffix(v)) for k, v in params.items() if re.fullmatch(r"-?[0-9.e+-]+[np]?", v)}
+    body = text[text.index("pwl(") + 4:text.index("+ )", text.index("pwl("))].replace("+ ", " ")
+    words = body.split()
+    value = lambda w: eval(suffix(w.strip("{}")), {"__builtins__": {}}, num)
+    t = np.array([value(w) for w in words[0::2]])
+    v = np.array([value(w) for w in words[1::2]])
+    scale = 10 ** ((num["first_dbm"] + 25) / 20)
+    return t, v * scale, num
+
+
 def test_model_staircase_is_the_compress_decks():
     deck = os.path.join(os.path.dirname(__file__), "..", "benches", "compress.sp")
-    text = open(deck).read()
-    body = text[text.index("pwl(") + 4:text.index(")", text.index("pwl("))].replace("+", " ")
-    nums = [float(x.replace("n", "e-9")) for x in body.split()]
-    t, v = np.array(nums[0::2]), np.array(nums[1::2])
-    levels = np.unique(v[v > 0])
-    assert len(levels) == figures.COMPRESS_STEPS
+    t, v, num = deck_staircase(open(deck).read())
+    levels = v[2::2][:int(num["nsteps"])]
+    assert num["nsteps"] == figures.COMPRESS_STEPS
+    assert num["first_dbm"] == figures.COMPRESS_FIRST_DBM
     assert levels == pytest.approx(figures.emf(figures.COMPRESS_FIRST_DBM + np.arange(figures.COMPRESS_STEPS)),
                                    rel=1e-5)
-    assert t[2] - t[1] == pytest.approx(figures.COMPRESS_RAMP)
     assert t[1] == pytest.approx(figures.COMPRESS_T0)
+    assert t[2] - t[1] == pytest.approx(figures.COMPRESS_RAMP)
     assert t[3] - t[1] == pytest.approx(figures.COMPRESS_STEP)
+    assert np.all(np.diff(t) > 0)
 
 
 def test_stage_table_refuses_missing_or_wrong_vectors(tmp_path):

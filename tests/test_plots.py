@@ -19,7 +19,7 @@ plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
 
 POST_CMD = ("cd /x && bash -e -o pipefail -c 'python3 -m slodrive.post compress --f0 2.45e9 --t0 5e-9 "
-            "--step 10e-9 --window 5e-9'\n")
+            "--step 10e-9 --window 5e-9 --first-dbm -25'\n")
 
 
 def corner(tmp_path, name="tt"):

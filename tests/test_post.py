@@ -16,7 +16,7 @@ import skrf
 from conftest import compress_vectors, sp_vectors_from_y, twotone_vectors, write_raw
 
 ROOT = Path(__file__).resolve().parent.parent
-COMPRESS_ARGS = ["compress", "--t0", "5e-9", "--step", "10e-9", "--window", "5e-9"]
+COMPRESS_ARGS = ["compress", "--t0", "5e-9", "--step", "10e-9", "--window", "5e-9", "--first-dbm", "-25"]
 
 
 def post(folder, *args, env_dir=True):

@@ -1,7 +1,7 @@
 """The model's figures: its compression curve, its OP1dB, and its two-tone IMD3 over tone spacing.
 
-    compress_curve    the compress bench's staircase (benches/compress.sp: -25 dBm available, +1 dB
-                      every 20 ns from 20 ns, ramps of 0.5 ns, each step measured over its last 20
+    compress_curve    the compress bench's staircase (benches/compress.sp: -20 dBm available, +1 dB
+                      every 12 ns from 20 ns, ramps of 0.5 ns, each step measured over its last 20
                       whole cycles) through the model; gain of each step, dB
     op1db             the model's 1 dB compression point with a steady tone (its memory at DC)
     imd3              upper and lower IMD3 (dBc against the mean output tone) for two equal tones at
@@ -21,10 +21,10 @@ from ..rawfile import read
 from .blocks import F0, R0
 
 # the compress bench's staircase, as benches/compress.sp writes it (a test reads the deck to check)
-COMPRESS_FIRST_DBM = -25.0
-COMPRESS_STEPS = 29
+COMPRESS_FIRST_DBM = -20.0
+COMPRESS_STEPS = 24
 COMPRESS_T0 = 20e-9
-COMPRESS_STEP = 20e-9
+COMPRESS_STEP = 12e-9
 COMPRESS_RAMP = 0.5e-9
 COMPRESS_WINDOW = 8.163265306e-9
 COMPRESS_DT = 0.25e-9        # the model's envelope step
