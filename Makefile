@@ -1,5 +1,6 @@
 # Slodrive: the designer's verbs.
-#   make netlist   xschem leaf schematics to build/netlist/, and the drawn core's schematic for LVS
+#   make netlist   xschem leaf schematics to build/netlist/, and the drawn core's schematic for LVS;
+#                  Slodrive HV's bench decks, derived from the product's, to build/hv/ (mk/hv.mk)
 #   make layout    the drawn core from layout/slodrive_core.tcl (Magic) to build/layout/
 #   make sim       each bench once at tt through `signoff sim`, then the results table
 #   make test      Python tests, then `signoff run` whole on each configuration, then signoff/pending
@@ -12,7 +13,10 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 LEAVES := slodrive_coil slodrive_cascode slodrive_bias slodrive_mimnet slodrive_lmatch_in slodrive_lmatch_out
-NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/slodrive_core.spice build/netlist/slodrive.spice
+# Slodrive HV's leaves (it shares slodrive_coil); its bench decks are derived in mk/hv.mk
+HV_LEAVES := slodrive_hv_cascode slodrive_hv_bias slodrive_hv_mimnet slodrive_hv_lmatch_in slodrive_hv_lmatch_out
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/slodrive_core.spice build/netlist/slodrive.spice \
+  $(HV_LEAVES:%=build/netlist/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCHES := function sparam compress twotone asymmetry zbias loop startup model
 CONFIGS := $(wildcard signoff/*.toml)

@@ -3,7 +3,9 @@
 * well past it at every corner), after an idle window of 20 ns. Each step's amplitude ramps in 0.5 ns.
 * The run is resampled on a uniform grid of 80 points a cycle (5.10 ps) and written as compress.raw; the post
 * (python3 -m slodrive.post compress) measures each step over its last 20 whole cycles and prints
-* op1db_dbm, ip1db_dbm, pae_pct, gain_ss_db and vmax_v (the device voltage at the 1 dB step).
+* op1db_dbm, ip1db_dbm, pae_pct, gain_ss_db and vmax_v (the device voltage of M1 and M2 at the 1 dB
+* step); with --devices run.sp (Slodrive HV's configuration) also vmax_thin_v and vmax_5v_v, the same
+* over every thin and every 5 V MOS of the run's netlist.
 * The staircase starts where the model's comparison with the transistors starts (-20 dBm, row
 * model_gain), and its steps of 12 ns (3.8 ns of settling after the ramp, then the 20-cycle window)
 * give the figures of steps of 20 ns: make staircase-study (doc/runs/staircase_study.txt) finds them
@@ -68,9 +70,17 @@ xcore rfin g vb vb d rfout vdd iref 0 slodrive_core
 xlin g vb slodrive_lmatch_in
 xlout d vdd slodrive_lmatch_out
 
+* Saved: the nets that the post reads, and in Slodrive HV's deck (derived from this one by make) also
+* the drain, gate and source nets of every MOS, from the .save lines that make writes beside it
+* (build/hv/compress.devices.save, slodrive.devices), for the thin and 5 V device voltages (design
+* review HV1). The saves are .save lines, not a `save` command, because a `save` command in .control
+* would drop the included ones; the whole linearized plot is written, the named vectors below with it,
+* less the supply's branch current once idd holds it (written as i(vsup), it would make the name vsup
+* ambiguous beside the node's v(vsup)).
+.save v(src) v(rfout) i(Vsup) v(vsup) v(d) v(xcore.xcas.s1) v(g) v(xcore.vcas)
+
 .control
 set filetype=binary
-save v(src) v(rfout) i(Vsup) v(vsup) v(d) v(xcore.xcas.s1) v(g) v(xcore.vcas)
 tran 5.102040816p $&tstop 0 5.102040816p
 linearize
 let vsrc = v(src)
@@ -81,6 +91,7 @@ let vd = v(d)
 let vs1 = v(xcore.xcas.s1)
 let vg = v(g)
 let vcas = v(xcore.vcas)
-write compress.raw vsrc vout idd vsup vd vs1 vg vcas
+unlet vsup#branch
+write compress.raw
 .endc
 .end

@@ -1,34 +1,47 @@
 * Slodrive startup bench: no RF. The supply and the reference current switch on together with 100 ns
 * edges (from 100 ns); at 3 us the reference current switches off with the supply up; at 6 us it switches
-* on again with the supply held (standby to transmit). The stage current is read as the voltage across
-* the drain choke's series resistance (the choke's coil model), so only its ratio to the reference value
-* counts. The reference value is the stage current of the solved operating point with everything on
-* (an op before the transient), not the transient's own end: a stage that hangs is never settled.
+* on again with the supply held (standby to transmit). At 9 us both switch off again; at 11 us the supply
+* ramps up once more (100 ns) with the reference current held off for 1 us after it, to 12.1 us: the
+* power-up with no bias yet (design review HV1), after the windows that the two rows read. The stage
+* current is read as the voltage across the drain choke's series resistance (the choke's coil model),
+* so only its ratio to the reference value counts. The reference value is the stage current of the
+* solved operating point with everything on (an op before the transient), not the transient's own end:
+* a stage that hangs is never settled.
 * Prints settle_us (the worse of the two switch-on edges: last time the stage current is more than 2%
 * from the operating point's, after the edge starts; it must be within 2% at the end of the window)
 * and off_us (time after iref starts to fall until the stage current stays below 1% of its on value).
+* The transient is written as startup.raw. In Slodrive HV's deck (derived from this one by make) it also
+* holds the drain, gate and source nets of every MOS (the .save lines that make writes beside it,
+* build/hv/startup.devices.save), and its post (python3 -m slodrive.post startup) prints the greatest
+* |Vds|, |Vgs|, |Vgd| of every thin and every 5 V device over the power-down window (3-6 us:
+* vmax_thin_pd_v, vmax_5v_pd_v) and over the ramp with iref held off (11-12.1 us: vmax_thin_ramp_v,
+* vmax_5v_ramp_v). The saves are .save lines, because a `save` command in .control would drop the
+* included ones.
 .include ../spice/slodrive.spice
 
 * supply through the package lead; the DC values are the on state, for the op
-Vsup vsup 0 dc {vdd} pwl(0 0 100n 0 200n {vdd})
+Vsup vsup 0 dc {vdd} pwl(0 0 100n 0 200n {vdd} 9u {vdd} 9.1u 0 11u 0 11.1u {vdd})
 Lsup vsup vlead 1n
 Rsup vlead vdd 0.2
 * reference current: iref (100 uA; the IP accepts 80-120 uA) from a source of 1 Mohm and 1 pF, drawn
 * from the supply
 .param iref=100u
-Iref vsup iref dc {iref} pwl(0 0 100n 0 200n {iref} 3u {iref} 3.1u 0 6u 0 6.1u {iref})
+Iref vsup iref dc {iref} pwl(0 0 100n 0 200n {iref} 3u {iref} 3.1u 0 6u 0 6.1u {iref} 9u {iref} 9.1u 0)
 Riref iref 0 1meg
 Ciref iref 0 1p
 Rs rfin 0 50
 Rl rfout 0 50
 xdut rfin rfout vdd iref 0 slodrive
 
+.save v(xdut.xlout.xld.m) v(vdd)
+
 .control
-save v(xdut.xlout.xld.m) v(vdd)
+set filetype=binary
 op
 let ion = v(xdut.xlout.xld.m) - v(vdd)
 print ion
-tran 1n 9u 0 1n
+tran 1n 12.1u 0 1n
+write startup.raw
 let ist = v(xdut.xlout.xld.m) - v(vdd)
 let ratio = ist/op1.ion
 let err = abs(ratio - 1)

@@ -13,6 +13,11 @@ input where compression reaches 1 dB, interpolated in dB between the steps eithe
 OP1dB = IP1dB + gain_ss - 1; PAE is interpolated there. vmax is the greatest device voltage over the
 whole step where the 1 dB point lies (the first step at or past 1 dB of compression).
 
+Given the run's MOS devices (slodrive.devices: each with its kind and its drain, gate and source nets,
+whose voltages the raw file holds), also vmax_thin_v and vmax_5v_v: the greatest |Vds|, |Vgs|, |Vgd| of
+every thin and of every 5 V device over the same step (design review HV1). A kind with no device prints
+no figure; a device of another kind, or a net missing from the file, fails.
+
 Given a device-voltage limit (vlimit), also the absolute-maximum input: the greatest step whose
 device voltage, and every lower step's, stays within the limit (pin_vlimit_dbm, its available input,
 and vmax_vlimit_v, its device voltage). A deck whose first step is already over the limit, or whose
@@ -144,6 +149,40 @@ def step_vmax(t, vd, vs1, vg, vcas, bounds, dt):
     return np.array(out)
 
 
+KIND_FIGURES = {"thin": "vmax_thin_v", "5v": "vmax_5v_v"}
+
+
+def net_voltage(vectors, net, n, path):
+    """The voltage of a net as ngspice names it (0 is ground), real."""
+    if net == "0":
+        return np.zeros(n)
+    return np.real(require(vectors, [net], path)[0])
+
+
+def kind_peaks(vectors, devices, masks, path):
+    """{kind: [greatest |Vds|, |Vgs|, |Vgd| of its devices over each mask]}, for the kinds thin and 5v
+    that have a device; a device of any other kind fails (it would go unjudged)."""
+    other = [d for d in devices if d["kind"] not in KIND_FIGURES]
+    if other:
+        raise MeasureError(f"{path}: {other[0]['path']} ({other[0]['model']}) is neither a thin nor a 5 V device")
+    if not devices:
+        raise MeasureError(f"{path}: no MOS device in the run's netlist")
+    n, peaks, done = len(masks[0]), {}, set()
+    for d in devices:
+        key = (d["kind"], d["d"], d["g"], d["s"])
+        if key in done:
+            continue   # fingers or parallel devices on the same nets
+        done.add(key)
+        vd, vg, vs = (net_voltage(vectors, d[t], n, path) for t in ("d", "g", "s"))
+        v = np.maximum(np.maximum(np.abs(vd - vs), np.abs(vg - vs)), np.abs(vg - vd))
+        here = [float(np.max(v[m])) if m.any() else np.nan for m in masks]
+        if any(np.isnan(x) for x in here):
+            raise MeasureError(f"{path}: a window holds no sample")
+        old = peaks.get(d["kind"])
+        peaks[d["kind"]] = here if old is None else [max(a, b) for a, b in zip(old, here)]
+    return peaks
+
+
 def greatest_within(vmax, limit):
     """Index of the greatest step that, with every step below it, keeps vmax <= limit."""
     vmax = np.asarray(vmax, dtype=float)
@@ -181,9 +220,10 @@ def compression_figures(pin_w, pout_w, pdc_w, flat_steps):
     return figures, j
 
 
-def measure(vectors, path, f0, t0, step, window, first_dbm, flat_steps=3, vlimit=None):
+def measure(vectors, path, f0, t0, step, window, first_dbm, flat_steps=3, vlimit=None, devices=None):
     """All compress figures from the bench's vectors (see the module's docstring); with vlimit (V),
-    the absolute-maximum input step too."""
+    the absolute-maximum input step too; with devices (slodrive.devices rows), the thin and 5 V
+    device voltages over the 1 dB step."""
     t, vsrc, vout, idd, vsup, vd, vs1, vg, vcas = require(vectors, VECTORS, path)
     t = np.real(t)
     dt = uniform_step(t, path)
@@ -195,6 +235,11 @@ def measure(vectors, path, f0, t0, step, window, first_dbm, flat_steps=3, vlimit
     figures, j = compression_figures(pin, pout, pdc, flat_steps)
     vmax = step_vmax(t, vd, vs1, vg, vcas, bounds, dt)
     figures["vmax_v"] = vmax[j]
+    if devices is not None:
+        start, end = bounds[j]
+        m = (t >= start - 1e-3 * dt) & (t < end - 1e-3 * dt)
+        peaks = kind_peaks(vectors, devices, [m], path)
+        figures.update({name: peaks[kind][0] for kind, name in KIND_FIGURES.items() if kind in peaks})
     if vlimit is not None:
         k = greatest_within(vmax, vlimit)
         figures["pin_vlimit_dbm"] = float(dbm(pin[k]))

@@ -3,22 +3,30 @@
     python3 -m slodrive.post sparam
     python3 -m slodrive.post sparam_wide [--fstop 60e9] [--per-decade 200]
     python3 -m slodrive.post compress --t0 T0 --step S --window W --first-dbm DBM [--f0 2.45e9]
-                                      [--flat-steps 3] [--vlimit V]
+                                      [--flat-steps 3] [--vlimit V] [--devices run.sp]
+    python3 -m slodrive.post startup [--devices run.sp] [--pd 3e-6 6e-6] [--ramp 11e-6 12.1e-6]
     python3 -m slodrive.post twotone [--f1 2.40e9] [--f2 2.42e9 | --spacing 20e6] [--periods 1]
     python3 -m slodrive.post asymmetry [--f1 2.40e9] [--f2 2.42e9 | --spacing 20e6] [--periods 1]
 
 The run folder is $SIGNOFF_DIR (or --dir). Files: sparam sp_wide.raw and sp_band.raw; sparam_wide
 sp_wide.raw alone, which must reach its last grid point at or below --fstop (K, load-plane mu and
 |S22| over it: make stability-60g); compress
-compress.raw; twotone tt_a.raw and tt_b.raw (the two low levels); asymmetry tt_hi.raw (the high
-level). A missing, garbled or unusable input exits 1 with one line on stderr and prints no figure.
+compress.raw; startup startup.raw; twotone tt_a.raw and tt_b.raw (the two low levels); asymmetry tt_hi.raw (the high
+level). --devices names the run's netlist (signoff's run.sp, which includes its cells.spice), whose
+MOS devices (slodrive.devices) give the thin and 5 V device voltages: compress prints vmax_thin_v and
+vmax_5v_v over its 1 dB step, startup vmax_thin_pd_v, vmax_5v_pd_v over its power-down window and
+vmax_thin_ramp_v, vmax_5v_ramp_v over its supply ramp with iref held off (a kind with no device prints
+nothing). sparam also prints s21_max_db, the greatest S21 in band (the gain ceiling, design review HV2).
+A missing, garbled or unusable input exits 1 with one line on stderr and prints no figure.
 """
 
 import argparse
 import os
 import sys
 
-from . import MeasureError, compression, rawfile, stability, twotone
+import numpy as np
+
+from . import MeasureError, compression, devices, rawfile, stability, twotone
 from .cli import print_figures, run_folder
 
 
@@ -39,7 +47,10 @@ def naming(path, measure, *args):
 def run_sparam(folder, args):
     """Figures of the sparam bench."""
     (wide, wide_path), (band, band_path) = load(folder, "sp_wide.raw"), load(folder, "sp_band.raw")
-    return stability.measure(wide, band, wide_path, band_path)
+    figures = stability.measure(wide, band, wide_path, band_path)
+    s21 = stability.require(band, ["s_2_1"], band_path)[0]
+    figures["s21_max_db"] = float(np.max(stability.db20(s21)))
+    return figures
 
 
 def run_sparam_wide(folder, args):
@@ -53,7 +64,38 @@ def run_compress(folder, args):
     """Figures of the compress bench."""
     vectors, path = load(folder, "compress.raw")
     return naming(path, compression.measure, vectors, path, args.f0, args.t0, args.step, args.window,
-                  args.first_dbm, args.flat_steps, args.vlimit)
+                  args.first_dbm, args.flat_steps, args.vlimit, run_devices(folder, args))
+
+
+def run_devices(folder, args):
+    """The MOS devices of the run's netlist --devices (None without it)."""
+    if args.devices is None:
+        return None
+    return devices.devices_of([os.path.join(folder, args.devices)])
+
+
+def window(t, span, name, path):
+    """Samples of t in span = (start, end), which must lie inside the run."""
+    start, end = span
+    if not start < end or start < t[0] or end > t[-1] * (1 + 1e-9):
+        raise MeasureError(f"{path}: {name} window {start:.4g}-{end:.4g} s is not inside the run "
+                           f"({t[0]:.4g}-{t[-1]:.4g} s)")
+    return (t >= start) & (t <= end)
+
+
+def run_startup(folder, args):
+    """Figures of the startup bench: the thin and 5 V device voltages in power-down and on the ramp."""
+    vectors, path = load(folder, "startup.raw")
+    if args.devices is None:
+        raise MeasureError("startup: --devices (the run's netlist) is needed for the device voltages")
+    t = np.real(rawfile.require(vectors, ["time"], path)[0])
+    masks = [window(t, args.pd, "power-down", path), window(t, args.ramp, "ramp", path)]
+    peaks = naming(path, compression.kind_peaks, vectors, run_devices(folder, args), masks, path)
+    figures = {}
+    for kind in compression.KIND_FIGURES:
+        if kind in peaks:
+            figures[f"vmax_{kind}_pd_v"], figures[f"vmax_{kind}_ramp_v"] = peaks[kind]
+    return figures
 
 
 def upper_tone(args):
@@ -99,6 +141,14 @@ def parser():
     c.add_argument("--flat-steps", type=int, default=3, help="steps that give the small-signal gain")
     c.add_argument("--vlimit", type=float, help="device-voltage limit, V: also print the greatest input step "
                    "within it (pin_vlimit_dbm, the absolute-maximum input) and its device voltage (vmax_vlimit_v)")
+    c.add_argument("--devices", help="the run's netlist (in the run folder, e.g. run.sp): also print the thin "
+                   "and 5 V device voltages over the 1 dB step (vmax_thin_v, vmax_5v_v)")
+    s = sub.add_parser("startup", help="thin and 5 V device voltages in power-down and on the supply ramp")
+    s.add_argument("--devices", help="the run's netlist (in the run folder, e.g. run.sp)")
+    s.add_argument("--pd", type=float, nargs=2, default=[3e-6, 6e-6], metavar=("START", "END"),
+                   help="power-down window (iref off, supply up), s")
+    s.add_argument("--ramp", type=float, nargs=2, default=[11e-6, 12.1e-6], metavar=("START", "END"),
+                   help="supply ramp with iref held off, s")
     for name, about in (("twotone", "OIP3 and the IM3 slope from the two low levels"),
                         ("asymmetry", "IMD3 on each side and its asymmetry at the high level")):
         t = sub.add_parser(name, help=about)
@@ -113,8 +163,8 @@ def parser():
 def main(argv=None):
     """Print the figures; on any unusable input, one line on stderr and exit 1."""
     args = parser().parse_args(argv)
-    run = {"sparam": run_sparam, "sparam_wide": run_sparam_wide, "compress": run_compress, "twotone": run_twotone,
-           "asymmetry": run_asymmetry}[args.bench]
+    run = {"sparam": run_sparam, "sparam_wide": run_sparam_wide, "compress": run_compress, "startup": run_startup,
+           "twotone": run_twotone, "asymmetry": run_asymmetry}[args.bench]
     return print_figures(f"slodrive.post {args.bench}", lambda: run(run_folder(args), args))
 
 

@@ -74,10 +74,11 @@ def twotone_dir(tmp_path):
 def test_sparam_prints_every_figure(sparam_dir):
     code, fig, err = post(sparam_dir, "sparam")
     assert code == 0, err
-    assert list(fig) == ["s21_min_db", "s11_max_db", "s22_max_db", "k_min", "delta_max", "k_min_band"]
+    assert list(fig) == ["s21_min_db", "s11_max_db", "s22_max_db", "k_min", "delta_max", "k_min_band", "s21_max_db"]
     f = np.linspace(2.40e9, 2.50e9, 11)
     s = skrf.network.y2s(amplifier_y(f), z0=50)
     assert fig["s21_min_db"] == pytest.approx(np.min(20 * np.log10(np.abs(s[:, 1, 0]))), abs=1e-9)
+    assert fig["s21_max_db"] == pytest.approx(np.max(20 * np.log10(np.abs(s[:, 1, 0]))), abs=1e-9)
     assert fig["k_min"] <= fig["k_min_band"]
 
 

@@ -656,3 +656,37 @@ from other configurations of the block are from scratch ngspice runs of the same
   follower's gain fell.
 - Fix: Rc from L 24.5 to 40 (about 19 kohm): Vds(MF) 0.32 V at tt; zbias at ff_hot 15.0 ohm with
   Cls 8 x 8 (nominal; worst of 30 mismatch samples 15.6 ohm), the worst of the five corners.
+
+### NC1. A `save` command in .control drops the deck's .save lines, and a .save of an absent net is silent
+- What failed: the variant's compress and startup decks must keep the drain, gate and source nets of
+  every MOS, from .save lines that make writes (build/hv/BENCH.devices.save, `python3 -m
+  slodrive.devices saves`) and the deck includes. With the product's `save ...` command in .control
+  beside them, ngspice 45 wrote only the command's vectors: the included .save lines were gone. And a
+  .save of a name that is no node (a subcircuit's port spelt as its inner name, x1.q where the net is
+  the parent's) is dropped with no message.
+- Cause: in ngspice a `save` command replaces the netlist's .save list; a .save of an unknown vector
+  is ignored.
+- Fix: the compress and startup decks save with .save lines (the same nets as before), which add up
+  with the included ones. slodrive.devices names every net as ngspice does (a port takes its parent's
+  net, an inner net its instance path, ground 0), and the posts fail when a device's net is missing
+  from the raw file rather than judging fewer devices.
+
+### NC2. Writing the whole plot made the compress post's `vsup` ambiguous
+- What failed: with `write compress.raw` of the whole linearized plot (so that the device nets go with
+  the named vectors), the variant's compress post exited 1: "vector 'vsup' is ambiguous (v(vsup),
+  i(vsup))" (signoff sim signoff/slodrive_hv.toml compress --corner tt, stand-in cells).
+- Cause: the plot holds the node vsup and the supply source's branch current, which `write` spells
+  i(vsup); the reader takes either spelling of a name.
+- Fix: the deck drops the branch current (`unlet vsup#branch`) once idd holds it, before `write`.
+
+### NC3. The product's compress deck cannot include a generated file
+- What failed (found before it ran): the model bench (slodrive.model) runs benches/compress.sp itself
+  in its run folder, replacing only the include of ../spice/slodrive.spice; any other relative
+  .include stays, and ngspice 45 stops on an include it cannot find ("Could not find include file",
+  fatal error, exit 1). A generated .save include in the product's deck would have voided the model
+  bench's compress run at tt and with it the product's model_gain row.
+- Fix: the derivation (mk/hv.mk, `python3 -m slodrive.derive --saves`) adds the include of the device
+  saves to the variant's compress and startup decks only. The product's decks keep no device list;
+  the product's row device_voltage keeps compress.vmax_v (M1 and M2) and its posts print no split
+  figure (its configuration passes no --devices). Both decks are still one text: the derivation adds
+  one line after the last .include.
