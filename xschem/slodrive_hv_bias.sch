@@ -109,13 +109,15 @@ C {devices/gnd.sym} 1010 400 0 0 {name=l18 lab=vss global=false}
 T {about 26 kohm: the vdd-tracking
 part of vs (about 0.06 vdd), and
 vs's level in power-down} 1165 345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1050 560 0 0 {name=Rb W=1.41 L=5.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1050 560 0 0 {name=Rb W=1.41 L=6.0 model=res_high_po spiceprefix=X mult=1}
 C {devices/gnd.sym} 1050 590 0 0 {name=l19 lab=vss global=false}
 N 1030 560 1010 560 {lab=vss}
 C {devices/gnd.sym} 1010 560 0 0 {name=l20 lab=vss global=false}
-T {about 1.6 kohm: MC's 275 uA and
+T {about 1.7 kohm: MC's 275 uA and
 Rt's current set vs, and s1 with
-it, near 0.6 V} 1165 545 0 0 0.15 0.15 {}
+it, near 0.66 V; a higher s1 keeps
+M1 saturated at the 1 dB step
+(design note ND2)} 1165 545 0 0 0.15 0.15 {}
 N 1420 90 1420 180 {lab=q}
 N 1420 180 1420 730 {lab=q}
 N 1420 180 1630 180 {lab=q}

@@ -59,7 +59,7 @@ spiceprefix=X}
 C {devices/gnd.sym} 220 230 0 0 {name=l4 lab=vss global=false}
 T {M1: thin gain device (fT ~56 GHz at L 0.15 against ~16 GHz for the 5 V one),
 L 0.15, W 576 in 288 fingers of 2 um, gate contacted at both ends;
-36 mA from the bias (62 uA/um); s1 held near 0.6 V by vcas keeps it below 1.95 V} 250 210 0 0 0.2 0.2 {}
+36 mA from the bias (62 uA/um); s1 held near 0.66 V by vcas keeps it below 1.95 V} 250 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -400 230 0 0 {name=Rq W=5.73 L=1 model=res_high_po spiceprefix=X mult=2}
 C {devices/gnd.sym} -440 230 0 0 {name=l5 lab=vss global=false}
 T {Rq ~60 ohm (two 5.73 x 1 in parallel, ~120 ohm each): it sets

@@ -690,3 +690,51 @@ from other configurations of the block are from scratch ngspice runs of the same
   the product's row device_voltage keeps compress.vmax_v (M1 and M2) and its posts print no split
   figure (its configuration passes no --devices). Both decks are still one text: the derivation adds
   one line after the last .include.
+
+Figures in ND1-ND3 are from `signoff sim signoff/slodrive_hv.toml BENCH` at the five sign-off corners on
+the schematic leaves (xschem/slodrive_hv_*.sch, the variant's derived decks, CI's compress staircase of
+24 steps of 12 ns from -20 dBm), 2026-12-24; attempts on scratch copies of the tree with one size
+changed, the adopted one on the commit that carries this note.
+
+### ND1. The gain peaks at ss_cold, not at ff_cold where the plan holds its ceiling
+- What failed: nothing failed, but the row s21_ceiling, held at ff_cold alone as the plan reads
+  (design review HV2), would not judge the corner of most gain: S21 greatest over the band 19.57 dB at
+  ss_cold against 19.47 dB at ff_cold (18.62 at tt, 17.65 at ss_hot, 18.14 at ff_hot).
+- Cause: the gain follows M1's gm at its bias, and the replica holds I(M1) near 36-39 mA at every
+  corner; cold devices have the most gm at a given current, and the ss corner's 3.135 V supply takes
+  little off it. K is least at ff_cold (1.94) as the plan expects; the gain is not.
+- Fix: s21_ceiling is judged at every corner (the sparam bench runs there for s21, s11 and k anyway),
+  so the ceiling holds where the gain peaks. The margin is 0.43 dB at ss_cold; the drawn core's wiring
+  will take some gain off.
+
+### ND2. OP1dB at ss_hot under the plan's budget: s1 too low for M1 at the 1 dB step (NA4's fix)
+- What failed: with the bias sheet's first cut (Rb 1.41 x 5.2, about 1.48 kohm; s1 0.596 V at tt,
+  0.632 V at ss_hot, 0.556 V at ff_cold), OP1dB was 13.99 dBm at tt (budget 14.5) and 13.05 dBm at
+  ss_hot (budget 13.5, limit 13: met by 0.05 dB); PAE 18.9 % and 16.6 %.
+- Cause: as in NA4, M1 leaves saturation at the current's crest: s1 swings down to about 0.3 V while
+  d still has room. s1 is set by the bias: vs from MC's 275 uA into Rb with Rt's vdd-tracking part,
+  s1 one replica Vgs above it.
+- Attempts (compress at tt and ss_hot; OP1dB tt / ss_hot, s1 at tt / ss_hot / ff_cold): Rb L 5.72
+  (about 1.6 kohm): 14.39 / 13.48 dBm, s1 0.636 / 0.674 / 0.593 V; Rb L 6.0 (about 1.66 kohm):
+  14.57 / 13.66 dBm, s1 0.657 / 0.696 / 0.612 V.
+- Fix: Rb 1.41 x 6.0. At the five corners: OP1dB 14.57 (tt), 14.87 (ss_cold), 13.66 (ss_hot), 15.47
+  (ff_cold), 13.95 dBm (ff_hot); PAE 17.3-24.5 %; thin devices at most 1.28 V and 5 V devices at most
+  4.65 V (ff_cold) at the 1 dB step. I(M1) and DC power did not move (124.96 mW at tt). The
+  gate-bias impedance rose with vs: 15.2 ohm at ss_hot (was 12.3 ohm at tt, worst), worst of 150
+  mismatch samples 15.8 ohm at ff_hot (budget 20, limit 25); bias-loop phase margin 58.3 deg at
+  ff_cold, 63.2 at tt.
+- Left outside the plan's interface: s1 is 0.612-0.696 V at the five corners with their supplies, in
+  the 0.5-0.7 V window, but at ss_hot with 3.465 V (a supply the sign-off corners do not pair with ss)
+  it is 0.735 V, 0.716 V at 3.3 V (scratch .op of the function deck). vcas is 1.85-2.07 V (plan
+  1.84-2.0 V): Vgs(M2) is 1.24-1.38 V as planned, and s1 is higher. The window's top was set for the
+  knee at d; at this R_L the knee is not what compresses first (NA4), so the window's top is the
+  interface's to move in the variant's next issue, with M1's voltage at ff_cold (1.20 V at its 1 dB
+  step) checked there.
+
+### ND3. The scratch checks at ff_cold and ss_hot (issue 13, section 5)
+- sparam: K least over 10 MHz-10 GHz 1.936 at ff_cold and 2.812 at ss_hot (the plan's budget 1.2;
+  2.357 at tt); S21 19.39-19.47 dB at ff_cold and 17.58-17.65 dB at ss_hot; S11 -16.0 and -26.3 dB.
+- function: gain 19.42 dB at ff_cold and 17.61 dB at ss_hot; DC power 134.0 and 115.7 mW (136.7 mW
+  at ff_hot, over the 135 mW that the plan budgets at tt: the fast corner's 3.465 V supply).
+- compress: OP1dB 15.47 dBm at ff_cold and 13.66 dBm at ss_hot (ND2); nothing failed at either
+  corner. The corners are closed in the variant's next issue.
