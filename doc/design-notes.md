@@ -720,8 +720,8 @@ changed, the adopted one on the commit that carries this note.
 - Fix: Rb 1.41 x 6.0. At the five corners: OP1dB 14.57 (tt), 14.87 (ss_cold), 13.66 (ss_hot), 15.47
   (ff_cold), 13.95 dBm (ff_hot); PAE 17.3-24.5 %; thin devices at most 1.28 V and 5 V devices at most
   4.65 V (ff_cold) at the 1 dB step. I(M1) and DC power did not move (124.96 mW at tt). The
-  gate-bias impedance rose with vs: 15.2 ohm at ss_hot (was 12.3 ohm at tt, worst), worst of 150
-  mismatch samples 15.8 ohm at ff_hot (budget 20, limit 25); bias-loop phase margin 58.3 deg at
+  gate-bias impedance is 12.2 ohm at tt and 15.2 ohm at ss_hot, the worst corner; the worst of 150
+  mismatch samples is 15.8 ohm at ff_hot (budget 20, limit 25); bias-loop phase margin 58.3 deg at
   ff_cold, 63.2 at tt.
 - Left outside the plan's interface: s1 is 0.612-0.696 V at the five corners with their supplies, in
   the 0.5-0.7 V window, but at ss_hot with 3.465 V (a supply the sign-off corners do not pair with ss)
