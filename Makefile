@@ -88,6 +88,14 @@ sim: netlist layout venv
 	  $(PYTHON) -m slodrive.results signoff/slodrive.toml $(BENCHES:%=build/signoff/slodrive.sim.%/spec/values.csv) | tee build/sim/results.txt
 	@echo "(netlist is signoff's word: it says schematic while any cell of the bench, here the coils', has no layout;"
 	@echo " the core in every run is its C-only extraction, as each run's cells.spice shows)"
+	@# Slodrive HV's benches at tt (signoff/slodrive_hv.toml; its leaves are schematics, none drawn yet),
+	@# side by side as above, and its results table; each takes under a minute
+	@echo $(HV_BENCHES) | tr ' ' '\n' | xargs -P $(SIM_JOBS) -I{} sh -c 't0=$$(date +%s); \
+	  signoff sim signoff/slodrive_hv.toml {} -j 1 --corner tt > build/sim/hv_{}.txt 2>&1; rc=$$?; \
+	  echo "-- Slodrive HV {}: exit $$rc, $$(( $$(date +%s) - t0 )) s"; exit $$rc'; st=$$?; \
+	  for b in $(HV_BENCHES); do echo "== Slodrive HV $$b"; cat build/sim/hv_$$b.txt; done; exit $$st
+	@echo "== Slodrive HV results at tt (schematic)"; set -o pipefail; \
+	  $(PYTHON) -m slodrive.results signoff/slodrive_hv.toml $(HV_BENCHES:%=build/signoff/slodrive_hv.sim.%/spec/values.csv) | tee build/sim/results_hv.txt
 
 # A recorded sweep, too long for CI: IMD3 asymmetry on transistors at 1, 5 and 10 MHz tone spacing
 # (the replica loop hands over to the follower near 5-8 MHz), at tt and ss_hot, from the asymmetry

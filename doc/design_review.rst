@@ -3,12 +3,13 @@ Slodrive: the review table
 
 Every finding of the design reviews, in one table: the plan's first review (R1-R11), the second
 review's cases (C1, C2), the review of the first circuit (R12-R22) and the review of the drawn core
-and the model (R23-R29). Each row gives the failing
+and the model (R23-R29), and the review of Slodrive HV's plan (HV1-HV4). Each row gives the failing
 case, its severity (high: a row or sign-off would be void or wrong; medium: a margin, a record or a
 check is missing; low: readability), the fix, and the bench, row, test or recorded run that covers
 it. "Row" means a row of ``signoff/slodrive.toml`` (with the locked limits it includes) or
-``signoff/slodrive_core.toml``; whether a row is met is in the last ``signoff run`` report and in
-``signoff/pending``. Recorded runs are in ``doc/runs/``, each with the line that generated it.
+``signoff/slodrive_core.toml`` (for HV1-HV4, of ``signoff/slodrive_hv.toml``); whether a row is met is
+in the last ``signoff run`` report and in ``signoff/pending``. Recorded runs are in ``doc/runs/``, each
+with the line that generated it.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +256,57 @@ it. "Row" means a row of ``signoff/slodrive.toml`` (with the locked limits it in
      - CI has room for one product only
      - CI 1228 s with nothing beside it; the variant adds as many rows again
      - medium
-     - this issue adds only the CPU its new rows need (one compress run at ff_cold for
-       ``device_voltage_iref``, one model run at ss_hot for the fault ``ld_decimal_slip``); the cut
-       that makes room for the variant is the variant's issue
-     - CI time in the closing note
+     - issue 12 added only the CPU its new rows need (one compress run at ff_cold for
+       ``device_voltage_iref``, one model run at ss_hot for the fault ``ld_decimal_slip``); issue 13
+       cut the compress staircase, every compress run of CI, from 29 steps of 20 ns from -25 dBm
+       (600 ns) to 24 steps of 12 ns from -20 dBm (308 ns), where the model's comparison starts; no
+       row dropped or moved to fewer corners. The variant's whole configuration runs on its
+       schematic leaves in under a minute
+     - ``make staircase-study`` (``doc/runs/staircase_study.txt``: steps of 12 ns against 20 ns at
+       the five corners and at ff_cold with 120 uA, each figure within a tolerance fixed before
+       the study); CI time in the README and the closing note
+   * - HV1
+     - one device-voltage figure cannot judge thin and 5 V devices together
+     - at ff_cold M2's Vds reaches about 4.8 V at the 1 dB step; in power-down the product's Mpd
+       gate drive would put up to 3.465 V on a thin device
+     - high
+     - the variant's compress and startup decks (derived from the product's by make) save every
+       MOS net (``python3 -m slodrive.devices``) and their posts print two figures, thin devices
+       against 1.95 V and 5 V devices against 5.5 V, at the 1 dB step, over the power-down window
+       (iref off, supply up) and over a supply ramp with iref held off for 1 us; the product's
+       row keeps its one figure. Mpd, its gate drive Rpd-MN5 and every device that can see more
+       than 1.95 V are 5 V devices (``slodrive_hv_bias``). At the five corners: thin devices at
+       most 1.28 V at the 1 dB step, 1.03 V in power-down, 1.01 V on the ramp; 5 V devices at
+       most 4.65 V (ff_cold), 3.46 V and 3.58 V (design note ND2)
+     - rows ``device_voltage_thin``, ``device_voltage_5v``, ``device_voltage_thin_pd``,
+       ``device_voltage_5v_pd``, ``device_voltage_thin_ramp``, ``device_voltage_5v_ramp``;
+       [[fault]] ``hv_mpd_thin`` (``tests/faults/hv_mpd_thin.patch``: Mpd a thin device, its gate
+       at vdd in power-down; caught by ``device_voltage_thin_pd`` at every corner)
+   * - HV2
+     - the product's damping leaves K below 1 at the variant's gain
+     - with 125 fF from d to s1 and no damping, K 0.23 at 10 GHz at ff_cold (design note NA2)
+     - high
+     - the gain ceiling set with Rq 60 ohm and the input match (S21 19.47 dB at ff_cold, 19.57 dB
+       at ss_cold, where the gain peaks; design notes NA1, ND1); damping at d as Csn1 - Rsn 150
+       ohm - Csn2, its capacitor a series pair of 12 x 12 MIMs with the middle held at vdd/2;
+       125 fF from d to s1 as a commented wire load in ``slodrive_hv_cascode`` until M2 is drawn.
+       K least 1.936 at ff_cold over 10 MHz-10 GHz (2.357 at tt)
+     - rows ``k`` and ``s21_ceiling`` (the ceiling judged at every corner, design note ND1)
+   * - HV3
+     - the output match costs more than booked
+     - Ld about 3.5 nH at Q 10 is a 540 ohm shunt and the damping about 1 kohm: 0.72 dB at 65 ohm
+     - medium
+     - Ld 3.2 nH (a 497 ohm shunt), Cout 2.38 pF as two MIMs in series: R_L 64.8 ohm at d at tt;
+       output match loss 0.70 dB at tt, 0.17 dB of it the damping (``slodrive_hv_mimnet``'s
+       comments, design notes NA2, NA3); s1 raised to 0.66 V so that M1 stays saturated at the
+       1 dB step: OP1dB 14.57 dBm at tt, 13.66 dBm at ss_hot (budgets 14.5 and 13.5, limit 13;
+       design notes NA4, ND2)
+     - row ``op1db`` at every corner
+   * - HV4
+     - the DC power budget did not add up
+     - 40 mA and 2.5 mA of bias at 3.3 V are 140 mW against the 135 mW budget
+     - medium
+     - I(M1) set by the replica mirror: supply current 37.87 mA in all at tt, DC power 124.96 mW
+       (budget 135, limit 150); 136.7 mW at ff_hot's 3.465 V
+     - row ``pdc`` (at tt, as the specification sets it); bench ``function`` prints it at every
+       corner

@@ -13,8 +13,8 @@ shunt device MS on vb. Loops: FVF (vbf, MF, MFC, X, xg, MS, vb) and replica (vb,
 Voltage: every device that can see more than 1.95 V (in power-down, over a supply ramp) is a 5 V device; the thin
 ones are MR (drain rs, gate vbr, at most s1's level), MS (gate xg = X Rg/(Rls + Rg) <= 1.2 V, drain vb) only.
 Without iref: q rises (Rpd), Mpd empties r, MF turns off, X rises (RX), MS pulls vb to vss: M1 off (R11);
-MP3 stops and vcas decays towards vs (about 0.06 vdd) through MC: 0.87-0.95 V 2.8 us after iref stops,
-s1 0.52-0.66 V (scratch runs, five corners).} -300 -420 0 0 0.25 0.25 {}
+MP3 stops and vcas decays towards vs (about 0.06 vdd) through MC: 0.79-1.07 V 2.8 us after iref stops,
+s1 0.53-0.70 V (the startup deck, signoff sim at the five corners).} -300 -420 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 700 0 1 {name=p1 lab=iref}
 C {devices/iopin.sym} 5000 330 0 0 {name=p2 lab=vb}
 C {devices/iopin.sym} 5000 560 0 0 {name=p3 lab=vbf}
