@@ -1,5 +1,6 @@
 # Slodrive: the designer's verbs.
-#   make netlist   xschem leaf schematics to build/netlist/, and the drawn core's schematic for LVS
+#   make netlist   xschem leaf schematics to build/netlist/, and the drawn core's schematic for LVS;
+#                  Slodrive HV's bench decks, derived from the product's, to build/hv/ (mk/hv.mk)
 #   make layout    the drawn core from layout/slodrive_core.tcl (Magic) to build/layout/
 #   make sim       each bench once at tt through `signoff sim`, then the results table
 #   make test      Python tests, then `signoff run` whole on each configuration, then signoff/pending
@@ -12,7 +13,10 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 LEAVES := slodrive_coil slodrive_cascode slodrive_bias slodrive_mimnet slodrive_lmatch_in slodrive_lmatch_out
-NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/slodrive_core.spice build/netlist/slodrive.spice
+# Slodrive HV's leaves (it shares slodrive_coil); its bench decks are derived in mk/hv.mk
+HV_LEAVES := slodrive_hv_cascode slodrive_hv_bias slodrive_hv_mimnet slodrive_hv_lmatch_in slodrive_hv_lmatch_out
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/slodrive_core.spice build/netlist/slodrive.spice \
+  $(HV_LEAVES:%=build/netlist/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BENCHES := function sparam compress twotone asymmetry zbias loop startup model
 CONFIGS := $(wildcard signoff/*.toml)
@@ -84,6 +88,14 @@ sim: netlist layout venv
 	  $(PYTHON) -m slodrive.results signoff/slodrive.toml $(BENCHES:%=build/signoff/slodrive.sim.%/spec/values.csv) | tee build/sim/results.txt
 	@echo "(netlist is signoff's word: it says schematic while any cell of the bench, here the coils', has no layout;"
 	@echo " the core in every run is its C-only extraction, as each run's cells.spice shows)"
+	@# Slodrive HV's benches at tt (signoff/slodrive_hv.toml; its leaves are schematics, none drawn yet),
+	@# side by side as above, and its results table; each takes under a minute
+	@echo $(HV_BENCHES) | tr ' ' '\n' | xargs -P $(SIM_JOBS) -I{} sh -c 't0=$$(date +%s); \
+	  signoff sim signoff/slodrive_hv.toml {} -j 1 --corner tt > build/sim/hv_{}.txt 2>&1; rc=$$?; \
+	  echo "-- Slodrive HV {}: exit $$rc, $$(( $$(date +%s) - t0 )) s"; exit $$rc'; st=$$?; \
+	  for b in $(HV_BENCHES); do echo "== Slodrive HV $$b"; cat build/sim/hv_$$b.txt; done; exit $$st
+	@echo "== Slodrive HV results at tt (schematic)"; set -o pipefail; \
+	  $(PYTHON) -m slodrive.results signoff/slodrive_hv.toml $(HV_BENCHES:%=build/signoff/slodrive_hv.sim.%/spec/values.csv) | tee build/sim/results_hv.txt
 
 # A recorded sweep, too long for CI: IMD3 asymmetry on transistors at 1, 5 and 10 MHz tone spacing
 # (the replica loop hands over to the follower near 5-8 MHz), at tt and ss_hot, from the asymmetry

@@ -656,3 +656,85 @@ from other configurations of the block are from scratch ngspice runs of the same
   follower's gain fell.
 - Fix: Rc from L 24.5 to 40 (about 19 kohm): Vds(MF) 0.32 V at tt; zbias at ff_hot 15.0 ohm with
   Cls 8 x 8 (nominal; worst of 30 mismatch samples 15.6 ohm), the worst of the five corners.
+
+### NC1. A `save` command in .control drops the deck's .save lines, and a .save of an absent net is silent
+- What failed: the variant's compress and startup decks must keep the drain, gate and source nets of
+  every MOS, from .save lines that make writes (build/hv/BENCH.devices.save, `python3 -m
+  slodrive.devices saves`) and the deck includes. With the product's `save ...` command in .control
+  beside them, ngspice 45 wrote only the command's vectors: the included .save lines were gone. And a
+  .save of a name that is no node (a subcircuit's port spelt as its inner name, x1.q where the net is
+  the parent's) is dropped with no message.
+- Cause: in ngspice a `save` command replaces the netlist's .save list; a .save of an unknown vector
+  is ignored.
+- Fix: the compress and startup decks save with .save lines (the same nets as before), which add up
+  with the included ones. slodrive.devices names every net as ngspice does (a port takes its parent's
+  net, an inner net its instance path, ground 0), and the posts fail when a device's net is missing
+  from the raw file rather than judging fewer devices.
+
+### NC2. Writing the whole plot made the compress post's `vsup` ambiguous
+- What failed: with `write compress.raw` of the whole linearized plot (so that the device nets go with
+  the named vectors), the variant's compress post exited 1: "vector 'vsup' is ambiguous (v(vsup),
+  i(vsup))" (signoff sim signoff/slodrive_hv.toml compress --corner tt, stand-in cells).
+- Cause: the plot holds the node vsup and the supply source's branch current, which `write` spells
+  i(vsup); the reader takes either spelling of a name.
+- Fix: the deck drops the branch current (`unlet vsup#branch`) once idd holds it, before `write`.
+
+### NC3. The product's compress deck cannot include a generated file
+- What failed (found before it ran): the model bench (slodrive.model) runs benches/compress.sp itself
+  in its run folder, replacing only the include of ../spice/slodrive.spice; any other relative
+  .include stays, and ngspice 45 stops on an include it cannot find ("Could not find include file",
+  fatal error, exit 1). A generated .save include in the product's deck would have voided the model
+  bench's compress run at tt and with it the product's model_gain row.
+- Fix: the derivation (mk/hv.mk, `python3 -m slodrive.derive --saves`) adds the include of the device
+  saves to the variant's compress and startup decks only. The product's decks keep no device list;
+  the product's row device_voltage keeps compress.vmax_v (M1 and M2) and its posts print no split
+  figure (its configuration passes no --devices). Both decks are still one text: the derivation adds
+  one line after the last .include.
+
+Figures in ND1-ND3 are from `signoff sim signoff/slodrive_hv.toml BENCH` at the five sign-off corners on
+the schematic leaves (xschem/slodrive_hv_*.sch, the variant's derived decks, CI's compress staircase of
+24 steps of 12 ns from -20 dBm), 2026-12-24; attempts on scratch copies of the tree with one size
+changed, the adopted one on the commit that carries this note.
+
+### ND1. The gain peaks at ss_cold, not at ff_cold where the plan holds its ceiling
+- What failed: nothing failed, but the row s21_ceiling, held at ff_cold alone as the plan reads
+  (design review HV2), would not judge the corner of most gain: S21 greatest over the band 19.57 dB at
+  ss_cold against 19.47 dB at ff_cold (18.62 at tt, 17.65 at ss_hot, 18.14 at ff_hot).
+- Cause: the gain follows M1's gm at its bias, and the replica holds I(M1) near 36-39 mA at every
+  corner; cold devices have the most gm at a given current, and the ss corner's 3.135 V supply takes
+  little off it. K is least at ff_cold (1.94) as the plan expects; the gain is not.
+- Fix: s21_ceiling is judged at every corner (the sparam bench runs there for s21, s11 and k anyway),
+  so the ceiling holds where the gain peaks. The margin is 0.43 dB at ss_cold; the drawn core's wiring
+  will take some gain off.
+
+### ND2. OP1dB at ss_hot under the plan's budget: s1 too low for M1 at the 1 dB step (NA4's fix)
+- What failed: with the bias sheet's first cut (Rb 1.41 x 5.2, about 1.48 kohm; s1 0.596 V at tt,
+  0.632 V at ss_hot, 0.556 V at ff_cold), OP1dB was 13.99 dBm at tt (budget 14.5) and 13.05 dBm at
+  ss_hot (budget 13.5, limit 13: met by 0.05 dB); PAE 18.9 % and 16.6 %.
+- Cause: as in NA4, M1 leaves saturation at the current's crest: s1 swings down to about 0.3 V while
+  d still has room. s1 is set by the bias: vs from MC's 275 uA into Rb with Rt's vdd-tracking part,
+  s1 one replica Vgs above it.
+- Attempts (compress at tt and ss_hot; OP1dB tt / ss_hot, s1 at tt / ss_hot / ff_cold): Rb L 5.72
+  (about 1.6 kohm): 14.39 / 13.48 dBm, s1 0.636 / 0.674 / 0.593 V; Rb L 6.0 (about 1.66 kohm):
+  14.57 / 13.66 dBm, s1 0.657 / 0.696 / 0.612 V.
+- Fix: Rb 1.41 x 6.0. At the five corners: OP1dB 14.57 (tt), 14.87 (ss_cold), 13.66 (ss_hot), 15.47
+  (ff_cold), 13.95 dBm (ff_hot); PAE 17.3-24.5 %; thin devices at most 1.28 V and 5 V devices at most
+  4.65 V (ff_cold) at the 1 dB step. I(M1) and DC power did not move (124.96 mW at tt). The
+  gate-bias impedance is 12.2 ohm at tt and 15.2 ohm at ss_hot, the worst corner; the worst of 150
+  mismatch samples is 15.8 ohm at ff_hot (budget 20, limit 25); bias-loop phase margin 58.3 deg at
+  ff_cold, 63.2 at tt.
+- Left outside the plan's interface: s1 is 0.612-0.696 V at the five corners with their supplies, in
+  the 0.5-0.7 V window, but at ss_hot with 3.465 V (a supply the sign-off corners do not pair with ss)
+  it is 0.735 V, 0.716 V at 3.3 V (scratch .op of the function deck). vcas is 1.85-2.07 V (plan
+  1.84-2.0 V): Vgs(M2) is 1.24-1.38 V as planned, and s1 is higher. The window's top was set for the
+  knee at d; at this R_L the knee is not what compresses first (NA4), so the window's top is the
+  interface's to move in the variant's next issue, with M1's voltage at ff_cold (1.20 V at its 1 dB
+  step) checked there.
+
+### ND3. The scratch checks at ff_cold and ss_hot (issue 13, section 5)
+- sparam: K least over 10 MHz-10 GHz 1.936 at ff_cold and 2.812 at ss_hot (the plan's budget 1.2;
+  2.357 at tt); S21 19.39-19.47 dB at ff_cold and 17.58-17.65 dB at ss_hot; S11 -16.0 and -26.3 dB.
+- function: gain 19.42 dB at ff_cold and 17.61 dB at ss_hot; DC power 134.0 and 115.7 mW (136.7 mW
+  at ff_hot, over the 135 mW that the plan budgets at tt: the fast corner's 3.465 V supply).
+- compress: OP1dB 15.47 dBm at ff_cold and 13.66 dBm at ss_hot (ND2); nothing failed at either
+  corner. The corners are closed in the variant's next issue.
