@@ -738,3 +738,22 @@ changed, the adopted one on the commit that carries this note.
   at ff_hot, over the 135 mW that the plan budgets at tt: the fast corner's 3.465 V supply).
 - compress: OP1dB 15.47 dBm at ff_cold and 13.66 dBm at ss_hot (ND2); nothing failed at either
   corner. The corners are closed in the variant's next issue.
+
+### ND4. CI had room for one product only (design review R29); what the shorter staircase moved
+- What failed: CI took 1228 s for the product alone (issue 12's run), most of it the compress
+  transients (29 steps of 20 ns from -25 dBm, 600 ns), and the variant adds its own rows.
+- Fix: every compress run of CI on a staircase of 24 steps of 12 ns from -20 dBm (308 ns), where
+  the model's comparison starts (mk/staircase.mk). `make staircase-study` (doc/runs/staircase_study.txt,
+  commit d8724a6, extracted core, C only, the five corners and ff_cold with 120 uA; 479 s for the
+  five corners on 12 ns steps against 857 s on 20 ns, JOBS=4) judged steps of 12 ns against 20 ns
+  from the same start: 30 of 30 figures within tolerances fixed before it ran (OP1dB within
+  0.005 dB, device voltage within 0.0004 V).
+- What the start at -20 dBm moved (the same record, unjudged, against the old staircase's record of
+  the same netlists): the small-signal gain read at the first steps is 0.036-0.049 dB lower, so
+  the 1 dB point comes 0.11-0.19 dB later in input: OP1dB +0.08 to +0.15 dB (ss_hot 6.96 to
+  7.05 dBm), PAE +0.3 to +0.6 points: the gain at -20 dBm is already some 0.04 dB below the gain
+  at -25 dBm, so the new staircase reads OP1dB up to 0.15 dB higher than the old one. At ff_cold
+  with 120 uA the 1 dB step moves from -7 to -6 dBm, so the row device_voltage_iref now reads
+  1.937 V (was 1.894 V; limit 1.95 V): the same step that the
+  README's absolute-maximum input of -6 dBm already names. No limit moved, no row was dropped or
+  moved to fewer corners; the margin of device_voltage_iref is 13 mV.
