@@ -181,6 +181,79 @@ notes N29-N35) and were not run again; their figures are the older design's:
 What is not met or not built yet is listed in `signoff/pending`; design failures and their fixes are
 in `doc/design-notes.md`, and every review finding with what covers it in `doc/design_review.rst`.
 
+## Slodrive HV, the 3.3 V variant
+
+Slodrive HV is the higher-power variant: the same cascode and the same replica-mirror gate bias
+buffered by a flipped voltage follower, on the chip's 3.3 V supply (3.135 to 3.465 V), with the kit's
+5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5) wherever a device can see more than 1.95 V, for an OP1dB
+of at least 13 dBm at every corner. M1 stays a thin nfet_01v8 (576/0.15, for gain at 2.45 GHz); M2 is
+an nfet_g5v0d10v5 (1280/0.5) that takes the whole drain swing while vcas holds s1 near 0.66 V. Its
+configuration is `signoff/slodrive_hv.toml`; its cells are xschem sheets `xschem/slodrive_hv_*.sch` (the
+coil model `slodrive_coil` is shared) under the hand-written levels `spice/slodrive_hv_core.spice` and
+`spice/slodrive_hv.spice` (ports rfin rfout vdd iref vss, as the product's); its bench decks are the
+product's, derived by make (`mk/hv.mk`, `python3 -m slodrive.derive`) into `build/hv/`, never copied.
+This is its first whole circuit: first-cut transistors, **schematic** leaves with estimated wire loads
+(among them 125 fF from M2's drain to s1), nothing drawn; its model bench, drawn core, layout fault and
+datasheet section are not built yet (`signoff/pending`).
+
+```
+          Cin 2.7 pF                                      Cout 2.38 pF (two MIM arms in series)
+rfin ──────┤├──────┬── g ───────────┐                   ┌── d ─────┬───┤├┤├──────── rfout
+50 ohm             │  Rq 60 ohm     └──► M1 ── s1 ── M2 ─┤           │               50 ohm
+              Lg 2.8 nH (coil)      576/0.15     1280/0.5  Csn1 - Rsn 150 ohm - Csn2 ─ vss
+                   │                (thin)       (5 V, gate vcas, Ccas 21.8 pF)
+   Cvb 182 pF ──── vb ──┤                                Ld 3.2 nH (coil, drain choke)
+                        │ vbf (joined to vb in slodrive_hv)  │
+                        │                                   vdd 3.3 V ── Cvdd 32.7 pF + Rd-Cd damping
+        slodrive_hv_bias: replica MR (thin) + MRC (5 V), 1:32 of M1 + M2; follower MF and its
+        cascode (5 V devices); vcas from an M2 replica; power-down Mpd and its gate drive (5 V)
+                        ▲
+                       iref (100 uA from the chip's reference)
+```
+
+Results of the variant: every figure from the **schematic** leaves on commit 4c2df24, 2026-12-24: the tt
+column from `signoff sim signoff/slodrive_hv.toml BENCH --corner tt` (the Slodrive HV part of `make
+sim`), the worst column from `signoff run signoff/slodrive_hv.toml`, which ended **SIGNOFF OPEN** (21
+of 23 rows met, the model's two rows pending, the planted fault `hv_mpd_thin` caught), its spec check
+31 s and its faults check 4 s on this machine's 8 cores. Kit models from `libs.tech/combined`; corners: tt (3.3 V,
+27 C); ss_cold and ss_hot (ss, 3.135 V, -40 and 85 C, resistors and capacitors high); ff_cold and
+ff_hot (ff, 3.465 V, -40 and 85 C, resistors and capacitors low). The model's rows imd3_symmetry
+and model_gain have no model bench to run yet and are pending.
+
+| row | limit | tt | worst (corner) | bench |
+|---|---|---|---|---|
+| function_tt: gain, 2.45 GHz at -20 dBm | >= 9 dB | 18.57 dB | - | function |
+| function: the same at every corner | >= 9 dB | 18.57 dB | 17.61 dB (ss_hot) | function |
+| s21, least over 2.40-2.50 GHz | >= 9 dB | 18.54 dB | 17.58 dB (ss_hot) | sparam |
+| s11, greatest over 2.40-2.50 GHz | <= -7 dB | -23.59 dB | -15.99 dB (ff_cold) | sparam |
+| k, Rollett K, least over 10 MHz-10 GHz | > 1 | 2.357 | 1.936 (ff_cold) | sparam |
+| delta, greatest over 10 MHz-10 GHz | < 1 | 0.9988 | 0.99887 (ss_hot) | sparam |
+| op1db | >= 13 dBm | 14.57 dBm | 13.65 dBm (ss_hot) | compress |
+| zbias, 1 kHz-20 MHz at g | <= 25 ohm | 12.24 ohm | 15.23 ohm (ss_hot) | zbias |
+| zbias_mismatch, 30 samples at every corner | <= 25 ohm | 12.44 ohm (worst sample) | 15.82 ohm (ff_hot, sample 28) | zbias |
+| imd3_symmetry (model) | <= 1 dB | pending: no model bench yet | - | model |
+| pdc, no RF, reference included | <= 150 mW | 125.0 mW | - | function |
+| bias_pm | >= 45 deg | 63.16 deg | 58.27 deg (ff_cold) | loop |
+| startup, stage current within 2% | <= 2 us | 0.523 us | 0.619 us (ss_hot) | startup |
+| model_gain (model against transistors) | <= 0.5 dB | pending: no model bench yet | - | model |
+| oip3 (stretch) | >= 22 dBm | 24.52 dBm | - | twotone |
+| pae at OP1dB (stretch) | >= 15 % | 21.26 % | - | compress |
+| device_voltage_thin (project): thin devices at the 1 dB step | <= 1.95 V | 1.243 V | 1.283 V (ss_hot) | compress |
+| device_voltage_5v (project): 5 V devices at the 1 dB step | <= 5.5 V | 4.126 V | 4.649 V (ff_cold) | compress |
+| device_voltage_thin_pd (project): thin devices, iref off, supply up | <= 1.95 V | 0.986 V | 1.026 V (ss_cold) | startup |
+| device_voltage_5v_pd (project): 5 V devices, the same | <= 5.5 V | 3.300 V | 3.465 V (ff_cold) | startup |
+| device_voltage_thin_ramp (project): thin devices, supply ramp with iref held off | <= 1.95 V | 0.951 V | 1.009 V (ss_cold) | startup |
+| device_voltage_5v_ramp (project): 5 V devices, the same | <= 5.5 V | 3.306 V | 3.577 V (ff_hot) | startup |
+| s21_ceiling (project): S21 greatest over 2.40-2.50 GHz, every corner | <= 20 dB | 18.62 dB | 19.57 dB (ss_cold) | sparam |
+| switch_off (project): iref off | <= 2 us | 0.115 us | 0.144 us (ss_hot) | startup |
+| imd3_symmetry_transistors (project): 20 MHz spacing | <= 1 dB | 0.0552 dB | 0.0700 dB (ss_cold) | asymmetry |
+
+The plan's budgets at tt: I(M1) within 38 mA (supply current 37.87 mA in all) and DC power 125.0 mW
+(budget 135 mW), OP1dB 14.57 dBm at tt and 13.65 dBm at ss_hot (budgets 14.5 and 13.5), K at least
+1.936 (budget 1.2), R_L 64.8 ohm at d, output match loss 0.70 dB (0.75 dB booked). Outside the plan:
+s1 reaches 0.735 V at ss_hot with a 3.465 V supply (window 0.5-0.7 V) and vcas 2.07 V at ss_hot
+(plan 1.84-2.0 V), for the OP1dB (design note ND2).
+
 ## Use
 
 Tools the project needs: ngspice, xschem, Magic, KLayout (for sign-off's DRC), the SKY130 kit under
@@ -189,9 +262,10 @@ Tools the project needs: ngspice, xschem, Magic, KLayout (for sign-off's DRC), t
 `signoff run` whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything
 that failed is on the pending list.
 
-Run every bench once at the typical corner (on the drawn core's extraction) and print the results
-table, four significant digits, each mismatch row as its worst sample, mean and sigma (7 min 18 s from
-a fresh clone with an empty HOME on this machine's 8 cores, venv included, 2026-12-23):
+Run every bench once at the typical corner (the product's on the drawn core's extraction, then Slodrive
+HV's on its schematic leaves, under a minute more) and print each product's results table, four
+significant digits, each mismatch row as its worst sample, mean and sigma (the product's part took
+7 min 18 s from a fresh clone with an empty HOME on this machine's 8 cores, venv included, 2026-12-23):
 
     make sim
 
