@@ -52,10 +52,11 @@ as it lies (pins: rfin left edge, rfout right edge, the others on the channel's 
 ## Results
 
 Every figure of this table comes from one run of `.ci/run` (which runs `signoff run` on each
-configuration in `signoff/`) on a clean clone of commit 0edd2b6 with an empty HOME and no other simulation
-running, 2026-12-24, 1709 s on this machine's 8 cores: `signoff run signoff/slodrive.toml` **SIGNOFF
-PASS** (19 of 19 rows, both circuit faults caught), `signoff run signoff/slodrive_core.toml` **SIGNOFF
-PASS**. Commits after it change docs and records only. The full table at every corner is in
+configuration in `signoff/`) on a clean clone of commit cf99224 with an empty HOME and no other simulation
+running, 2026-12-24, 1286 s on this machine's 8 cores for both products: `signoff run
+signoff/slodrive.toml` **SIGNOFF PASS** (19 of 19 rows, both circuit faults caught), `signoff run
+signoff/slodrive_core.toml` **SIGNOFF PASS**, `signoff run signoff/slodrive_hv.toml` SIGNOFF OPEN (the
+variant, below). Commits after it change docs, records and the configuration's reason texts only. The full table at every corner is in
 `doc/datasheet.md`. Every row was simulated on the drawn core's **extraction** (C only, Magic, from
 `layout/slodrive_core.tcl`) with the coils' cells from their schematics; signoff's table words each row
 "met on the schematic" because those coil cells, which are never drawn, come from their netlists (the
@@ -74,18 +75,18 @@ row says otherwise (the IP accepts 80-120 uA).
 | s11, greatest over 2.40-2.50 GHz | <= -7 dB | -10.16 dB | -9.292 dB (ss_cold) | sparam |
 | k, Rollett K, least over 10 MHz-10 GHz (200 points a decade) | > 1 | 1.612 | 1.337 (ff_cold) | sparam |
 | delta, greatest over 10 MHz-10 GHz | < 1 | 0.99996 | 0.99997 (ff_cold) | sparam |
-| op1db | >= 4 dBm | 8.523 dBm | 6.959 dBm (ss_hot) | compress |
+| op1db | >= 4 dBm | 8.632 dBm | 7.058 dBm (ss_hot) | compress |
 | zbias, 1 kHz-20 MHz at g | <= 25 ohm | 11.75 ohm | 15.55 ohm (ss_hot) | zbias |
 | zbias_mismatch, 30 samples at every corner | <= 25 ohm | 11.92 ohm (worst sample) | 15.84 ohm (ss_hot, sample 25) | zbias |
 | pdc, no RF, reference included | <= 45 mW | 29.93 mW | - | function |
 | bias_pm, loop broken in the vbf-vb wire | >= 45 deg | 60.60 deg | 56.49 deg (ff_cold) | loop |
 | startup, stage current within 2% | <= 2 us | 0.450 us | 0.538 us (ss_hot) | startup |
 | imd3_symmetry (model), 100 kHz-20 MHz | <= 1 dB | 0.1025 dB | 0.1031 dB (ss_cold) | model |
-| model_gain (model against transistors, -20 dBm to IP1dB) | <= 0.5 dB | 0.0213 dB | - | model |
+| model_gain (model against transistors, -20 dBm to IP1dB) | <= 0.5 dB | 0.0255 dB | - | model |
 | oip3 (stretch) | >= 13 dBm | 18.76 dBm | - | twotone |
-| pae at OP1dB (stretch) | >= 10 % | 20.50 % | - | compress |
-| device_voltage (project): at the 1 dB step | <= 1.95 V | 1.720 V | 1.767 V (ff_cold) | compress |
-| device_voltage_iref (project): the same with iref 120 uA, at ff_cold, where it peaks | <= 1.95 V | - | 1.894 V (ff_cold) | compress |
+| pae at OP1dB (stretch) | >= 10 % | 20.94 % | - | compress |
+| device_voltage (project): at the 1 dB step | <= 1.95 V | 1.719 V | 1.766 V (ff_cold) | compress |
+| device_voltage_iref (project): the same with iref 120 uA, at ff_cold, where it peaks | <= 1.95 V | - | 1.937 V (ff_cold) | compress |
 | switch_off (project): iref off | <= 2 us | 0.141 us | 0.187 us (ss_hot) | startup |
 | imd3_symmetry_transistors (project): 20 MHz spacing | <= 1 dB | 0.0890 dB | 0.0891 dB (ss_cold) | asymmetry |
 | model_op1db (project): the model's OP1dB at ss_hot, the corner of least OP1dB | >= 4 dBm | - | 6.878 dBm (ss_hot) | model |
@@ -95,7 +96,16 @@ The drawn core (`signoff run signoff/slodrive_core.toml` in the same CI run): ze
 KLayout's deck and Magic's full rules, an LVS match, its LEF abstract judged by the lef check, area
 178,274 um^2 (536.0 x 332.6 um; plan 0.15 mm^2, design note N23), the layout fault caught by LVS.
 
-What this issue changed (design review R23-R29; the figures above are the changed design's):
+What issue 13 changed in the product: CI's compress staircase, every compress run of CI, is 24 steps
+of 12 ns from -20 dBm (was 29 steps of 20 ns from -25 dBm), so that CI runs both products in about 21
+minutes (design review R29). `make staircase-study` (doc/runs/staircase_study.txt, commit d8724a6)
+shows the 12 ns steps give the 20 ns steps' figures (OP1dB within 0.005 dB, device voltage within
+0.0004 V); the start at -20 dBm reads the small-signal gain 0.04-0.05 dB lower, so OP1dB reads 0.08-0.15
+dB higher than before, and at ff_cold with 120 uA the 1 dB step is the -6 dBm step, whose device
+voltage (1.937 V) the row device_voltage_iref now judges (design note ND4).
+
+What issue 12 changed (design review R23-R29; the figures above are the design's as it changed then,
+read on issue 13's staircase):
 - The gain array redrawn (design notes N30-N35): every finger of M1, M2 and the replica contacted at
   both ends, MR abutted into M1's diffusion, g on a met4 strip fed at its middle, vcas on a met5 strap
   to Ccas (the cascode gate sat about 105 ohm of wiring from its decoupling, which left K below 1 at
@@ -107,7 +117,8 @@ What this issue changed (design review R23-R29; the figures above are the change
 - The reference current: 100 uA nominal, **80-120 uA accepted** (an untrimmed on-chip reference); the
   benches' reference is the parameter `iref` (`.param iref=100u` in `benches/supply.inc`). With 120 uA
   M2's device voltage at the 1 dB step was 2.0185 V at ff_cold: Rt of vcas's divider from L 25.62 to
-  20 um lifts s1 by 0.11 V (design note N29), and the project row device_voltage_iref holds it (1.894 V).
+  20 um lifts s1 by 0.11 V (design note N29), and the project row device_voltage_iref holds it (1.894 V
+  on the older staircase, 1.937 V on CI's, design note ND4).
 - Absolute-maximum input: **-6 dBm** available at 2.45 GHz, the greatest 1 dB step of the compress
   deck whose device voltage stays within 1.95 V at ff_cold with iref 120 uA (1.937 V there); -2 dBm at
   ff_cold with 100 uA (1.948 V), +2 dBm at tt (1.937 V); `make reference-range`
@@ -150,7 +161,8 @@ Recorded runs outside CI, in `doc/runs/` (each with its generating line):
 
 - `make datasheet-plots` (doc/runs/datasheet_plots.txt, the redrawn core, C-only extraction,
   2026-12-24, commit 0edd2b6; 1413 s at JOBS=6): the datasheet's S-parameter, K, gate-bias impedance
-  and compression plots at the five corners, their figures those of the CI run.
+  and compression plots at the five corners, their figures those of issue 12's CI run of 0edd2b6 (the
+  compress staircase from -25 dBm; CI's from -20 dBm reads OP1dB 0.08-0.15 dB higher, design note ND4).
 
 The records below were made before this issue's redraw of the gain array and its change of Rt (design
 notes N29-N35) and were not run again; their figures are the older design's:
@@ -215,7 +227,8 @@ Results of the variant: every figure from the **schematic** leaves on commit 4c2
 column from `signoff sim signoff/slodrive_hv.toml BENCH --corner tt` (the Slodrive HV part of `make
 sim`), the worst column from `signoff run signoff/slodrive_hv.toml`, which ended **SIGNOFF OPEN** (21
 of 23 rows met, the model's two rows pending, the planted fault `hv_mpd_thin` caught), its spec check
-31 s and its faults check 4 s on this machine's 8 cores. Kit models from `libs.tech/combined`; corners: tt (3.3 V,
+31 s and its faults check 4 s on this machine's 8 cores; the CI run of commit cf99224 above gave every
+one of these figures again, to the digits printed here. Kit models from `libs.tech/combined`; corners: tt (3.3 V,
 27 C); ss_cold and ss_hot (ss, 3.135 V, -40 and 85 C, resistors and capacitors high); ff_cold and
 ff_hot (ff, 3.465 V, -40 and 85 C, resistors and capacitors low). The model's rows imd3_symmetry
 and model_gain have no model bench to run yet and are pending.

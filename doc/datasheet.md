@@ -51,9 +51,11 @@ KLayout's deck and Magic's full rules, LVS match).
 
 ## Every row at every corner
 
-From one run of `.ci/run` on a clean clone of commit 0edd2b6 with an empty HOME and no other simulation
-running (2026-12-24, 1709 s on 8 cores; `signoff run signoff/slodrive.toml` ended **SIGNOFF PASS**,
-`signoff/slodrive_core.toml` SIGNOFF PASS), copied from signoff's values.csv. "extracted": the drawn
+From one run of `.ci/run` on a clean clone of commit cf99224 with an empty HOME and no other simulation
+running (2026-12-24, 1286 s on 8 cores for both products; `signoff run signoff/slodrive.toml` ended
+**SIGNOFF PASS**, `signoff/slodrive_core.toml` SIGNOFF PASS), copied from signoff's values.csv. Its
+compress runs use CI's staircase of 24 steps of 12 ns from -20 dBm, which reads OP1dB 0.08-0.15 dB
+higher than the older one from -25 dBm that the plots below were made with (design note ND4). "extracted": the drawn
 core's C-only extraction with the coils' schematic models (signoff's table words these "met on the
 schematic" because the coils are never drawn); "model": the behavioural model, its parameters from
 block simulations of the same extracted core at the corner. Reference current 100 uA unless the row
@@ -72,18 +74,18 @@ every corner it runs at.
 | s11 | dB | -10.16 | -9.292 | -9.325 | -9.717 | -10.06 | extracted |
 | k |  | 1.612 | 1.533 | 1.799 | 1.336 | 1.487 | extracted |
 | delta |  | 0.99996 | 0.99995 | 0.99995 | 0.99997 | 0.99997 | extracted |
-| op1db | dBm | 8.523 | 8.099 | 6.959 | 9.038 | 8.533 | extracted |
+| op1db | dBm | 8.632 | 8.249 | 7.058 | 9.164 | 8.648 | extracted |
 | zbias | ohm | 11.75 | 13.52 | 15.55 | 9.794 | 13.54 | extracted |
 | zbias_mismatch | ohm | 11.92 (worst of 30) | 14.38 (worst of 30) | 15.84 (worst of 30) | 9.927 (worst of 30) | 14.19 (worst of 30) | extracted |
 | imd3_symmetry | dB | 0.1025 | 0.1031 | 0.09504 | 0.09418 | 0.09507 | model |
 | pdc | mW | 29.93 | - | - | - | - | extracted |
 | bias_pm | deg | 60.6 | 69.69 | 69.27 | 56.48 | 65.13 | extracted |
 | startup | us | 0.4499 | 0.5366 | 0.5378 | 0.384 | 0.3804 | extracted |
-| model_gain | dB | 0.02128 | - | - | - | - | model |
+| model_gain | dB | 0.02546 | - | - | - | - | model |
 | oip3 | dBm | 18.76 | - | - | - | - | extracted |
-| pae | % | 20.5 | - | - | - | - | extracted |
-| device_voltage | V | 1.72 | 1.706 | 1.63 | 1.767 | 1.723 | extracted |
-| device_voltage_iref | V | - | - | - | 1.894 (120 uA) | - | extracted |
+| pae | % | 20.94 | - | - | - | - | extracted |
+| device_voltage | V | 1.719 | 1.706 | 1.63 | 1.766 | 1.722 | extracted |
+| device_voltage_iref | V | - | - | - | 1.937 (120 uA) | - | extracted |
 | switch_off | us | 0.1414 | 0.1446 | 0.1867 | 0.1111 | 0.1463 | extracted |
 | imd3_symmetry_transistors | dB | 0.089 | 0.08911 | 0.08559 | 0.08062 | 0.07717 | extracted |
 | model_op1db | dBm | - | - | 6.878 | - | - | model |
@@ -128,8 +130,8 @@ coils' schematic models):
 | | ss_hot | 16.07 % | 10.90 % | |
 
 OP1dB on the RC extraction comes from a staircase of 21 steps of 1 dB from -21 dBm (440 ns, for this
-record alone), run on both extractions; on C only that staircase reads OP1dB 0.07 dB higher at tt and at ss_hot than CI's
-full staircase of 29 steps from -25 dBm, which the record prints beside it (design note N36). The
+record alone), run on both extractions; on C only that staircase reads OP1dB 0.07 dB higher at tt and at ss_hot than the
+full staircase of 29 steps from -25 dBm (CI's until issue 13), which the record prints beside it (design note N36). The
 wiring's resistance is solved for equal current into every finger (`python3 -m slodrive.wireres`, on
 the RC netlist of the zbias run at tt): the port at 0 V, I/N into each finger's terminal node, the
 resistance the mean finger-node voltage over I. Three of the record's targets are not met (g to M1's
@@ -239,7 +241,8 @@ The model against the transistors (extracted core), at tt:
   steps) within 0.026 dB from -20 dBm input to the transistors' IP1dB of -7.18 dBm (row model_gain,
   limit 0.5 dB); the model's steady-tone IP1dB is -7.31 dBm and OP1dB 8.34 dBm, the transistors'
   -7.18 and 8.41 dBm (model bench at tt, extracted, 2026-12-23, before this issue's redraw; the CI
-  run of commit 0edd2b6 on the redrawn core gives model_gain 0.021 dB).
+  run of commit 0edd2b6 on the redrawn core gives model_gain 0.021 dB, and that of cf99224, on CI's
+  staircase from -20 dBm with 12 ns steps, 0.025 dB).
 - IMD3 asymmetry (upper less lower, each tone OP1dB - 6 dB; transistors from the asymmetry deck, 1 MHz
   after 1 us of settling, the others after 100 ns; model from its block simulations at the corner):
 
