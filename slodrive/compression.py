@@ -140,11 +140,16 @@ def device_vmax(vd, vs1, vg, vcas):
     return max(float(np.max(np.abs(v))) for v in pairs)
 
 
+def step_mask(t, start, end, dt):
+    """The samples of one whole step, start to end (each edge a thousandth of a sample early)."""
+    return (t >= start - 1e-3 * dt) & (t < end - 1e-3 * dt)
+
+
 def step_vmax(t, vd, vs1, vg, vcas, bounds, dt):
     """device_vmax over each whole step (start to end), one value a step."""
     out = []
     for start, end in bounds:
-        m = (t >= start - 1e-3 * dt) & (t < end - 1e-3 * dt)
+        m = step_mask(t, start, end, dt)
         out.append(device_vmax(vd[m], vs1[m], vg[m], vcas[m]))
     return np.array(out)
 
@@ -236,9 +241,7 @@ def measure(vectors, path, f0, t0, step, window, first_dbm, flat_steps=3, vlimit
     vmax = step_vmax(t, vd, vs1, vg, vcas, bounds, dt)
     figures["vmax_v"] = vmax[j]
     if devices is not None:
-        start, end = bounds[j]
-        m = (t >= start - 1e-3 * dt) & (t < end - 1e-3 * dt)
-        peaks = kind_peaks(vectors, devices, [m], path)
+        peaks = kind_peaks(vectors, devices, [step_mask(t, *bounds[j], dt)], path)
         figures.update({name: peaks[kind][0] for kind, name in KIND_FIGURES.items() if kind in peaks})
     if vlimit is not None:
         k = greatest_within(vmax, vlimit)
