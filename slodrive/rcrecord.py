@@ -24,7 +24,7 @@ import sys
 
 from . import MeasureError
 from .cli import print_lines, print_verdict
-from .sidebyside import run_lines
+from .sidebyside import log_text, run_lines
 
 FIVE = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 TWO = ("tt", "ss_hot")
@@ -57,12 +57,7 @@ def figure(found, corner, name, what):
 
 
 def read_log(folder, kind, bench):
-    path = os.path.join(folder, f"{kind}.{bench}.log")
-    try:
-        with open(path, errors="replace") as f:
-            return runs(f.read(), bench)
-    except OSError as e:
-        raise MeasureError(f"{path}: cannot read ({e.strerror})") from None
+    return runs(log_text(os.path.join(folder, f"{kind}.{bench}.log")), bench)
 
 
 def read_wireres(folder):

@@ -23,6 +23,15 @@ from . import MeasureError
 RUN_LINE = re.compile(r"^(?P<bench>[A-Za-z_]\w*) (?P<corner>[A-Za-z_]\w*(?: \w+=[\w.+-]+)*): (?P<pairs>\w+=\S+(?:, \w+=\S+)*)$")
 
 
+def log_text(path):
+    """The text of a printed `signoff sim` log; a log that cannot be read fails."""
+    try:
+        with open(path, errors="replace") as f:
+            return f.read()
+    except OSError as e:
+        raise MeasureError(f"{path}: cannot read ({e.strerror})") from None
+
+
 def run_lines(text, bench):
     """(corner, {name: value}) of each of bench's `BENCH CORNER: name=value, ...` lines in text, in
     order; CORNER is the corner followed by NAME=VALUE for each --at parameter of the run."""
@@ -111,12 +120,7 @@ def main(argv=None):
             for bench in argv[2:]:
                 runs = []
                 for kind in ("c", "rc"):
-                    path = os.path.join(argv[1], f"{kind}.{bench}.log")
-                    try:
-                        with open(path, errors="replace") as f:
-                            runs.append(figures(f.read(), bench))
-                    except OSError as e:
-                        raise MeasureError(f"{path}: cannot read ({e.strerror})") from None
+                    runs.append(figures(log_text(os.path.join(argv[1], f"{kind}.{bench}.log")), bench))
                 rows += table(*runs, bench)
             print("\n".join(aligned(rows)))
             return 0

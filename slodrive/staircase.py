@@ -17,7 +17,7 @@ import sys
 
 from . import MeasureError
 from .cli import print_lines, print_verdict
-from .sidebyside import run_lines
+from .sidebyside import log_text, run_lines
 
 # the staircase's own parameters, which the two runs of a pair differ in
 STAIRCASE = ("first_dbm", "nsteps", "ts")
@@ -61,14 +61,6 @@ def compare(short_text, full_text, bench="compress_stair"):
     return ok, "\n".join(rows)
 
 
-def read(path):
-    try:
-        with open(path, errors="replace") as f:
-            return f.read()
-    except OSError as e:
-        raise MeasureError(f"{path}: cannot read ({e.strerror})") from None
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     args, report, bench = list(argv), "--report" in argv, "compress_stair"
@@ -79,9 +71,11 @@ def main(argv=None):
         bench = args[i + 1]
         del args[i:i + 2]
     if len(args) == 3 and args[0] == "compare":
+        def run():
+            return compare(log_text(args[1]), log_text(args[2]), bench)
         if report:
-            return print_lines("slodrive.staircase", lambda: [compare(read(args[1]), read(args[2]), bench)[1]])
-        return print_verdict("slodrive.staircase", lambda: compare(read(args[1]), read(args[2]), bench))
+            return print_lines("slodrive.staircase", lambda: [run()[1]])
+        return print_verdict("slodrive.staircase", run)
     print("usage: python3 -m slodrive.staircase compare SHORT.log LONG.log [--bench BENCH] [--report]",
           file=sys.stderr)
     return 1
