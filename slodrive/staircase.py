@@ -21,8 +21,9 @@ from .sidebyside import log_text, run_lines
 
 # the staircase's own parameters, which the two runs of a pair differ in
 STAIRCASE = ("first_dbm", "nsteps", "ts")
-# figure: the largest |short - full| that counts as equal. OP1dB's margin over its limit is 2.9 dB at
-# the worst corner; the device voltage's 0.056 V (device_voltage_iref).
+# figure: the largest |short - full| that counts as equal, fixed before the study ran, when OP1dB's
+# margin over its limit was 2.9 dB at the worst corner and the device voltage's 0.056 V
+# (device_voltage_iref on the staircase from -25 dBm; 0.013 V on CI's from -20 dBm, design note ND4).
 TOLERANCE = {"op1db_dbm": 0.1, "ip1db_dbm": 0.1, "gain_ss_db": 0.1, "pae_pct": 0.5, "vmax_v": 0.01}
 
 
