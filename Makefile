@@ -71,14 +71,19 @@ $(VENV)/installed: requirements.txt
 	@touch $@
 venv: $(VENV)/installed
 
+# $(call sim_tt,CONFIG,BENCHES,PREFIX,LABEL): CONFIG's benches side by side at tt, SIM_JOBS at once,
+# each one's output in build/sim/PREFIXBENCH.txt, printed (under LABEL) when all have ended
+define sim_tt
+echo $(2) | tr ' ' '\n' | xargs -P $(SIM_JOBS) -I{} sh -c 't0=$$(date +%s); \
+  signoff sim $(1) {} -j 1 --corner tt > build/sim/$(3){}.txt 2>&1; rc=$$?; \
+  echo "-- $(4){}: exit $$rc, $$(( $$(date +%s) - t0 )) s"; exit $$rc'; st=$$?; \
+  for b in $(2); do echo "== $(4)$$b"; cat build/sim/$(3)$$b.txt; done; exit $$st
+endef
+
 sim: netlist layout venv
 	@mkdir -p build/sim
-	@# the benches side by side, SIM_JOBS at once (compress, the longest, takes about 8 minutes on the
-	@# extracted core); each one's output in build/sim/BENCH.txt, printed when all have ended
-	@echo $(BENCHES) | tr ' ' '\n' | xargs -P $(SIM_JOBS) -I{} sh -c 't0=$$(date +%s); \
-	  signoff sim signoff/slodrive.toml {} -j 1 --corner tt > build/sim/{}.txt 2>&1; rc=$$?; \
-	  echo "-- {}: exit $$rc, $$(( $$(date +%s) - t0 )) s"; exit $$rc'; st=$$?; \
-	  for b in $(BENCHES); do echo "== $$b"; cat build/sim/$$b.txt; done; exit $$st
+	@# the product's benches (compress, the longest, takes about 8 minutes on the extracted core)
+	@$(call sim_tt,signoff/slodrive.toml,$(BENCHES),,)
 	@# the results table: every row that the benches judged at tt, from signoff's values.csv (all digits
 	@# in build/sim/results.csv), printed with four significant digits and each mismatch row as its
 	@# worst sample, mean and sigma
@@ -90,10 +95,7 @@ sim: netlist layout venv
 	@echo " the core in every run is its C-only extraction, as each run's cells.spice shows)"
 	@# Slodrive HV's benches at tt (signoff/slodrive_hv.toml; its leaves are schematics, none drawn yet),
 	@# side by side as above, and its results table; each takes under a minute
-	@echo $(HV_BENCHES) | tr ' ' '\n' | xargs -P $(SIM_JOBS) -I{} sh -c 't0=$$(date +%s); \
-	  signoff sim signoff/slodrive_hv.toml {} -j 1 --corner tt > build/sim/hv_{}.txt 2>&1; rc=$$?; \
-	  echo "-- Slodrive HV {}: exit $$rc, $$(( $$(date +%s) - t0 )) s"; exit $$rc'; st=$$?; \
-	  for b in $(HV_BENCHES); do echo "== Slodrive HV $$b"; cat build/sim/hv_$$b.txt; done; exit $$st
+	@$(call sim_tt,signoff/slodrive_hv.toml,$(HV_BENCHES),hv_,Slodrive HV )
 	@echo "== Slodrive HV results at tt (schematic)"; set -o pipefail; \
 	  $(PYTHON) -m slodrive.results signoff/slodrive_hv.toml $(HV_BENCHES:%=build/signoff/slodrive_hv.sim.%/spec/values.csv) | tee build/sim/results_hv.txt
 
