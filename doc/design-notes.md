@@ -694,8 +694,8 @@ from other configurations of the block are from scratch ngspice runs of the same
 Figures in ND1-ND3 are from `signoff sim signoff/slodrive_hv.toml BENCH` at the five sign-off corners on
 the schematic leaves (xschem/slodrive_hv_*.sch, the variant's derived decks, CI's compress staircase of
 24 steps of 12 ns from -20 dBm), 2026-12-24; attempts on scratch copies of the tree with one size
-changed, the adopted one on commit a2996cd (the same figures in the CI runs of
-cf99224 and becb6f6).
+changed, the adopted one on commit a2996cd (every figure here that the CI runs of cf99224 and becb6f6
+also print, they print the same; the operating points of ND2 are scratch .op runs of the function deck).
 
 ### ND1. The gain peaks at ss_cold, not at ff_cold where the plan holds its ceiling
 - What failed: nothing failed, but the row s21_ceiling, held at ff_cold alone as the plan reads
