@@ -96,43 +96,17 @@ The drawn core (`signoff run signoff/slodrive_core.toml` in the same CI run): ze
 KLayout's deck and Magic's full rules, an LVS match, its LEF abstract judged by the lef check, area
 178,274 um^2 (536.0 x 332.6 um; plan 0.15 mm^2, design note N23), the layout fault caught by LVS.
 
-What issue 13 changed in the product: CI's compress staircase, every compress run of CI, is 24 steps
-of 12 ns from -20 dBm (was 29 steps of 20 ns from -25 dBm), so that CI runs both products in about 21
-minutes (design review R29). `make staircase-study` (doc/runs/staircase_study.txt, commit d8724a6)
-shows the 12 ns steps give the 20 ns steps' figures (OP1dB within 0.005 dB, device voltage within
-0.0004 V); the start at -20 dBm reads the small-signal gain 0.04-0.05 dB lower, so OP1dB reads 0.08-0.15
-dB higher than before, and at ff_cold with 120 uA the 1 dB step is the -6 dBm step, whose device
-voltage (1.937 V) the row device_voltage_iref now judges (design note ND4).
-
-What issue 12 changed (design review R23-R29; the figures above are the design's as it changed then,
-read on issue 13's staircase):
-- The gain array redrawn (design notes N30-N35): every finger of M1, M2 and the replica contacted at
-  both ends, MR abutted into M1's diffusion, g on a met4 strip fed at its middle, vcas on a met5 strap
-  to Ccas (the cascode gate sat about 105 ohm of wiring from its decoupling, which left K below 1 at
-  ff_cold on the RC extraction), two-cut via2 on every strap, vb, rfout, vss and vdd widened. The
-  C-only stage lost a little: S21 16.55 to 16.24 dB at tt, K 1.613 to 1.337 at ff_cold, S11 -13.59 to
-  -10.16 dB at tt; and the IMD3 asymmetry rose from 0.05 to 0.10 dB, the model's and the
-  transistors' alike (design note N40). With the wiring's resistance every specification row that
-  the RC record runs is met; three of its targets are not (below, and `signoff/pending`).
-- The reference current: 100 uA nominal, **80-120 uA accepted** (an untrimmed on-chip reference); the
-  benches' reference is the parameter `iref` (`.param iref=100u` in `benches/supply.inc`). With 120 uA
-  M2's device voltage at the 1 dB step was 2.0185 V at ff_cold: Rt of vcas's divider from L 25.62 to
-  20 um lifts s1 by 0.11 V (design note N29), and the project row device_voltage_iref holds it (1.894 V
-  on the older staircase, 1.937 V on CI's, design note ND4).
-- Absolute-maximum input: **-6 dBm** available at 2.45 GHz, the greatest 1 dB step of the compress
-  deck whose device voltage stays within 1.95 V at ff_cold with iref 120 uA (1.937 V there); -2 dBm at
-  ff_cold with 100 uA (1.948 V), +2 dBm at tt (1.937 V); `make reference-range`
-  (doc/runs/reference_range.txt, commit 7b40762: compress at tt, ss_hot and ff_cold with 80, 100 and
-  120 uA, extracted core, the post's `--vlimit 1.95` on each run), whose least OP1dB over the range is
-  6.32 dBm (ss_hot, 80 uA).
-- The model fault (design review R28): the project row model_op1db holds the model's OP1dB to 4 dBm at
-  ss_hot; the planted slip Ld written 0.55n for 5.5n (`tests/faults/ld_decimal_slip.patch`) fails it
-  (caught in this CI run: -8.86 dBm under the fault). Three faults now: two in
-  circuits (coil_q_slip, caught by zbias; ld_decimal_slip, by the model's OP1dB), one in the layout.
-- The integrator's views: the core's LEF abstract (`make layout` writes `build/layout/slodrive_core.lef`
-  with Magic, size, pins on metal, the other metal as obstruction; judged by the lef check) and the
-  amplifier's xschem symbol `xschem/slodrive.sym`, whose instance netlists to `slodrive` and includes
-  `build/netlist/slodrive.spice`, its SPICE level in one file (`make netlist`; `tests/test_symbol.py`).
+The reference current is 100 uA nominal, **80-120 uA accepted** (an untrimmed on-chip reference); the
+benches' reference is the parameter `iref` (`.param iref=100u` in `benches/supply.inc`), and the project
+row device_voltage_iref holds the device voltage at the range's top (120 uA at ff_cold, 1.937 V on CI's
+staircase). The **absolute-maximum input** is **-6 dBm** available at 2.45 GHz: the greatest 1 dB step of
+the compress deck whose device voltage stays within 1.95 V at ff_cold with 120 uA (`make
+reference-range`, doc/runs/reference_range.txt, commit 7b40762). Three faults are planted: two in the
+circuits (coil_q_slip, caught by zbias; ld_decimal_slip, Ld written 0.55n for 5.5n, caught by the
+model's OP1dB row model_op1db) and one in the layout (replica_finger_dropped, caught by LVS). The
+integrator's views are the core's LEF abstract (`build/layout/slodrive_core.lef`, written by `make
+layout`) and the amplifier's xschem symbol `xschem/slodrive.sym`, which netlists to `slodrive` and
+includes `build/netlist/slodrive.spice` (`make netlist`; `tests/test_symbol.py`).
 
 Recorded runs outside CI, in `doc/runs/` (each with its generating line):
 - `make rc-extraction` (doc/runs/rc_extraction.txt; Magic's RC extraction against the C-only one, both
@@ -161,10 +135,10 @@ Recorded runs outside CI, in `doc/runs/` (each with its generating line):
 
 - `make datasheet-plots` (doc/runs/datasheet_plots.txt, the redrawn core, C-only extraction,
   2026-12-24, commit 0edd2b6; 1413 s at JOBS=6): the datasheet's S-parameter, K, gate-bias impedance
-  and compression plots at the five corners, their figures those of issue 12's CI run of 0edd2b6 (the
+  and compression plots at the five corners, their figures those of the CI run of 0edd2b6 (the
   compress staircase from -25 dBm; CI's from -20 dBm reads OP1dB 0.08-0.15 dB higher, design note ND4).
 
-The records below were made before this issue's redraw of the gain array and its change of Rt (design
+The records below were made before the gain array was redrawn and its change of Rt (design
 notes N29-N35) and were not run again; their figures are the older design's:
 - `make crossings` (eleven crossings of process, supply, temperature and passives, extracted core,
   2026-12-23, commit d9ebd76): every row met, the worst S21 14.87 dB, S11 -10.99 dB, K 1.44, OP1dB
@@ -204,9 +178,9 @@ configuration is `signoff/slodrive_hv.toml`; its cells are xschem sheets `xschem
 coil model `slodrive_coil` is shared) under the hand-written levels `spice/slodrive_hv_core.spice` and
 `spice/slodrive_hv.spice` (ports rfin rfout vdd iref vss, as the product's); its bench decks are the
 product's, derived by make (`mk/hv.mk`, `python3 -m slodrive.derive`) into `build/hv/`, never copied.
-This is its first whole circuit: first-cut transistors, **schematic** leaves with estimated wire loads
-(among them 125 fF from M2's drain to s1), nothing drawn; its model bench, drawn core, layout fault and
-datasheet section are not built yet (`signoff/pending`).
+Its leaves are first-cut transistors, simulated as **schematic** leaves with estimated wire loads
+(among them 125 fF from M2's drain to s1); its core is not drawn yet, and its model bench, drawn core,
+layout fault and datasheet section are not built yet (`signoff/pending`).
 
 ```
           Cin 2.7 pF                                      Cout 2.38 pF (two MIM arms in series)

@@ -758,3 +758,47 @@ also print, they print the same; the operating points of ND2 are scratch .op run
   1.937 V (was 1.894 V; limit 1.95 V): the same step that the
   README's absolute-maximum input of -6 dBm already names. No limit moved, no row was dropped or
   moved to fewer corners; the margin of device_voltage_iref is 13 mV.
+
+## The README's history paragraphs of issues 12 and 13 (moved here in issue 17)
+
+The README says what the design is; these paragraphs said how it came to be, and stood in the README
+until issue 17. They are kept here as they were written, their figures those of the runs they name.
+
+What issue 13 changed in the product: CI's compress staircase, every compress run of CI, is 24 steps
+of 12 ns from -20 dBm (was 29 steps of 20 ns from -25 dBm), so that CI runs both products in about 21
+minutes (design review R29). `make staircase-study` (doc/runs/staircase_study.txt, commit d8724a6)
+shows the 12 ns steps give the 20 ns steps' figures (OP1dB within 0.005 dB, device voltage within
+0.0004 V); the start at -20 dBm reads the small-signal gain 0.04-0.05 dB lower, so OP1dB reads 0.08-0.15
+dB higher than before, and at ff_cold with 120 uA the 1 dB step is the -6 dBm step, whose device
+voltage (1.937 V) the row device_voltage_iref now judges (design note ND4).
+
+What issue 12 changed (design review R23-R29; the figures above are the design's as it changed then,
+read on issue 13's staircase):
+- The gain array redrawn (design notes N30-N35): every finger of M1, M2 and the replica contacted at
+  both ends, MR abutted into M1's diffusion, g on a met4 strip fed at its middle, vcas on a met5 strap
+  to Ccas (the cascode gate sat about 105 ohm of wiring from its decoupling, which left K below 1 at
+  ff_cold on the RC extraction), two-cut via2 on every strap, vb, rfout, vss and vdd widened. The
+  C-only stage lost a little: S21 16.55 to 16.24 dB at tt, K 1.613 to 1.337 at ff_cold, S11 -13.59 to
+  -10.16 dB at tt; and the IMD3 asymmetry rose from 0.05 to 0.10 dB, the model's and the
+  transistors' alike (design note N40). With the wiring's resistance every specification row that
+  the RC record runs is met; three of its targets are not (below, and `signoff/pending`).
+- The reference current: 100 uA nominal, **80-120 uA accepted** (an untrimmed on-chip reference); the
+  benches' reference is the parameter `iref` (`.param iref=100u` in `benches/supply.inc`). With 120 uA
+  M2's device voltage at the 1 dB step was 2.0185 V at ff_cold: Rt of vcas's divider from L 25.62 to
+  20 um lifts s1 by 0.11 V (design note N29), and the project row device_voltage_iref holds it (1.894 V
+  on the older staircase, 1.937 V on CI's, design note ND4).
+- Absolute-maximum input: **-6 dBm** available at 2.45 GHz, the greatest 1 dB step of the compress
+  deck whose device voltage stays within 1.95 V at ff_cold with iref 120 uA (1.937 V there); -2 dBm at
+  ff_cold with 100 uA (1.948 V), +2 dBm at tt (1.937 V); `make reference-range`
+  (doc/runs/reference_range.txt, commit 7b40762: compress at tt, ss_hot and ff_cold with 80, 100 and
+  120 uA, extracted core, the post's `--vlimit 1.95` on each run), whose least OP1dB over the range is
+  6.32 dBm (ss_hot, 80 uA).
+- The model fault (design review R28): the project row model_op1db holds the model's OP1dB to 4 dBm at
+  ss_hot; the planted slip Ld written 0.55n for 5.5n (`tests/faults/ld_decimal_slip.patch`) fails it
+  (caught in this CI run: -8.86 dBm under the fault). Three faults now: two in
+  circuits (coil_q_slip, caught by zbias; ld_decimal_slip, by the model's OP1dB), one in the layout.
+- The integrator's views: the core's LEF abstract (`make layout` writes `build/layout/slodrive_core.lef`
+  with Magic, size, pins on metal, the other metal as obstruction; judged by the lef check) and the
+  amplifier's xschem symbol `xschem/slodrive.sym`, whose instance netlists to `slodrive` and includes
+  `build/netlist/slodrive.spice`, its SPICE level in one file (`make netlist`; `tests/test_symbol.py`).
+
