@@ -267,6 +267,28 @@ The plan's budgets at tt: I(M1) within 38 mA (supply current 37.87 mA in all) an
 s1 reaches 0.735 V at ss_hot with a 3.465 V supply (window 0.5-0.7 V) and vcas 2.07 V at ss_hot
 (plan 1.84-2.0 V), for the OP1dB (design note ND2).
 
+The reference's range (design review HV5; rows op1db_iref, device_voltage_thin_iref,
+device_voltage_5v_iref and k_iref; schematic leaves, `signoff sim signoff/slodrive_hv.toml BENCH
+--corner C`, commit 0233e36, 2026-12-24): DC power at tt is 101.1 mW with 80 uA, 125.0 mW with 100 uA
+and **148.3 mW with 120 uA** (supply current 30.65, 37.87 and 44.95 mA; the limit of 150 mW holds at
+100 uA). At 120 uA and ff_cold: K 1.891, thin devices 1.224 V and 5 V devices 4.746 V at the 1 dB
+step, met. At 80 uA and ss_hot OP1dB is **12.09 dBm, under the 13 dBm limit** (pending, design
+notes NF1-NF4): the stage current and s1 both follow iref (s1 0.613 V with 80 uA against 0.696 V with
+100 uA at ss_hot).
+
+Slodrive HV's crossings and mismatch (sweeps/crossings_hv.toml, the product's eleven crossings on 3.135
+and 3.465 V), schematic leaves, 2026-12-24, run on commit 7d67ce2 with the targets committed in
+0233e36, JOBS=2. `make crossings-hv` (doc/runs/crossings_hv.txt, 129 s) **misses three rows**
+(pending, design note NF5): s21_ceiling 20.41 dB at ff, -40 C, 3.465 V, passives high (Rq high with
+fast, cold devices); op1db 12.67 dBm at ss, 85 C, 3.135 V, passives low (s1 0.589 V: Rb low);
+op1db_iref, 80 uA, at six of the eleven crossings, least 11.11 dBm at the same crossing. Every other row
+is met: the worst S21 16.64 dB, S11 -15.96 dB, K 1.674 (1.632 with 120 uA), gate-bias impedance
+19.09 ohm (budget 20), bias phase margin 54.7 deg, DC power 136.8 mW (ff, 85 C, 3.465 V), thin devices
+1.272 V (1.325 V with 120 uA) and 5 V devices 4.420 V (4.515 V with 120 uA) at the 1 dB step. `make
+mismatch-hv` (doc/runs/mismatch_hv.txt, 85 s): every row met, the worst gate-bias impedance 19.88 ohm
+(ss, 85 C, 3.135 V, passives low, sample 28), supply current sigma 0.60-0.62 mA on 36.9-37.1 mA, gain
+sigma 0.05 dB.
+
 ## Use
 
 Tools the project needs: ngspice, xschem, Magic, KLayout (for sign-off's DRC), the SKY130 kit under
@@ -291,7 +313,8 @@ Both build what they need first: the venv, the leaf netlists (`make netlist`, to
 and the layout (`make layout`, Magic, to `build/layout/`: the GDS, the LEF abstract `slodrive_core.lef` and
 the gain array's drawn sa, sb, sd in `lod.txt`). `.ci/run` installs what the project uses
 and runs `make test` on a clean clone. Recorded runs outside CI, each writing its output to
-`doc/runs/` with the line that generated it: `make crossings`, `make mismatch`, `make rc-extraction`,
+`doc/runs/` with the line that generated it: `make crossings`, `make mismatch` (each first runs Slodrive
+HV's own, `make crossings-hv` and `make mismatch-hv`), `make rc-extraction`,
 `make stability-60g`, `make replica-lod`, `make reference-range`, `make twotone-spacing`, `make twotone-settling`, `make stress`,
 `make datasheet-plots`, `make linearity`, `make spacing`, `make follower-ab`, `make model-plots`
 (mk/*.mk); `make layout-png` draws

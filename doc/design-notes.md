@@ -758,3 +758,70 @@ also print, they print the same; the operating points of ND2 are scratch .op run
   1.937 V (was 1.894 V; limit 1.95 V): the same step that the
   README's absolute-maximum input of -6 dBm already names. No limit moved, no row was dropped or
   moved to fewer corners; the margin of device_voltage_iref is 13 mV.
+
+## Issue 17: Slodrive HV over the reference's range, its crossings and mismatch
+
+Figures in NF1-NF5 are from `signoff sim signoff/slodrive_hv.toml BENCH --corner C` on the schematic
+leaves (the variant's derived decks, CI's compress staircase from -18 dBm), 2026-12-24, on commit
+7d67ce2 (the rows of design review HV5), the attempts each with one size changed in the working tree
+of that commit and then restored; s1 and vcas read from the compress runs' raw files at 19 ns, before
+the first RF step. The crossings' figures are those of doc/runs/crossings_hv.txt.
+
+### NF1. OP1dB at ss_hot with 80 uA: 12.09 dBm (limit 13); the bias takes s1 down with iref
+- What failed: the row op1db_iref, 12.087 dBm at ss_hot with 80 uA (13.66 dBm with 100 uA, 14.92
+  with 120 uA). At ff_cold with 120 uA the other range rows are met: K 1.891, thin devices 1.224 V,
+  5 V devices 4.746 V at the 1 dB step.
+- Cause: the stage current and s1 both follow iref. Supply current at tt is 30.65, 37.87 and
+  44.95 mA with 80, 100 and 120 uA (function): 0.358 mA a uA, all but about 2 mA of it proportional.
+  vcas is 1.910, 2.069 and 2.214 V at ss_hot and s1 0.613, 0.696 and 0.79 V (its Rb carries a
+  current from iref), and s1 is what compresses the stage (M1 leaves saturation at the current's
+  crest, notes NA4, ND2: s1 0.06 V higher gave 0.6 dB there). At 80 uA both the crest current and
+  s1's room fall. The load line is not the limit: at OP1dB d swings well inside 3.135 V less the
+  knee (5 V devices reach only 3.52 V).
+- Attempts: NF2, NF3, NF4. Fix: not found in the cascode, the MIM network or the match; the row is
+  pending. The place is the bias: s1 (vs) set by a current that does not follow iref (see NF4).
+
+### NF2. Attempt 1: M2 at the plan's top width, W 1400 (nf 140) against 1280
+- Why: s1 = vcas - Vgs(M2), and vcas comes from the replica MRC at M2's 1:32 density; a wider M2
+  runs at a lower density, so its Vgs falls and s1 rises, and s1 swings less at the crest.
+- Figures: OP1dB at ss_hot 12.377 dBm with 80 uA (+0.29 dB), 13.906 dBm with 100 uA (+0.25 dB); s1
+  0.630 V with 80 uA, 0.715 V with 100 uA (+0.017, +0.019 V). Short of 13 dBm by 0.62 dB.
+- Not adopted: 0.29 dB does not close the row, and M2 beyond 1:32 of MRC moves the replica's ratio
+  (the sheet's own note) and widens M2's d-s1 coupling, on which K depends steeply (HV6).
+
+### NF3. Attempt 2: a higher load line, Cout arms 3 x 26 x 26 (with attempt 1)
+- Why: at 80 uA the crest current is closer to the stage's DC current than the drain's swing is to
+  its room, so a higher R_L gives more power for the same current: Cout 2.38 to 2.05 pF moves R_L
+  from about 65 to about 70 ohm (50 ohm through Cout's series reactance, Ld not retuned).
+- Figures: OP1dB at ss_hot 12.472 dBm with 80 uA (+0.10 dB over attempt 1), 13.958 dBm with 100 uA;
+  S21 at ss_cold greatest 19.75 dB (s21_ceiling 20: 0.25 dB of margin, was 0.52 dB).
+- Not adopted: 0.10 dB, bought with a third of the gain ceiling's margin; the crossings already miss
+  the ceiling (NF5).
+
+### NF4. Attempt 3: more current within the DC power limit, M1 W 640 (nf 320) against 576 (with 1, 2)
+- Why: the stage current is set by M1 against the 1:32 replica, so a wider M1 takes 11 % more current
+  at every iref, within 150 mW at tt with 100 uA (125.0 mW before).
+- Figures: OP1dB at ss_hot 12.790 dBm with 80 uA, 14.188 dBm with 100 uA; DC power at tt 137.8 mW
+  with 100 uA, 163.6 mW with 120 uA; gain at tt 19.55 dB (function; 18.57 dB before), so the gain
+  ceiling would need Rq lowered; s1 0.609 V with 80 uA.
+- Not adopted: still 0.21 dB short, and it spends the DC power margin and the gain ceiling.
+- What would close it (the bias sheet, not changed here): s1 set by a current that does not follow
+  iref, e.g. Rb fed from a reference of its own (a resistor-defined current, ratioed to Rb so that
+  the resistors' corner cancels too: the crossing with passives low loses 0.1 V of s1, NF5). With
+  s1 held at its 100 uA value at 80 uA (0.083 V more), notes ND2 and NA4 give about 0.6-0.8 dB, to
+  near 12.9 dBm at ss_hot; the window's top is free (thin devices at most 1.325 V with 120 uA at
+  every crossing, limit 1.95 V). The rest needs a part of the stage current that does not follow
+  iref: to keep 91 % of the 100 uA current at 80 uA (13 dBm at ss_hot, design review HV5), about
+  55 % of it must be fixed, which puts 120 uA at about 109 % (some 136 mW at tt).
+
+### NF5. The crossings on 3.135/3.465 V: the gain ceiling, and OP1dB with passives low
+- What failed (make crossings-hv): s21_ceiling 20.41 dB at ff, -40 C, 3.465 V, passives high (the
+  sign-off corners pair ff with passives low: 19.48 dB at ff_cold); op1db 12.67 dBm at ss, 85 C,
+  3.135 V, passives low (13.66 dBm at ss_hot, passives high); op1db_iref with 80 uA at six
+  crossings, least 11.11 dBm at the same one. Mismatch (make mismatch-hv): every row met.
+- Cause: both are the poly resistors. Rq (res_high_po) sets the gain at g, and high resistors with
+  fast, cold devices raise it past the ceiling. Rb (res_high_po) sets s1 from a current: low
+  resistors put s1 at 0.589 V (0.524 V with 80 uA) against 0.696 V at ss_hot.
+- Fix: not made here (pending). s1 ratioed to resistors of one kind (NF4) removes the second; the
+  first needs Rq or the input match re-sized for the ceiling at passives high, its cost in S21 and
+  S11 at ss_hot checked.
