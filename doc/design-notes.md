@@ -768,16 +768,16 @@ of that commit and then restored; s1 and vcas read from the compress runs' raw f
 the first RF step. The crossings' figures are those of doc/runs/crossings_hv.txt.
 
 ### NF1. OP1dB at ss_hot with 80 uA: 12.09 dBm (limit 13); the bias takes s1 down with iref
-- What failed: the row op1db_iref, 12.087 dBm at ss_hot with 80 uA (13.66 dBm with 100 uA, 14.92
+- What failed: the row op1db_iref, 12.087 dBm at ss_hot with 80 uA (13.655 dBm with 100 uA, 14.695
   with 120 uA). At ff_cold with 120 uA the other range rows are met: K 1.891, thin devices 1.224 V,
   5 V devices 4.746 V at the 1 dB step.
 - Cause: the stage current and s1 both follow iref. Supply current at tt is 30.65, 37.87 and
   44.95 mA with 80, 100 and 120 uA (function): 0.358 mA a uA, all but about 2 mA of it proportional.
-  vcas is 1.910, 2.069 and 2.214 V at ss_hot and s1 0.613, 0.696 and 0.79 V (its Rb carries a
-  current from iref), and s1 is what compresses the stage (M1 leaves saturation at the current's
+  vcas is 1.910, 2.069 and 2.214 V at ss_hot and s1 0.613, 0.696 and 0.771 V (MC's current into Rb,
+  which sets vs and with it s1, is mirrored from iref), and s1 is what compresses the stage (M1 leaves saturation at the current's
   crest, notes NA4, ND2: s1 0.06 V higher gave 0.6 dB there). At 80 uA both the crest current and
-  s1's room fall. The load line is not the limit: at OP1dB d swings well inside 3.135 V less the
-  knee (5 V devices reach only 3.52 V).
+  s1's room fall. The load line is not the first limit: at the 1 dB step with 80 uA the 5 V devices
+  reach only 3.52 V (d's room is larger than its swing); NF3 shows what a higher R_L gives.
 - Attempts: NF2, NF3, NF4. Fix: not found in the cascode, the MIM network or the match; the row is
   pending. The place is the bias: s1 (vs) set by a current that does not follow iref (see NF4).
 
@@ -808,11 +808,12 @@ the first RF step. The crossings' figures are those of doc/runs/crossings_hv.txt
 - What would close it (the bias sheet, not changed here): s1 set by a current that does not follow
   iref, e.g. Rb fed from a reference of its own (a resistor-defined current, ratioed to Rb so that
   the resistors' corner cancels too: the crossing with passives low loses 0.1 V of s1, NF5). With
-  s1 held at its 100 uA value at 80 uA (0.083 V more), notes ND2 and NA4 give about 0.6-0.8 dB, to
-  near 12.9 dBm at ss_hot; the window's top is free (thin devices at most 1.325 V with 120 uA at
+  s1 held at its 100 uA value at 80 uA (0.083 V more), notes ND2 and NA4 give about 0.6-0.8 dB (an
+  estimate from their slopes, not run), to about 12.7-12.9 dBm at ss_hot; the window's top is free (thin devices at most 1.325 V with 120 uA at
   every crossing, limit 1.95 V). The rest needs a part of the stage current that does not follow
   iref: to keep 91 % of the 100 uA current at 80 uA (13 dBm at ss_hot, design review HV5), about
-  55 % of it must be fixed, which puts 120 uA at about 109 % (some 136 mW at tt).
+  55 % of it must be fixed (an estimate from design review HV5's 91 uA, not run), which puts 120 uA
+  at about 109 % (some 136 mW at tt).
 
 ### NF5. The crossings on 3.135/3.465 V: the gain ceiling, and OP1dB with passives low
 - What failed (make crossings-hv): s21_ceiling 20.41 dB at ff, -40 C, 3.465 V, passives high (the
