@@ -5,7 +5,7 @@
 #   make sim       each bench once at tt through `signoff sim`, then the results table
 #   make test      Python tests, then `signoff run` whole on each configuration, then signoff/pending
 #   recorded sweeps (mk/*.mk): make linearity, spacing, follower-ab, stress, datasheet-plots, model-plots,
-#   rc-extraction, stability-60g, replica-lod, reference-range
+#   rc-extraction, stability-60g, replica-lod, reference-range, hv-m2-coupling (Slodrive HV's M2 array)
 SHELL := /bin/bash
 # Python: a venv from requirements.txt, made by the first target that needs it; every Python step,
 # and signoff's posts (python3 -m slodrive.post), run from it.
