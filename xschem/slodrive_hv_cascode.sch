@@ -71,9 +71,10 @@ C {devices/capa.sym} 100 230 0 0 {name=Cwg m=1 value=60f}
 C {devices/gnd.sym} 100 260 0 0 {name=l6 lab=vss global=false}
 T {wire load estimate (until drawn): g strap along
 both ends of M1's 288 fingers, the run to Cin and Lg} -20 280 0 0 0.2 0.2 {}
-C {devices/capa.sym} 600 40 0 0 {name=Cds1 m=1 value=125f}
-T {wire load estimate (design review HV2): M2's
-drain-source coupling, d over s1 across the array} 620 20 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 40 0 0 {name=Cds1 m=1 value=61.5f}
+T {wire load, extracted (design review HV6): M2's d-s1 coupling
+61.45 fF, M2's array drawn alone (layout/slodrive_hv_core.tcl,
+make hv-m2-coupling, C only; was the 125 fF estimate of HV2)} 620 0 0 0 0.2 0.2 {}
 C {devices/capa.sym} 750 170 0 0 {name=Cws1 m=1 value=60f}
 C {devices/gnd.sym} 750 200 0 0 {name=l7 lab=vss global=false}
 T {wire load estimate: s1 strap
