@@ -767,7 +767,7 @@ Magic's C-only flat extraction, record doc/runs/hv_m2_coupling.txt of commit d70
 Cds1 at the extracted value, 2026-12-24 (schematic).
 
 ### NG1. M2's d-s1 coupling: drawn before the rest, within the review's 150 fF
-- What was at risk: K at ff_cold falls with M2's drain-source coupling (schematic, issue 13's runs: 1.94
+- What was at risk: K at ff_cold falls with M2's drain-source coupling (schematic, as design review HV6 quotes it: 1.94
   with the 125 fF estimate, 1.22 with 170 fF, 0.83 with 200 fF), and the product's way of strapping the
   gain array (met2 buses over both halves of every finger, d beside s1) would have put the two nets'
   straps side by side along 128 fingers.
