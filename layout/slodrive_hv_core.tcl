@@ -4,7 +4,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/slodrive_hv_core.tcl
 # Every device comes from the kit's generators (sky130::*); this script places them and writes the
 # straight metal and vias between them. For now it writes one cell, slodrive_hv_m2 (M2's array alone,
-# with its ports labelled), to build/hvlayout/, and extracts it (C only, cthresh 0, flat) to
+# with its ports labelled) and its GDS to build/hvlayout/, and extracts it (C only, cthresh 0, flat) to
 # build/hvlayout/slodrive_hv_m2.spice; none is committed. M1, the replica MR/MRC abutted to the
 # array, the bias and the MIMs are to be added below, in this script, into the core cell.
 #
@@ -136,6 +136,9 @@ ext2spice hierarchy off
 ext2spice cthresh 0
 ext2spice -o slodrive_hv_m2.spice
 puts "slodrive_hv_m2: extracted to $out/slodrive_hv_m2.spice"
+# the array's GDS, for KLayout's DRC (build output, never committed); written after the extraction, as a
+# GDS write before it left ext2spice with no device of the generator's cells
+gds write slodrive_hv_m2
 # Magic's DRC on the array, style drc(full): the errors of the whole hierarchy (drc count total, which
 # prints nothing where there are none) and each rule broken in the top cell with its error count
 drc on

@@ -2,7 +2,14 @@
 # its record doc/runs/hv_m2_coupling.txt committed (written first, then the target fails if the extraction
 # or the reading fails). Magic runs layout/slodrive_hv_core.tcl, which draws the cell slodrive_hv_m2 (M2's
 # 128 fingers), extracts it (C only, cthresh 0, flat) to build/hvlayout/slodrive_hv_m2.spice and runs
-# Magic's own DRC on it; python3 -m slodrive.coupling reads the capacitance between d and s1. A second or so.
+# Magic's own DRC on it; python3 -m slodrive.coupling reads the capacitance between d and s1; KLayout runs the
+# kit's DRC deck (sky130A_mr.drc: front end, back end, grid; one thread) on the array's GDS. A few seconds.
+KLAYOUT_DRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc
+# the report's categories that hold errors, and the total; no category at all means the deck did not run
+HV_DRC_COUNT = $(or $(PYTHON_EXE),python3) -c "import sys, klayout.rdb as rdb; db = rdb.ReportDatabase(''); \
+  db.load(sys.argv[1]); cats = list(db.each_category()); bad = [(c.name(), c.num_items()) for c in cats if c.num_items()]; \
+  [print(f'{n}: {k}') for n, k in bad]; print(f'KLayout DRC errors: {sum(k for _, k in bad)} in {len(cats)} rules checked'); \
+  sys.exit(1 if bad or not cats else 0)"
 .PHONY: hv-m2-coupling
 hv-m2-coupling: venv
 	@rm -rf build/hvlayout; mkdir -p build/hvlayout doc/runs
@@ -19,8 +26,14 @@ hv-m2-coupling: venv
 	  $(PYTHON) -m slodrive.coupling build/hvlayout/slodrive_hv_m2.spice --nets d s1 2>&1 || failed="$$failed coupling"; \
 	  echo; echo "== Every extracted capacitor element (fF)"; \
 	  grep '^C' build/hvlayout/slodrive_hv_m2.spice 2>&1; \
-	  echo; echo "== Devices extracted: $$(grep -c '^X' build/hvlayout/slodrive_hv_m2.spice) fingers"; \
+	  nx=$$(grep -c '^X.* sky130_fd_pr__nfet_g5v0d10v5 ' build/hvlayout/slodrive_hv_m2.spice); \
+	  echo; echo "== Devices extracted: $$nx fingers of nfet_g5v0d10v5 (M2 has 128)"; [ "$$nx" = 128 ] || failed="$$failed fingers"; \
 	  echo; echo "== Magic DRC, style drc(full), on slodrive_hv_m2 (errors counted by Magic)"; \
 	  grep '^slodrive_hv_m2: DRC' build/hvlayout/magic.log || failed="$$failed drc"; \
+	  echo; echo "== KLayout DRC, $(notdir $(KLAYOUT_DRC)) (feol, beol, offgrid; one thread) on build/hvlayout/slodrive_hv_m2.gds"; \
+	  klayout -b -r $(KLAYOUT_DRC) -rd input=$(CURDIR)/build/hvlayout/slodrive_hv_m2.gds -rd top_cell=slodrive_hv_m2 \
+	    -rd report=$(CURDIR)/build/hvlayout/klayout_drc.lyrdb -rd thr=1 -rd feol=1 -rd beol=1 -rd offgrid=1 \
+	    -rd floating_met=0 -rd seal=0 > build/hvlayout/klayout_drc.log 2>&1 || failed="$$failed klayout"; \
+	  $(HV_DRC_COUNT) build/hvlayout/klayout_drc.lyrdb 2>&1 || failed="$$failed klayout-drc"; \
 	  if [ -n "$$failed" ]; then echo "== FAILED:$$failed"; fi; } > $$out; \
 	cat $$out; [ -z "$$failed" ]
