@@ -762,7 +762,7 @@ also print, they print the same; the operating points of ND2 are scratch .op run
 ## Issue 17: Slodrive HV's drawn core, M2's array first
 
 Figures below: M2's array from `make hv-m2-coupling` (layout/slodrive_hv_core.tcl, cell slodrive_hv_m2,
-Magic's C-only flat extraction, record doc/runs/hv_m2_coupling.txt of commit d70c516, extracted);
+Magic's C-only flat extraction, record doc/runs/hv_m2_coupling.txt, extracted);
 `signoff sim signoff/slodrive_hv.toml sparam --corner C -j 1` on the schematic leaves with the sheet's
 Cds1 at the extracted value, 2026-12-24 (schematic).
 
@@ -775,7 +775,7 @@ Cds1 at the extracted value, 2026-12-24 (schematic).
 - Fix: s1 strapped on met2 over the fingers' lower third, d on met3 over their upper third, a vss met2 and
   met3 strip over the middle third tied to a tap column beside each of the four 32-finger groups; each net
   touches only its own columns in its own third. Extracted: 61.45 fF between d and s1 (plus 48.8 fF d-vcas,
-  46.9 fF s1-vcas, 27.9 fF d-vss, 29.6 fF s1-vss); Magic's DRC (drc(full)) 0 errors. The sheet's Cds1 is
+  46.9 fF s1-vcas, 27.9 fF d-vss, 29.6 fF s1-vss); Magic's DRC (drc(full)) and KLayout's (the kit's sky130A_mr.drc, 236 rules) 0 errors. The sheet's Cds1 is
   now 61.5 fF: k_min 3.14 at ff_cold (was 1.94), 3.90 at tt, 3.69 at ss_cold; s21_ceiling 19.39 dB at
   ff_cold and 19.49 dB at ss_cold (limit 20), S21 18.46 dB least in band at tt.
 - Not yet in the figure: what the rest adds once drawn (d's run to Cout, s1's link to M1, the replica
