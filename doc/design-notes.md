@@ -762,22 +762,23 @@ also print, they print the same; the operating points of ND2 are scratch .op run
 ## Issue 17: Slodrive HV's drawn core, M2's array first
 
 Figures below: M2's array from `make hv-m2-coupling` (layout/slodrive_hv_core.tcl, cell slodrive_hv_m2,
-Magic's C-only flat extraction, record doc/runs/hv_m2_coupling.txt, extracted);
+Magic's C-only flat extraction; record doc/runs/hv_m2_coupling.txt of commit f731213, extracted), and
 `signoff sim signoff/slodrive_hv.toml sparam --corner C -j 1` on the schematic leaves with the sheet's
-Cds1 at the extracted value, 2026-12-24 (schematic).
+Cds1 at the extracted value (the sheet of commit 534a55b), 2026-12-24 (schematic).
 
-### NG1. M2's d-s1 coupling: drawn before the rest, within the review's 150 fF
-- What was at risk: K at ff_cold falls with M2's drain-source coupling (schematic, as design review HV6 quotes it: 1.94
-  with the 125 fF estimate, 1.22 with 170 fF, 0.83 with 200 fF), and the product's way of strapping the
-  gain array (met2 buses over both halves of every finger, d beside s1) would have put the two nets'
-  straps side by side along 128 fingers.
-- Cause: a strap on each net over the whole array, on neighbouring metal, couples more than the fingers do.
-- Fix: s1 strapped on met2 over the fingers' lower third, d on met3 over their upper third, a vss met2 and
-  met3 strip over the middle third tied to a tap column beside each of the four 32-finger groups; each net
-  touches only its own columns in its own third. Extracted: 61.45 fF between d and s1 (plus 48.8 fF d-vcas,
-  46.9 fF s1-vcas, 27.9 fF d-vss, 29.6 fF s1-vss); Magic's DRC (drc(full)) and KLayout's (the kit's sky130A_mr.drc, 236 rules) 0 errors. The sheet's Cds1 is
-  now 61.5 fF: k_min 3.14 at ff_cold (was 1.94), 3.90 at tt, 3.69 at ss_cold; s21_ceiling 19.39 dB at
-  ff_cold and 19.49 dB at ss_cold (limit 20), S21 18.46 dB least in band at tt.
+### NG1. M2's d-s1 coupling: an estimate that K hung on, drawn and extracted first
+- What failed: nothing yet, but K at ff_cold hung on a guess (design review HV6 quotes, on the
+  schematic: 1.94 with the sheet's 125 fF, 1.22 with 170 fF, 0.83 with 200 fF).
+- Cause: the 125 fF was the product's figure carried over to an M2 2.7 times wider; no array was drawn.
+- Fix: M2's array drawn first with d and s1 apart: s1 strapped on met2 over the fingers' lower third, d
+  on met3 over their upper third, a vss met2 and met3 strip over the middle third tied to a tap column
+  beside each of the four 32-finger groups; each net's metal touches only its own columns in its own
+  third. Extracted: 61.45 fF between d and s1 (beside it 48.8 fF d-vcas, 46.9 fF s1-vcas, 27.9 fF
+  d-vss, 29.6 fF s1-vss); Magic's DRC (drc(full)) and KLayout's (the kit's sky130A_mr.drc, 236 rules)
+  0 errors. The sheet's Cds1 is now 61.5 fF: k_min 3.14 at ff_cold (was 1.94), 3.90 at tt, 3.69 at
+  ss_cold; s21_ceiling 19.39 dB at ff_cold, 19.49 dB at ss_cold (limit 20); S21 least in band 18.46 dB
+  at tt. How much of the gain over the product's way of strapping (both buses over every finger) the
+  thirds buy was not measured.
 - Not yet in the figure: what the rest adds once drawn (d's run to Cout, s1's link to M1, the replica
-  MRC in line with M2); vcas is joined on li only along the fingers' ends. The coupling is read again
-  on the whole core's extraction.
+  MRC beside M2); vcas is joined on li only along the fingers' ends. The coupling is read again on the
+  whole core's extraction.
