@@ -158,6 +158,10 @@ Recorded runs outside CI, in `doc/runs/` (each with its generating line):
   another record beside it): compress at tt, ss_hot and ff_cold with iref 80, 100 and 120 uA, extracted
   core: device voltage at the 1 dB step at most 1.894 V (ff_cold, 120 uA), OP1dB at least 6.32 dBm
   (ss_hot, 80 uA), absolute-maximum input -6 dBm (ff_cold, 120 uA).
+- `make hv-m2-coupling` (doc/runs/hv_m2_coupling.txt, commit f731213, a few seconds): Slodrive HV's M2
+  array drawn alone (layout/slodrive_hv_core.tcl, the variant's core begun), C-only extraction: 61.45 fF
+  between d and s1 (design review HV6: at most 150 fF), Magic's and KLayout's DRC 0 errors; the cascode
+  sheet's Cds1 carries the figure (design note NG1).
 
 - `make datasheet-plots` (doc/runs/datasheet_plots.txt, the redrawn core, C-only extraction,
   2026-12-24, commit 0edd2b6; 1413 s at JOBS=6): the datasheet's S-parameter, K, gate-bias impedance
@@ -292,7 +296,7 @@ and the layout (`make layout`, Magic, to `build/layout/`: the GDS, the LEF abstr
 the gain array's drawn sa, sb, sd in `lod.txt`). `.ci/run` installs what the project uses
 and runs `make test` on a clean clone. Recorded runs outside CI, each writing its output to
 `doc/runs/` with the line that generated it: `make crossings`, `make mismatch`, `make rc-extraction`,
-`make stability-60g`, `make replica-lod`, `make reference-range`, `make twotone-spacing`, `make twotone-settling`, `make stress`,
+`make stability-60g`, `make replica-lod`, `make reference-range`, `make hv-m2-coupling`, `make twotone-spacing`, `make twotone-settling`, `make stress`,
 `make datasheet-plots`, `make linearity`, `make spacing`, `make follower-ab`, `make model-plots`
 (mk/*.mk); `make layout-png` draws
 `doc/slodrive_core_layout.png`. The datasheet is `doc/datasheet.md`.
