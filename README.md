@@ -183,7 +183,7 @@ coil model `slodrive_coil` is shared) under the hand-written levels `spice/slodr
 `spice/slodrive_hv.spice` (ports rfin rfout vdd iref vss, as the product's); its bench decks are the
 product's, derived by make (`mk/hv.mk`, `python3 -m slodrive.derive`) into `build/hv/`, never copied.
 Its leaves are first-cut transistors, simulated as **schematic** leaves with estimated wire loads
-(among them 125 fF from M2's drain to s1); its model bench, drawn core, layout fault and datasheet
+(among them 61.5 fF from M2's drain to s1, as M2's array alone extracts, make hv-m2-coupling); its model bench, drawn core, layout fault and datasheet
 section are not built yet (`signoff/pending`).
 
 ```
