@@ -3,11 +3,12 @@ Slodrive: the review table
 
 Every finding of the design reviews, in one table: the plan's first review (R1-R11), the second
 review's cases (C1, C2), the review of the first circuit (R12-R22) and the review of the drawn core
-and the model (R23-R29), and the review of Slodrive HV's plan (HV1-HV4). Each row gives the failing
+and the model (R23-R29), the review of Slodrive HV's plan (HV1-HV4) and of its first circuit
+(HV5-HV10). Each row gives the failing
 case, its severity (high: a row or sign-off would be void or wrong; medium: a margin, a record or a
 check is missing; low: readability), the fix, and the bench, row, test or recorded run that covers
 it. "Row" means a row of ``signoff/slodrive.toml`` (with the locked limits it includes) or
-``signoff/slodrive_core.toml`` (for HV1-HV4, of ``signoff/slodrive_hv.toml``); whether a row is met is
+``signoff/slodrive_core.toml`` (for HV1-HV10, of ``signoff/slodrive_hv.toml``); whether a row is met is
 in the last ``signoff run`` report and in ``signoff/pending``. Recorded runs are in ``doc/runs/``, each
 with the line that generated it.
 
@@ -310,3 +311,59 @@ with the line that generated it.
        (budget 135, limit 150); 136.7 mW at ff_hot's 3.465 V
      - row ``pdc`` (at tt, as the specification sets it); bench ``function`` prints it at every
        corner
+   * - HV5
+     - the reference range breaks OP1dB
+     - compress at ss_hot: 13.66 dBm at 100 uA, 12.09 dBm at 80 uA (limit 13); the stage current and
+       s1 both follow iref
+     - high
+     - not fixed: rows ``op1db_iref`` (80 uA at ss_hot), ``device_voltage_thin_iref``,
+       ``device_voltage_5v_iref`` and ``k_iref`` (120 uA at ff_cold) added; three recorded attempts
+       in the RF path (M2 W 1400, a higher load line, M1 W 640: at best 12.79 dBm, design notes
+       NF1-NF4) did not close ``op1db_iref``, which is pending with its figure; the fix lies in the
+       bias (s1 from a current that does not follow iref, NF4). DC power with 120 uA stated in the
+       README (148.3 mW at tt, schematic)
+     - rows ``op1db_iref`` (pending), ``device_voltage_thin_iref``, ``device_voltage_5v_iref``,
+       ``k_iref`` (met); ``make crossings-hv`` (``doc/runs/crossings_hv.txt``: the same miss at six
+       crossings, ``signoff/pending``)
+   * - HV6
+     - M2's d-s1 coupling is a guess and K depends on it steeply
+     - K at ff_cold 1.94 with 125 fF, 0.83 with 200 fF (schematic)
+     - high
+     - M2's array drawn first (``layout/slodrive_hv_core.tcl``: s1 on met2 in the fingers' lower
+       third, d on met3 in the upper third, a vss met2/met3 shield between): 61.45 fF extracted (C
+       only, the array alone); the sheet's Cds1 set to it: K 3.14 at ff_cold on the schematic leaves
+       (design note NG1). The whole core is not drawn yet, so K on its extraction is not shown
+     - ``make hv-m2-coupling`` (``doc/runs/hv_m2_coupling.txt``, DRC of the array in Magic and
+       KLayout); row ``k``; the drawn core's extraction is pending (``hv-layout-core``)
+   * - HV7
+     - every switch-on overshoots, and nothing judges it
+     - the stage current peaks at 2.6 times its settled value at ff_cold; +6 dBm at re-enable drives
+       M2's Vds to 5.73 V
+     - high
+     - HV7_FIX
+     - HV7_BY
+   * - HV8
+     - the layout's resistance costs OP1dB through the bias, not the gain
+     - 0.86 ohm in M1's source lowers the stage current 36.9 to 32.0 mA at ss_hot (OP1dB 13.01 dBm)
+     - high
+     - not built yet: M1's source at most 0.3 ohm and MR's source wiring at 32 times M1's are for the
+       variant's drawn core, of which only M2's array is drawn
+     - the variant's RC record, not built yet (``hv-layout-core`` in ``signoff/pending``)
+   * - HV9
+     - sizing comments that misstate
+     - M2's comment gave the knee at d as its reason; Rq's gave about 120 ohm a leg
+     - low
+     - ``slodrive_hv_cascode``: M2's comment gives the reason its width was simulated for (its Vgs
+       against MRC sets s1, and M1 leaving saturation at s1 sets OP1dB, design notes NA4, ND2); Rq's
+       gives about 130 ohm a leg as design review HV9 quotes the kit's model (not run again here);
+       ``slodrive_hv_bias``'s power-down comment states that vcas decays (0.79-1.07 V 2.8 us after iref
+       stops, the startup runs of issue 13) while s1 and the thin devices stay within 1.95 V
+     - the sheets ``xschem/slodrive_hv_*.sch``
+   * - HV10
+     - the drawn variant will not fit CI as simulated now
+     - extracted netlists simulate finger by finger (the product's compress at tt 266 s, 19 s with
+       its fingers merged into nf devices)
+     - high
+     - not built yet: the variant's core is not drawn, so CI still runs its schematic leaves; the nf
+       merge through ``extracted`` comes with the drawn core
+     - CI time in the closing note

@@ -45,7 +45,9 @@ spiceprefix=X}
 C {devices/gnd.sym} 230 80 0 0 {name=l2 lab=vss global=false}
 T {M2: 5 V cascode, it takes the whole drain swing (d up to ~5.6 V at ff);
 L 0.5 (the kit's least), W 1280 in 128 fingers of 10 um, ~28 uA/um: Vgs ~1.3 V,
-s1 pole above 8 GHz, knee at d near 0.8 V; gate on vcas (Ccas in the mimnet)} 250 -30 0 0 0.2 0.2 {}
+s1 pole above 8 GHz; its Vgs against the replica MRC sets s1 = vcas - Vgs, and M1 leaving
+saturation at s1 at the current's crest, not the knee at d, sets OP1dB (design notes NA4, ND2);
+gate on vcas (Ccas in the mimnet)} 250 -30 0 0 0.2 0.2 {}
 C {devices/lab_wire.sym} 750 140 0 0 {name=l3 lab=s1}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M1 L=0.15 W=576 nf=288 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -62,7 +64,8 @@ L 0.15, W 576 in 288 fingers of 2 um, gate contacted at both ends;
 36 mA from the bias (62 uA/um); s1 held near 0.66 V by vcas keeps it below 1.95 V} 250 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -400 230 0 0 {name=Rq W=5.73 L=1 model=res_high_po spiceprefix=X mult=2}
 C {devices/gnd.sym} -440 230 0 0 {name=l5 lab=vss global=false}
-T {Rq ~60 ohm (two 5.73 x 1 in parallel, ~120 ohm each): it sets
+T {Rq about 65 ohm (two 5.73 x 1 in parallel, about 130 ohm each with the kit's
+model, design review HV9): it sets
 the parallel R at g near 50 ohm, so the stage's gain: S21 18.5 dB
 at tt, 19.4 dB at ff_cold, the ceiling 20 dB (design review HV2);
 150 ohm gave 21.4 dB at ff_cold.
