@@ -9,7 +9,11 @@
 * a stage that hangs is never settled.
 * Prints settle_us (the worse of the two switch-on edges: last time the stage current is more than 2%
 * from the operating point's, after the edge starts; it must be within 2% at the end of the window)
-* and off_us (time after iref starts to fall until the stage current stays below 1% of its on value).
+* and off_us (time after iref starts to fall until the stage current stays below 1% of its on value),
+* and the switch-on overshoot (design review HV7): peak_on_ratio and peak_re_ratio, the greatest stage
+* current over the power-on window (0.1-3 us) and over the re-enable window (6-9 us) as a ratio to the
+* operating point's, and peak_ratio, the worse of the two. The device voltages of both windows with RF
+* present are the startup_rf bench's.
 * The transient is written as startup.raw. In Slodrive HV's deck (derived from this one by make) it also
 * holds the drain, gate and source nets of every MOS (the .save lines that make writes beside it,
 * build/hv/startup.devices.save), and its post (python3 -m slodrive.post startup) prints the greatest
@@ -70,7 +74,10 @@ end
 if abs(ratio_off_end) > 0.01
   let off_us = 1000
 end
+meas tran peak_on_ratio max ratio from=100n to=3u
+meas tran peak_re_ratio max ratio from=6u to=9u
+let peak_ratio = (peak_on_ratio + peak_re_ratio + abs(peak_on_ratio - peak_re_ratio))/2
 let settle_us = (settle_first_us + settle_again_us + abs(settle_first_us - settle_again_us))/2
-print settle_first_us settle_again_us settle_us off_us
+print settle_first_us settle_again_us settle_us off_us peak_on_ratio peak_re_ratio peak_ratio
 .endc
 .end

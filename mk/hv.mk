@@ -7,8 +7,8 @@
 # BENCH.devices.tsv by python3 -m slodrive.devices from the deck and the leaf netlists), which their
 # posts read for the thin and 5 V device voltages (design review HV1). Both tools use Python's
 # standard library alone, so `make netlist` needs no venv. Part of `make netlist`.
-HV_BENCHES := function sparam compress twotone asymmetry zbias loop startup
-HV_DEVICE_BENCHES := compress startup
+HV_BENCHES := function sparam compress twotone asymmetry zbias loop startup startup_rf
+HV_DEVICE_BENCHES := compress startup startup_rf
 HV_CELL_NETLISTS := $(HV_LEAVES:%=build/netlist/%.spice) build/netlist/slodrive_coil.spice
 HV_DECKS := $(HV_BENCHES:%=build/hv/%.sp) $(HV_DEVICE_BENCHES:%=build/hv/%.devices.save)
 # The compress staircase's first step: the product's IP1dB is near -7 dBm at tt (its staircase starts
@@ -21,6 +21,9 @@ HV_FIRST_DBM := -18
 HV_TONE_SHIFT_DB := 7
 HV_DERIVE_compress := --param first_dbm=$(HV_FIRST_DBM) --saves compress.devices.save
 HV_DERIVE_startup := --saves startup.devices.save
+# The switch-on deck with RF: the variant states no absolute-maximum input yet; +6 dBm is the level
+# of design review HV7 (the product's deck holds its datasheet's -6 dBm).
+HV_DERIVE_startup_rf := --param pin_dbm=6 --saves startup_rf.devices.save
 HV_DERIVE_twotone := --shift ptone=$(HV_TONE_SHIFT_DB)
 HV_DERIVE_asymmetry := --shift ptone=$(HV_TONE_SHIFT_DB)
 

@@ -5,18 +5,20 @@
     python3 -m slodrive.post compress --t0 T0 --step S --window W --first-dbm DBM [--f0 2.45e9]
                                       [--flat-steps 3] [--vlimit V] [--devices run.sp]
     python3 -m slodrive.post startup [--devices run.sp] [--pd 3e-6 6e-6] [--ramp 11e-6 12.1e-6]
+    python3 -m slodrive.post startup_rf --devices run.sp [--on 0.1e-6 1.1e-6] [--re 2.1e-6 3.1e-6]
     python3 -m slodrive.post twotone [--f1 2.40e9] [--f2 2.42e9 | --spacing 20e6] [--periods 1]
     python3 -m slodrive.post asymmetry [--f1 2.40e9] [--f2 2.42e9 | --spacing 20e6] [--periods 1]
 
 The run folder is $SIGNOFF_DIR (or --dir). Files: sparam sp_wide.raw and sp_band.raw; sparam_wide
 sp_wide.raw alone, which must reach its last grid point at or below --fstop (K, load-plane mu and
 |S22| over it: make stability-60g); compress
-compress.raw; startup startup.raw; twotone tt_a.raw and tt_b.raw (the two low levels); asymmetry tt_hi.raw (the high
+compress.raw; startup startup.raw; startup_rf startup_rf.raw; twotone tt_a.raw and tt_b.raw (the two low levels); asymmetry tt_hi.raw (the high
 level). --devices names the run's netlist (signoff's run.sp, which includes its cells.spice), whose
 MOS devices (slodrive.devices) give the thin and 5 V device voltages: compress prints vmax_thin_v and
 vmax_5v_v over its 1 dB step, startup vmax_thin_pd_v, vmax_5v_pd_v over its power-down window and
-vmax_thin_ramp_v, vmax_5v_ramp_v over its supply ramp with iref held off (a kind with no device prints
-nothing). sparam also prints s21_max_db, the greatest S21 in band (the gain ceiling, design review HV2).
+vmax_thin_ramp_v, vmax_5v_ramp_v over its supply ramp with iref held off, startup_rf (RF at the
+absolute-maximum input, design review HV7) vmax_thin_on_v, vmax_thin_re_v over power-on and re-enable
+and vmax_thin_sw_v, the worse of the two, and the same for 5v (a kind with no device prints nothing). sparam also prints s21_max_db, the greatest S21 in band (the gain ceiling, design review HV2).
 A missing, garbled or unusable input exits 1 with one line on stderr and prints no figure.
 """
 
@@ -98,6 +100,30 @@ def run_startup(folder, args):
     return figures
 
 
+def run_startup_rf(folder, args):
+    """Figures of the startup_rf bench: the thin and 5 V device voltages over power-on and re-enable
+    with RF present, and the worse of the two windows."""
+    vectors, path = load(folder, "startup_rf.raw")
+    if args.devices is None:
+        raise MeasureError("startup_rf: --devices (the run's netlist) is needed for the device voltages")
+    t = np.real(rawfile.require(vectors, ["time"], path)[0])
+    masks = [window(t, args.on, "power-on", path), window(t, args.re, "re-enable", path)]
+    peaks = naming(path, compression.kind_peaks, vectors, run_devices(folder, args), masks, path)
+    return switch_on_figures(peaks)
+
+
+def switch_on_figures(peaks):
+    """{kind: [power-on peak, re-enable peak]} as vmax_KIND_on_v, vmax_KIND_re_v and vmax_KIND_sw_v
+    (the greater)."""
+    figures = {}
+    for kind in compression.KIND_FIGURES:
+        if kind in peaks:
+            on, re_ = peaks[kind]
+            figures[f"vmax_{kind}_on_v"], figures[f"vmax_{kind}_re_v"] = on, re_
+            figures[f"vmax_{kind}_sw_v"] = max(on, re_)
+    return figures
+
+
 def upper_tone(args):
     """f2: f1 + --spacing where given, else --f2."""
     return args.f1 + args.spacing if args.spacing is not None else args.f2
@@ -149,6 +175,12 @@ def parser():
                    help="power-down window (iref off, supply up), s")
     s.add_argument("--ramp", type=float, nargs=2, default=[11e-6, 12.1e-6], metavar=("START", "END"),
                    help="supply ramp with iref held off, s")
+    r = sub.add_parser("startup_rf", help="thin and 5 V device voltages over power-on and re-enable with RF")
+    r.add_argument("--devices", help="the run's netlist (in the run folder, e.g. run.sp)")
+    r.add_argument("--on", type=float, nargs=2, default=[0.1e-6, 1.1e-6], metavar=("START", "END"),
+                   help="power-on window, s")
+    r.add_argument("--re", type=float, nargs=2, default=[2.1e-6, 3.1e-6], metavar=("START", "END"),
+                   help="re-enable window (iref on again, supply held), s")
     for name, about in (("twotone", "OIP3 and the IM3 slope from the two low levels"),
                         ("asymmetry", "IMD3 on each side and its asymmetry at the high level")):
         t = sub.add_parser(name, help=about)
@@ -164,6 +196,7 @@ def main(argv=None):
     """Print the figures; on any unusable input, one line on stderr and exit 1."""
     args = parser().parse_args(argv)
     run = {"sparam": run_sparam, "sparam_wide": run_sparam_wide, "compress": run_compress, "startup": run_startup,
+           "startup_rf": run_startup_rf,
            "twotone": run_twotone, "asymmetry": run_asymmetry}[args.bench]
     return print_figures(f"slodrive.post {args.bench}", lambda: run(run_folder(args), args))
 

@@ -63,7 +63,7 @@ def test_the_derived_decks_from_make():
     no comment."""
     decks = sorted((ROOT / "build" / "hv").glob("*.sp"))
     assert {d.stem for d in decks} >= {"function", "sparam", "compress", "twotone", "asymmetry", "zbias", "loop",
-                                       "startup"}
+                                       "startup", "startup_rf"}
     for deck in decks:
         for line in deck.read_text().splitlines():
             if line.startswith("*"):

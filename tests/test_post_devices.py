@@ -121,3 +121,44 @@ def test_sparam_s21_max_is_the_greatest_in_band(tmp_path):
     assert code == 0, err
     assert fig["s21_max_db"] == pytest.approx(s21.max(), abs=1e-9) and np.argmax(s21) == 5
     assert fig["s21_min_db"] == pytest.approx(s21.min(), abs=1e-9) and s21.max() - s21.min() > 2
+
+
+def startup_rf_run(folder, thin_on=1.2, thin_re=1.6, five_on=4.1, five_re=3.7):
+    """A thin device on net a, a 5 V one on net b: a peaks 2.5 V at 1.5 us (between the windows),
+    thin_on at 0.5 us (power-on) and -thin_re at 2.5 us (re-enable); b five_on at 0.8 us, five_re at 2.9 us."""
+    t = np.linspace(0, 3.1e-6, 3101)
+    a, b = np.zeros_like(t), np.zeros_like(t)
+    for where, value, vec in ((1.5e-6, 2.5, a), (0.5e-6, thin_on, a), (2.5e-6, -thin_re, a),
+                              (0.8e-6, five_on, b), (2.9e-6, five_re, b)):
+        vec[np.argmin(np.abs(t - where))] = value
+    write_raw(folder / "startup_rf.raw", {"time": t, "a": a, "b": b})
+    (folder / "run.sp").write_text("* run\nXM1 a 0 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1\n"
+                                   "XM2 0 b 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1\n")
+
+
+def test_startup_rf_prints_each_window_and_the_worse_in_both_orders(tmp_path):
+    startup_rf_run(tmp_path)
+    code, fig, err = post(tmp_path, "startup_rf", "--devices", "run.sp")
+    assert code == 0, err
+    assert fig == pytest.approx({"vmax_thin_on_v": 1.2, "vmax_thin_re_v": 1.6, "vmax_thin_sw_v": 1.6,
+                                 "vmax_5v_on_v": 4.1, "vmax_5v_re_v": 3.7, "vmax_5v_sw_v": 4.1})
+    startup_rf_run(tmp_path, thin_on=1.6, thin_re=1.2, five_on=3.7, five_re=4.1)
+    code, fig, err = post(tmp_path, "startup_rf", "--devices", "run.sp")
+    assert code == 0, err
+    assert fig["vmax_thin_sw_v"] == pytest.approx(1.6) and fig["vmax_5v_sw_v"] == pytest.approx(4.1)
+    assert fig["vmax_thin_on_v"] == pytest.approx(1.6) and fig["vmax_5v_re_v"] == pytest.approx(4.1)
+
+
+@pytest.mark.parametrize("args, message", [([], "--devices"), (["--devices", "none.sp"], "cannot read"),
+                                           (["--devices", "run.sp", "--re", "2.1e-6", "4e-6"], "not inside the run")])
+def test_startup_rf_refuses_no_netlist_or_a_window_outside_the_run(tmp_path, args, message):
+    startup_rf_run(tmp_path)
+    code, fig, err = post(tmp_path, "startup_rf", *args)
+    assert code == 1 and fig == {} and message in err
+
+
+def test_startup_rf_with_no_raw_fails(tmp_path):
+    startup_rf_run(tmp_path)
+    (tmp_path / "startup_rf.raw").unlink()
+    code, fig, err = post(tmp_path, "startup_rf", "--devices", "run.sp")
+    assert code == 1 and fig == {} and "startup_rf.raw" in err
