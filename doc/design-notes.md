@@ -758,3 +758,41 @@ also print, they print the same; the operating points of ND2 are scratch .op run
   1.937 V (was 1.894 V; limit 1.95 V): the same step that the
   README's absolute-maximum input of -6 dBm already names. No limit moved, no row was dropped or
   moved to fewer corners; the margin of device_voltage_iref is 13 mV.
+
+## Issue 17: switch-on overshoot (design review HV7)
+
+### NE1. Nothing judged the switch-on; the new rows miss in both products
+- What failed: the stage current at power-on and at re-enable overshoots its settled value, and no
+  row read it. The new rows (startup_peak_ratio at most 1.25; device voltages over both switch-on
+  windows with RF at the absolute-maximum input, startup_rf bench) miss at commit 52bd8ad:
+  Slodrive HV (schematic, `signoff sim signoff/slodrive_hv.toml startup` / `startup_rf`, one corner
+  each): peak_ratio 2.279 tt, 2.625 ff_cold, 2.145 ss_cold, 2.300 ff_hot, 1.940 ss_hot; 5 V devices
+  at +6 dBm 5.730 V at ff_cold (limit 5.5), 5.020 tt, 5.151 ff_hot, 4.909 ss_cold, 4.391 ss_hot;
+  thin devices 1.911 V at ss_hot at most (met). Slodrive (extracted core, C only): peak_ratio
+  1.867 tt, 2.130 ff_cold.
+- Cause (HV, tt, the same run's waveforms): Ir (about 1.1 mA from MP1) charges Cr (about 90 pF) at
+  about 12 V/us, while vb rises at about 4 V/us (MP2's current into M1's gate). r runs up to
+  3.18 V against 2.15 V settled; when vb reaches its settled 0.98 V, r is still 0.9 V high, only MR
+  can discharge it, and vb runs on to 1.23 V: the overshoot is a slew race between r and vb, not
+  the small-signal phase margin (63 deg at tt, note NB1). The 5.73 V at ff_cold is the overshoot's:
+  the same run reads 5.21 V on M2 once settled (0.7-1.1 us) against 5.73 V over 0.1-0.7 us.
+- Attempts (scratch edits of the HV bias netlist, startup at tt; peak_ratio / settle_us):
+  1. Ir soft-started, MP1's gate fed from pg through res_high_po W 0.35 (L 100, 120, 150, 200,
+     300, 600 um) with a MIM from its gate to vdd (20 x 20 or 30 x 30): 2.04 / 0.74; 1.53 / 1.69;
+     1.27 / 2.08; 1.43 / 1.60 (L 200, 20 x 20); 0.91 and 0.42 with the stage never settled within
+     2 % in the window. An RC on a square-law gate has a long tail: the peak falls to 1.25 only
+     where the current's last 2 % takes more than 2 us.
+  2. r clamped to vbf by two diode-connected nfet_g5v0d10v5 in series (W 5, 60, 120 at L 0.5):
+     2.28, 2.26, 2.24: the upper diode's body effect keeps the clamp near 2.2 V above vb, little
+     below the 2.3 V that r reaches above vb.
+  3. A capacitor from r to vbf (ideal 5 pF and 20 pF, scratch only): 2.25, 2.15.
+- Fix: not found within issue 17's first hour; the sheets are unchanged. Next: make r's slew slower
+  than vb's without an exponential tail (a current-limited ramp of Ir, or MP2's current raised only
+  while vb is below its settled value), then loop at five corners for bias_pm. The rows stay in
+  signoff/pending until then.
+
+### NE2. The variant states no absolute-maximum input; the switch-on deck uses the review's +6 dBm
+- What failed: the startup_rf bench needs the absolute-maximum input that each datasheet states;
+  the product's is -6 dBm available (doc/datasheet.md), the variant has no datasheet section yet.
+- Fix: the variant's derived deck runs at +6 dBm (mk/hv.mk, HV_DERIVE_startup_rf), the level of
+  design review HV7, until the variant's datasheet states its own; the deck's pin_dbm moves with it.
