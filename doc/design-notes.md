@@ -787,10 +787,16 @@ also print, they print the same; the operating points of ND2 are scratch .op run
      2.28, 2.26, 2.24: the upper diode's body effect keeps the clamp near 2.2 V above vb, little
      below the 2.3 V that r reaches above vb.
   3. A capacitor from r to vbf (ideal 5 pF and 20 pF, scratch only): 2.25, 2.15.
+  4. A check of the cause, not a fix: MP2 (the follower's current source) W 40 to 80 and 160 at
+     L 0.5: 1.80 and 1.11 (settle 0.37 and 0.39 us); at W 160 the loop deck gives 88.9 deg at tt
+     (63.2 deg in the README's run) and the function deck 36.9 mA and 121.8 mW at tt, but the
+     stage's settled current falls about 7 % (the startup deck's op, 0.1633 against 0.1751), which
+     OP1dB at ss_hot cannot spare (design review HV5), and the follower's current is spent in every
+     packet; not adopted, no other corner run.
 - Fix: not found within issue 17's first hour; the sheets are unchanged. Next: make r's slew slower
   than vb's without an exponential tail (a current-limited ramp of Ir, or MP2's current raised only
-  while vb is below its settled value), then loop at five corners for bias_pm. The rows stay in
-  signoff/pending until then.
+  while vb is below its settled value, as attempt 4 suggests), then loop at five corners for
+  bias_pm. The rows stay in signoff/pending until then.
 
 ### NE2. The variant states no absolute-maximum input; the switch-on deck uses the review's +6 dBm
 - What failed: the startup_rf bench needs the absolute-maximum input that each datasheet states;
