@@ -770,7 +770,7 @@ also print, they print the same; the operating points of ND2 are scratch .op run
   at +6 dBm 5.730 V at ff_cold (limit 5.5), 5.020 tt, 5.151 ff_hot, 4.909 ss_cold, 4.391 ss_hot;
   thin devices 1.911 V at ss_hot at most (met). Slodrive (extracted core, C only): peak_ratio
   1.867 tt, 2.130 ff_cold, 1.639 ss_hot; M1's and M2's voltages at -6 dBm 2.066 V at tt (M2's Vds
-  over power-on; 1.728 V once settled in the same run; limit 1.95).
+  over power-on; 1.728 V once settled in the same run; limit 1.95), 2.317 V at ff_cold.
 - Cause (HV, tt, the same run's waveforms): Ir (about 1.1 mA from MP1) charges Cr (about 90 pF) at
   about 12 V/us, while vb rises at about 4 V/us (MP2's current into M1's gate). r runs up to
   3.18 V against 2.15 V settled; when vb reaches its settled 0.98 V, r is still 0.9 V high, only MR
