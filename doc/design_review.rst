@@ -340,8 +340,16 @@ with the line that generated it.
      - the stage current peaks at 2.6 times its settled value at ff_cold; +6 dBm at re-enable drives
        M2's Vds to 5.73 V
      - high
-     - HV7_FIX
-     - HV7_BY
+     - not fixed: the startup deck prints the stage current's peak over power-on and re-enable as a
+       ratio to its settled value, and a new deck ``startup_rf`` holds the tone at the stated
+       absolute-maximum input (-6 dBm, the product; +6 dBm, the variant, the review's level, as its
+       datasheet states none yet) over both windows. The overshoot is a slew race (r rises at about
+       12 V/us, vb at about 4 V/us); three recorded attempts on the variant's bias (Ir soft-started
+       by an RC, r clamped by diodes, a capacitor from r to vb) found no fix that also keeps the
+       2 us start-up, so both bias sheets are unchanged (design notes NE1, NE2)
+     - rows ``startup_peak_ratio`` (both products), ``device_voltage_switchon`` (the product),
+       ``device_voltage_thin_switchon`` (met) and ``device_voltage_5v_switchon`` (the variant);
+       the missed ones in ``signoff/pending`` with their figures
    * - HV8
      - the layout's resistance costs OP1dB through the bias, not the gain
      - 0.86 ohm in M1's source lowers the stage current 36.9 to 32.0 mA at ss_hot (OP1dB 13.01 dBm)
