@@ -85,14 +85,20 @@ def window(t, span, name, path):
     return (t >= start) & (t <= end)
 
 
+def window_peaks(folder, args, bench, spans):
+    """{kind: [peak in each span]} of the thin and 5 V device voltages in BENCH.raw, each span a
+    ((start, end), name) pair."""
+    vectors, path = load(folder, f"{bench}.raw")
+    if args.devices is None:
+        raise MeasureError(f"{bench}: --devices (the run's netlist) is needed for the device voltages")
+    t = np.real(rawfile.require(vectors, ["time"], path)[0])
+    masks = [window(t, span, name, path) for span, name in spans]
+    return naming(path, compression.kind_peaks, vectors, run_devices(folder, args), masks, path)
+
+
 def run_startup(folder, args):
     """Figures of the startup bench: the thin and 5 V device voltages in power-down and on the ramp."""
-    vectors, path = load(folder, "startup.raw")
-    if args.devices is None:
-        raise MeasureError("startup: --devices (the run's netlist) is needed for the device voltages")
-    t = np.real(rawfile.require(vectors, ["time"], path)[0])
-    masks = [window(t, args.pd, "power-down", path), window(t, args.ramp, "ramp", path)]
-    peaks = naming(path, compression.kind_peaks, vectors, run_devices(folder, args), masks, path)
+    peaks = window_peaks(folder, args, "startup", [(args.pd, "power-down"), (args.ramp, "ramp")])
     figures = {}
     for kind in compression.KIND_FIGURES:
         if kind in peaks:
@@ -103,12 +109,7 @@ def run_startup(folder, args):
 def run_startup_rf(folder, args):
     """Figures of the startup_rf bench: the thin and 5 V device voltages over power-on and re-enable
     with RF present, and the worse of the two windows."""
-    vectors, path = load(folder, "startup_rf.raw")
-    if args.devices is None:
-        raise MeasureError("startup_rf: --devices (the run's netlist) is needed for the device voltages")
-    t = np.real(rawfile.require(vectors, ["time"], path)[0])
-    masks = [window(t, args.on, "power-on", path), window(t, args.re, "re-enable", path)]
-    peaks = naming(path, compression.kind_peaks, vectors, run_devices(folder, args), masks, path)
+    peaks = window_peaks(folder, args, "startup_rf", [(args.on, "power-on"), (args.re, "re-enable")])
     return switch_on_figures(peaks)
 
 
