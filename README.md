@@ -57,7 +57,15 @@ running, 2026-12-24, 1286 s on this machine's 8 cores for both products: `signof
 signoff/slodrive.toml` **SIGNOFF PASS** (19 of 19 rows, both circuit faults caught), `signoff run
 signoff/slodrive_core.toml` **SIGNOFF PASS**, `signoff run signoff/slodrive_hv.toml` SIGNOFF OPEN (the
 variant, below). Commits after it change docs, records and the configuration's reason texts only. The full table at every corner is in
-`doc/datasheet.md`. Every row was simulated on the drawn core's **extraction** (C only, Magic, from
+`doc/datasheet.md`.
+
+**Switch-on (not met):** the configuration also holds two switch-on rows, startup_peak_ratio (the stage
+current's peak over power-on and re-enable, at most 1.25 times settled) and device_voltage_switchon
+(M1 and M2 over both windows with -6 dBm at the input, at most 1.95 V). Both are missed: the peak is
+1.639 to 2.130 times settled and the voltage reaches 2.317 V at ff_cold (extracted core; CI run of
+commit 16e655f, 2026-12-24, 2622 s for both products), so `signoff run signoff/slodrive.toml` ends
+**SIGNOFF OPEN** with these two rows in `signoff/pending` (design note NE1). The variant misses the
+same peak row (1.94 to 2.63 times, schematic) and its 5 V switch-on row (5.753 V at ff_cold). Every row was simulated on the drawn core's **extraction** (C only, Magic, from
 `layout/slodrive_core.tcl`) with the coils' cells from their schematics; signoff's table words each row
 "met on the schematic" because those coil cells, which are never drawn, come from their netlists (the
 run's `cells.spice` begins with "slodrive_core, extracted by Magic"). Kit models from
