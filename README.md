@@ -247,6 +247,14 @@ and model_gain have no model bench to run yet and are pending.
 | switch_off (project): iref off | <= 2 us | 0.115 us | 0.144 us (ss_hot) | startup |
 | imd3_symmetry_transistors (project): 20 MHz spacing | <= 1 dB | 0.0552 dB | 0.0700 dB (ss_cold) | asymmetry |
 
+The table's figures are those of commit 4c2df24, with M2's d-s1 coupling at its 125 fF estimate. With the
+extracted 61.5 fF (make hv-m2-coupling) the CI run of commit 16e655f (schematic leaves, 2026-12-24) gives:
+K at least 3.142 (ff_cold; 3.899 at tt), S21 at least 17.49 dB (ss_hot; 18.46 dB at tt), S11 at most
+-15.88 dB (ff_cold), s21_ceiling 19.49 dB (ss_cold), OP1dB 14.53 dBm at tt and 13.61 dBm at ss_hot. The
+reference-range rows of that run: OP1dB 12.04 dBm at ss_hot with 80 uA (op1db_iref, limit 13: missed,
+`signoff/pending`), K 2.993 at ff_cold with 120 uA; DC power with 120 uA is 148.3 mW at tt (schematic,
+design note NF1). The switch-on rows are missed (above, and `signoff/pending`).
+
 The plan's budgets at tt: I(M1) within 38 mA (supply current 37.87 mA in all) and DC power 125.0 mW
 (budget 135 mW), OP1dB 14.57 dBm at tt and 13.65 dBm at ss_hot (budgets 14.5 and 13.5), K at least
 1.936 (budget 1.2), R_L 64.8 ohm at d, output match loss 0.70 dB (0.75 dB booked). Outside the plan:
