@@ -939,3 +939,14 @@ read on issue 13's staircase):
   amplifier's xschem symbol `xschem/slodrive.sym`, whose instance netlists to `slodrive` and includes
   `build/netlist/slodrive.spice`, its SPICE level in one file (`make netlist`; `tests/test_symbol.py`).
 
+
+### NE3. CI over its 30-minute aim with the switch-on bench on the extracted core
+- What failed: CI on a clean clone of commit 16e655f took 2622 s (aim 1800 s); the product's spec check
+  took 2257 s of it.
+- Cause: the new startup_rf deck (3.1 us of 2.45 GHz transient at 10 ps steps) runs on the product's
+  extracted core, written by Magic one device a finger, about 20-25 minutes a corner on one thread
+  (five corners side by side in that run); the variant's schematic leaves take about 35 s a corner.
+- Fix: not made yet. The extracted netlist merged into nf devices (design review HV10: 19 s against
+  266 s for the compress deck) and signed off through `extracted` after a side-by-side on every row;
+  meanwhile the bench may run 60 minutes (signoff/slodrive.toml) so that it cannot time out. Pending as
+  ci-time-merged-extraction.
