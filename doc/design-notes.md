@@ -889,6 +889,14 @@ Cds1 at the extracted value (the sheet of commit 534a55b), 2026-12-24 (schematic
   than vb's without an exponential tail (a current-limited ramp of Ir, or MP2's current raised only
   while vb is below its settled value, as attempt 4 suggests), then loop at five corners for
   bias_pm. The rows stay in signoff/pending until then.
+- Correction (issue 21, design review HV11): attempt 4 is no fix, and its figures above are not all
+  it does. MP2 at four times moves r up 0.49 V and starves MP1 (Ir 6.3 % low, the stage current
+  6.8 % low), puts x at 2.39 V with MP2 near triode, and gives the gate-bias impedance 55.4 ohm at tt
+  and 57.4 ohm at ss_hot (limit 25); its 88.9 deg of phase margin came with the loop's crossover
+  pulled down to about 20 MHz. These figures are the review's scratch runs, not a run of the project.
+  The cause named above (a slew race) is the right one; its mechanism is wind-up: while the follower
+  is open, Ir winds r up as an integrator, and only the follower's own bias current charges Cvb. The
+  fixes adopted in issue 21 are in the notes NH1 to NH3.
 
 ### NE2. The variant states no absolute-maximum input; the switch-on deck uses the review's +6 dBm
 - What failed: the startup_rf bench needs the absolute-maximum input that each datasheet states;
