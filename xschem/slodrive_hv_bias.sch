@@ -9,15 +9,16 @@ iref (100 uA in) -> MN0 -> MN1 -> MP0 -> PMOS mirrors: Ir 1.125 mA (MP1), FVF to
 Replica MR (nfet_01v8) + MRC (nfet_g5v0d10v5) = M1 + M2 / 32; MR's gate on vb through Rf-Cf. Replica drain r drives the
 follower MF (a 5 V device: at 3.3 V r = vb + Vgs(MF) has the headroom that the 1.8 V product needed a native for);
 MF's source is the port vbf (the level above joins it to vb). MF+MFC drive node X; X divided by Rls:Rg drives the
-shunt device MS on vb. Loops: FVF (vbf, MF, MFC, X, xg, MS, vb) and replica (vb, Rf, MR, r, MF, vbf).
+shunt device MS on vb. Switch-on (class AB, off at rest): while vb lags r, MF runs in triode and X falls to vb;
+MAS then lets MP5 lift y, and MAB pulls vb up (MAC vcas) until MF's stack is back. Loops: FVF (vbf, MF, MFC, X, xg, MS, vb) and replica (vb, Rf, MR, r, MF, vbf).
 Voltage: every device that can see more than 1.95 V (in power-down, over a supply ramp) is a 5 V device; the thin
 ones are MR (drain rs, gate vbr, at most s1's level), MS (gate xg = X Rg/(Rls + Rg) <= 1.2 V, drain vb) only.
 Without iref: q rises (Rpd), Mpd empties r, MF turns off, X rises (RX), MS pulls vb to vss: M1 off (R11);
 MP3 stops and vcas decays towards vs (about 0.06 vdd) through MC: 0.79-1.07 V 2.8 us after iref stops,
 s1 0.53-0.70 V (the startup deck, signoff sim at the five corners).} -300 -420 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -300 700 0 1 {name=p1 lab=iref}
-C {devices/iopin.sym} 5000 330 0 0 {name=p2 lab=vb}
-C {devices/iopin.sym} 5000 560 0 0 {name=p3 lab=vbf}
+C {devices/iopin.sym} 6200 330 0 0 {name=p2 lab=vb}
+C {devices/iopin.sym} 6200 560 0 0 {name=p3 lab=vbf}
 C {devices/iopin.sym} 1300 150 0 0 {name=p4 lab=vcas}
 C {devices/iopin.sym} -300 -150 0 1 {name=p5 lab=vdd}
 C {devices/iopin.sym} -300 920 0 1 {name=p6 lab=vss}
@@ -25,7 +26,7 @@ N -300 -150 -200 -150 {lab=vdd}
 C {devices/vdd.sym} -200 -150 0 0 {name=l1 lab=vdd global=false}
 N -300 920 -200 920 {lab=vss}
 C {devices/gnd.sym} -200 920 0 0 {name=l2 lab=vss global=false}
-T {the level above joins vbf to vb} 4830 575 0 0 0.15 0.15 {}
+T {the level above joins vbf to vb} 6030 575 0 0 0.15 0.15 {}
 N 330 -80 680 -80 {lab=pg}
 N 680 -80 1980 -80 {lab=pg}
 N 1980 -80 2760 -80 {lab=pg}
@@ -83,7 +84,8 @@ N 720 150 720 240 {lab=vcas}
 N 720 240 720 270 {lab=vcas}
 N 720 240 680 240 {lab=vcas}
 N 680 240 680 300 {lab=vcas}
-N 720 150 1250 150 {lab=vcas}
+N 720 150 1120 150 {lab=vcas}
+N 1120 150 1250 150 {lab=vcas}
 N 1250 150 1300 150 {lab=vcas}
 N 1250 150 1250 300 {lab=vcas}
 N 1250 300 1980 300 {lab=vcas}
@@ -261,7 +263,7 @@ T {follower, 5 V (gate r near
 N 2800 560 3200 560 {lab=vbf}
 N 3200 560 3520 560 {lab=vbf}
 N 3520 490 3520 560 {lab=vbf}
-N 3520 560 5000 560 {lab=vbf}
+N 3520 560 6200 560 {lab=vbf}
 N 3720 130 3900 130 {lab=x}
 N 3900 110 3900 130 {lab=x}
 N 3900 130 4000 130 {lab=x}
@@ -314,8 +316,56 @@ W=120 at 5 uA/um: low density
 for gm per current (zbias)} 4815 405 0 0 0.15 0.15 {}
 N 4700 390 4700 330 {lab=vb}
 N 4700 330 4900 330 {lab=vb}
-N 4900 330 5000 330 {lab=vb}
+N 4900 330 5220 330 {lab=vb}
+N 5220 330 5820 330 {lab=vb}
+N 5820 330 6200 330 {lab=vb}
 C {devices/capa.sym} 4900 360 0 0 {name=Cwvb m=1 value=200f}
 C {devices/gnd.sym} 4900 390 0 0 {name=l51 lab=vss global=false}
 T {estimated wire load of vb and
 vbf (to Cvb, Rq, Lg), until drawn} 4915 255 0 0 0.15 0.15 {}
+N 3480 -80 5180 -80 {lab=pg}
+N 5180 -80 5180 0 {lab=pg}
+N 5220 0 5220 -30 {lab=vdd}
+C {devices/vdd.sym} 5220 -30 0 0 {name=l52 lab=vdd global=false}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5200 0 0 0 {name=MP5 L=1 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {about 6 uA (a 1 um finger against the
+5 um unit): lifts y while MAS is off;
+small, so MAS at rest holds y at vb} 5335 -15 0 0 0.15 0.15 {}
+N 5220 30 5220 160 {lab=y}
+N 5220 160 5220 230 {lab=y}
+N 5220 160 5780 160 {lab=y}
+C {devices/lab_wire.sym} 5500 160 0 0 {name=l53 lab=y}
+N 4480 130 5100 130 {lab=x}
+N 5100 130 5100 260 {lab=x}
+N 5100 260 5180 260 {lab=x}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5200 260 0 0 {name=MAS L=0.5 W=10 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+N 5220 260 5230 260 {lab=vss}
+N 5230 260 5230 300 {lab=vss}
+C {devices/gnd.sym} 5230 300 0 0 {name=l54 lab=vss global=false}
+N 5220 290 5220 330 {lab=vb}
+T {senses X - vb, MF's Vds plus MFC's Vgs:
+1.0-1.3 V at rest, 0.1 V while MF is in
+triode; 0.6 uA/um at rest, below MFC's
+9 uA/um, so y sits within 0.06 V of vb} 5335 245 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5800 160 0 0 {name=MAB L=0.5 W=10 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+N 5820 130 5820 100 {lab=vdd}
+C {devices/vdd.sym} 5820 100 0 0 {name=l55 lab=vdd global=false}
+N 5820 160 5830 160 {lab=vss}
+N 5830 160 5830 200 {lab=vss}
+C {devices/gnd.sym} 5830 200 0 0 {name=l56 lab=vss global=false}
+N 5820 190 5820 330 {lab=vb}
+T {switch-on pull-up into vb: Vgs = y - vb,
+pA at rest; with y at vdd several mA,
+above Cvb x Ir / Cr (about 2.2 mA), so vb
+keeps up with r and r does not wind up} 5935 145 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 60 0 0 {name=MAC L=0.5 W=10 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 60 0 0 {name=l57 lab=y}
+N 1120 30 1120 0 {lab=vdd}
+C {devices/vdd.sym} 1120 0 0 0 {name=l58 lab=vdd global=false}
+N 1120 60 1130 60 {lab=vss}
+N 1130 60 1130 100 {lab=vss}
+C {devices/gnd.sym} 1130 100 0 0 {name=l59 lab=vss global=false}
+N 1120 90 1120 150 {lab=vcas}
+T {y from MAS (right): lifts vcas with
+vb at switch-on, so s1 is up when d
+swings; off at rest (y near vb)} 1150 85 0 0 0.15 0.15 {}
