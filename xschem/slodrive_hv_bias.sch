@@ -327,8 +327,8 @@ N 3480 -80 5180 -80 {lab=pg}
 N 5180 -80 5180 0 {lab=pg}
 N 5220 0 5220 -30 {lab=vdd}
 C {devices/vdd.sym} 5220 -30 0 0 {name=l52 lab=vdd global=false}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5200 0 0 0 {name=MP5 L=1 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-T {about 6 uA (a 1 um finger against the
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 5200 0 0 0 {name=MP5 L=2 W=1 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {about 3 uA (1 um at L=2 against the
 5 um unit): lifts y while MAS is off;
 small, so MAS at rest holds y at vb} 5335 -15 0 0 0.15 0.15 {}
 N 5220 30 5220 160 {lab=y}
@@ -338,7 +338,7 @@ C {devices/lab_wire.sym} 5500 160 0 0 {name=l53 lab=y}
 N 4480 130 5100 130 {lab=x}
 N 5100 130 5100 260 {lab=x}
 N 5100 260 5180 260 {lab=x}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5200 260 0 0 {name=MAS L=0.5 W=10 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5200 260 0 0 {name=MAS L=0.5 W=5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 N 5220 260 5230 260 {lab=vss}
 N 5230 260 5230 300 {lab=vss}
 C {devices/gnd.sym} 5230 300 0 0 {name=l54 lab=vss global=false}
@@ -346,7 +346,8 @@ N 5220 290 5220 330 {lab=vb}
 T {senses X - vb, MF's Vds plus MFC's Vgs:
 1.0-1.3 V at rest, 0.1 V while MF is in
 triode; 0.6 uA/um at rest, below MFC's
-9 uA/um, so y sits within 0.06 V of vb} 5335 245 0 0 0.15 0.15 {}
+9 uA/um, so y sits within 0.06 V of vb;
+5 um: its gate on X costs 1.2 deg (W=10: 2.3)} 5335 245 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5800 160 0 0 {name=MAB L=0.5 W=10 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 N 5820 130 5820 100 {lab=vdd}
 C {devices/vdd.sym} 5820 100 0 0 {name=l55 lab=vdd global=false}
