@@ -359,7 +359,7 @@ T {switch-on pull-up into vb: Vgs = y - vb,
 pA at rest; with y at vdd several mA,
 above Cvb x Ir / Cr (about 2.2 mA), so vb
 keeps up with r and r does not wind up} 5935 145 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 60 0 0 {name=MAC L=0.5 W=10 nf=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 60 0 0 {name=MAC L=0.5 W=5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 60 0 0 {name=l57 lab=y}
 N 1120 30 1120 0 {lab=vdd}
 C {devices/vdd.sym} 1120 0 0 0 {name=l58 lab=vdd global=false}
@@ -369,4 +369,6 @@ C {devices/gnd.sym} 1130 100 0 0 {name=l59 lab=vss global=false}
 N 1120 90 1120 150 {lab=vcas}
 T {y from MAS (right): lifts vcas with
 vb at switch-on, so s1 is up when d
-swings; off at rest (y near vb)} 1150 85 0 0 0.15 0.15 {}
+swings; off at rest (y near vb); W=5:
+W=10 took vcas 5 % past its value at
+ff and M2's Vds 30 mV past settled} 1150 85 0 0 0.15 0.15 {}
