@@ -356,9 +356,10 @@ N 5830 160 5830 200 {lab=vss}
 C {devices/gnd.sym} 5830 200 0 0 {name=l56 lab=vss global=false}
 N 5820 190 5820 330 {lab=vb}
 T {switch-on pull-up into vb: Vgs = y - vb,
-pA at rest; with y at vdd several mA,
-above Cvb x Ir / Cr (about 2.2 mA), so vb
-keeps up with r and r does not wind up} 5935 145 0 0 0.15 0.15 {}
+pA at rest; with y at vdd 2.7 mA at its
+peak (tt, ss_cold), above Cvb x Ir / Cr
+(about 2.2 mA), so vb keeps up with r
+and r does not wind up} 5935 145 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 60 0 0 {name=MAC L=0.5 W=5 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 60 0 0 {name=l57 lab=y}
 N 1120 30 1120 0 {lab=vdd}
