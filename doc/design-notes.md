@@ -958,3 +958,39 @@ read on issue 13's staircase):
   266 s for the compress deck) and signed off through `extracted` after a side-by-side on every row;
   meanwhile the bench may run 60 minutes (signoff/slodrive.toml) so that it cannot time out. Pending as
   ci-time-merged-extraction.
+
+## Issue 21: switch-on without overshoot, and CI on merged extractions
+
+### NH1. Slodrive HV: the wind-up mended with a class-AB pull-up that is off at rest
+- What failed: the switch-on peak of the stage current was 1.94 to 2.63 times its settled value and
+  the 5 V devices saw 5.753 V at ff_cold with +6 dBm in (note NE1): integrator wind-up in the
+  replica loop (design review HV11). The review's scratch cut, a pfet pull-up gated by x, draws about
+  81 uA at rest: vdd - x at rest runs from 0.84 V (ss_cold) to 1.49 V (ff_hot) against 2.2 to 2.9 V
+  at start-up, and no offset built from pfet thresholds falls between those at every corner.
+- Fix: sense x - vb instead, which is MF's Vds plus MFC's Vgs, 1.0 to 1.3 V at rest and about 0.1 V
+  while MF is in triode (while vb lags r). MAS (nfet_g5v0d10v5 W 5, L 0.5, gate x, source vb) holds
+  node y within 0.053 V of vb at rest (ss_hot, the worst); when it turns off, MP5 (about 3 uA from
+  pg) lifts y, and the followers MAB (W 10, drain vdd, source vb; 2.7 mA at its peak, above the
+  2.2 mA that Cvb Ir / Cr asks) and MAC (W 5, source vcas) pull vb and vcas up until MF's stack is
+  back. At rest MAB and MAC carry 3 to 15 pA. In power-down MP5 is off and MAS holds y at vb, so no
+  power-down switch is needed. Figures (`signoff sim signoff/slodrive_hv.toml BENCH`, schematic
+  leaves, commit 4aa44b5; before the change in brackets): peak_ratio 1.0014 tt, 1.0027 ss_hot,
+  1.0032 ss_cold, 1.0000 ff_hot, 1.0006 ff_cold (2.28, 1.94, 2.14, 2.30, 2.63); settle 0.24-0.32 us;
+  bias_pm 62.0, 67.6, 61.8, 66.7, 57.1 deg (63.2, 68.8, 62.9, 67.7, 58.3); zbias 12.23, 15.25,
+  11.07, 15.14, 9.06 ohm (unchanged to 0.02 ohm), 15.81 ohm the worst of 30 mismatch samples; 5 V
+  devices over switch-on 4.668, 4.140, 4.612, 4.790, 5.262 V (5.753 V at ff_cold), and 5.359 V at
+  ff_cold with 120 uA (5.948 V, design review HV14); OP1dB at ss_hot 13.611 dBm (13.610); DC power
+  124.97 mW at tt (124.96).
+- Attempts on the way (loop at ff_cold unless said): 1. MP5 W 5, L 1 (25 uA) with MAS W 10: at
+  ss_hot y rose to 2.08 V, MAB carried 56 uA and the phase margin fell to 8.6 deg (MAS's density too
+  close to MFC's); 2. MP5 W 1, L 1 (6 uA) with MAS W 10: 56.0 deg; 3. MAS W 5 with MP5 at L 2: 57.1
+  deg, adopted (MAS's gate on x costs 1.2 deg of the 58.3). MAC at W 10 took vcas 5 % past its value
+  at ff and the 5 V figure at ff_cold with 120 uA to 5.389 V; at W 5 the switch-on peak equals the
+  settled swing. The plan's 60 deg aim is missed at ff_cold by 2.9 deg (57.1; 58.3 without the
+  pull-up; limit 45).
+- vcas's lag (design review HV16), checked in the variant: without MAC, vcas was at 87 to 91 % of
+  its value when vb reached 95 % at power-on, but the 5 V peak was no higher than the settled swing,
+  so the lag stressed nothing here; with MAC vcas is at 93.0 to 99.1 % at power-on and 97.2 to 103 %
+  at re-enable (startup_rf at five corners), 100.8 % at ff_cold with 120 uA.
+- Left as it was (no row reads it): at ss_cold vb sits at 0.32 V in power-down and at 1.0 V through
+  the supply ramp with iref off, charge left on Cvb from the on state that MS drains slowly there.
