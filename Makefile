@@ -7,6 +7,9 @@
 #   recorded sweeps (mk/*.mk): make linearity, spacing, follower-ab, stress, datasheet-plots, model-plots,
 #   rc-extraction, stability-60g, replica-lod, reference-range, hv-m2-coupling (Slodrive HV's M2 array)
 SHELL := /bin/bash
+# The kit: xschem's rc and signoff read PDK; without it xschem stops with a bare "Error 10" (.ci/run sets it too)
+PDK ?= sky130A
+export PDK
 # Python: a venv from requirements.txt, made by the first target that needs it; every Python step,
 # and signoff's posts (python3 -m slodrive.post), run from it.
 VENV := build/venv
@@ -18,7 +21,7 @@ HV_LEAVES := slodrive_hv_cascode slodrive_hv_bias slodrive_hv_mimnet slodrive_hv
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/slodrive_core.spice build/netlist/slodrive.spice \
   $(HV_LEAVES:%=build/netlist/%.spice)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BENCHES := function sparam compress twotone asymmetry zbias loop startup model
+BENCHES := function sparam compress twotone asymmetry zbias loop startup startup_rf model
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # runs at once: ngspice runs within one signoff sim (JOBS), benches side by side in make sim (SIM_JOBS)

@@ -38,7 +38,7 @@ RC_NET = build/signoff/rc_extraction.rc.zbias/spec/zbias/tt/cells.spice
 
 .PHONY: rc-extraction stability-60g rc-check
 rc-check: venv
-	@$(PYTHON) -m slodrive.sidebyside check $(RC_CONFIG) signoff/slodrive.toml slodrive_core sparam compress zbias
+	@$(PYTHON) -m slodrive.sidebyside check $(RC_CONFIG) signoff/slodrive.toml slodrive_core sparam compress zbias --except parasitics,extracted
 
 # one signoff sim run: $(1) kind (c, rc), $(2) bench, $(3) corners, $(4) more arguments, $(5) configuration
 define rc_run

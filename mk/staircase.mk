@@ -20,8 +20,8 @@ STAIR_OUT := build/signoff/staircase
 staircase-study: netlist layout venv
 	@mkdir -p doc/runs build/staircase
 	@out=doc/runs/staircase_study.txt; o=$(STAIR_OUT); echo "$(RECORD_HEAD)" > $$out; st=0; \
-	echo "== python3 -m slodrive.sidebyside check sweeps/staircase.toml signoff/slodrive.toml slodrive_core" | tee -a $$out; \
-	$(PYTHON) -m slodrive.sidebyside check sweeps/staircase.toml signoff/slodrive.toml slodrive_core 2>&1 | tee -a $$out; \
+	echo "== python3 -m slodrive.sidebyside check sweeps/staircase.toml signoff/slodrive.toml slodrive_core --except parasitics,extracted" | tee -a $$out; \
+	$(PYTHON) -m slodrive.sidebyside check sweeps/staircase.toml signoff/slodrive.toml slodrive_core --except parasitics,extracted 2>&1 | tee -a $$out; \
 	[ $${PIPESTATUS[0]} = 0 ] || st=1; \
 	for s in short long; do \
 	  : > build/staircase/$$s.log; \

@@ -1,18 +1,25 @@
-"""Two extractions side by side: the figures of the same benches and corners from two `signoff sim` runs.
+"""Two runs side by side: the figures of the same benches and corners from two `signoff sim` runs.
 
-    python3 -m slodrive.sidebyside check SWEEP.toml SIGNOFF.toml CELL [BENCH ...]
-    python3 -m slodrive.sidebyside table FOLDER BENCH [BENCH ...]
+    python3 -m slodrive.sidebyside check SWEEP.toml SIGNOFF.toml CELL [BENCH ...] [--except KEYS] [--rows]
+    python3 -m slodrive.sidebyside table FOLDER BENCH [BENCH ...] [--runs A,B] [--names NAME_A,NAME_B]
+                                         [--config CONFIG.toml]
 
 check: SWEEP.toml repeats part of SIGNOFF.toml (signoff lets no included [[cell]] be overridden);
-exits 1 naming each difference in [library] cells and schematic, in CELL's [[cell]] other than its
-parasitics, and in each BENCH.
-table: FOLDER holds c.BENCH.log and rc.BENCH.log, the printed output of `signoff sim` on the C-only
-and the RC extraction, where each run printed `BENCH CORNER: name=value, ...`. Prints one line a
-bench, corner and figure: C only, RC, and what moved (RC - C; also in % for figures not in dB).
-A missing log, a run with no figures, or a figure that one run has and the other lacks exits 1
-with one line on stderr.
+exits 1 naming each difference in [library] cells and schematic, in CELL's [[cell]] other than the
+keys listed in --except (default parasitics), in each BENCH, and with --rows in the [[spec]] rows
+that SIGNOFF.toml itself holds.
+table: FOLDER holds A.BENCH.log and B.BENCH.log (default c and rc: the C-only and the RC extraction),
+the printed output of `signoff sim` of two runs, where each run printed `BENCH CORNER: name=value, ...`.
+Prints one line a bench, corner and figure: run A, run B under their names, and what moved (B - A;
+also in % for figures not in dB). With --config, each line also names the rows of CONFIG (and the
+files it includes) that judge the figure at that corner, met or missed on each run; a row met on one
+run and missed on the other is printed as CROSSED and exits 1 after the table. Rows run over mismatch
+samples or at `at` values are not judged here (listed at the end); a row's figure that neither run
+printed at a corner of the runs exits 1. A missing log, a run with no figures, or a figure that one run
+has and the other lacks exits 1 with one line on stderr.
 """
 
+import argparse
 import os
 import re
 import sys
@@ -62,10 +69,10 @@ def moved(name, c, rc):
     return text
 
 
-def table(c_found, rc_found, bench):
-    """The lines comparing one bench's figures from the C-only run and the RC run."""
+def table(c_found, rc_found, bench, names=("C only", "RC")):
+    """The lines comparing one bench's figures from run A (c_found) and run B (rc_found)."""
     if not c_found or not rc_found:
-        raise MeasureError(f"{bench}: a run printed no figures (C only {len(c_found)}, RC {len(rc_found)})")
+        raise MeasureError(f"{bench}: a run printed no figures ({names[0]} {len(c_found)}, {names[1]} {len(rc_found)})")
     if set(c_found) != set(rc_found):
         odd = sorted(set(c_found) ^ set(rc_found))
         raise MeasureError(f"{bench}: figures in one run only: {odd}")
@@ -87,8 +94,9 @@ def load(path):
         raise MeasureError(f"{path}: cannot read ({e})") from None
 
 
-def differences(sweep, signoff, cell, benches):
-    """What the sweep's repeated part does not share with signoff's: a list of short texts."""
+def differences(sweep, signoff, cell, benches, free=("parasitics",), rows=False):
+    """What the sweep's repeated part does not share with signoff's (CELL's keys in free apart; with
+    rows, also the [[spec]] rows of signoff's own file): a list of short texts."""
     out = []
     for key in ("cells", "schematic"):
         if sweep.get("library", {}).get(key) != signoff.get("library", {}).get(key):
@@ -97,33 +105,129 @@ def differences(sweep, signoff, cell, benches):
     a, b = one(sweep), one(signoff)
     if len(a) != 1 or len(b) != 1:
         out.append(f"[[cell]] {cell}: {len(a)} and {len(b)} entries, not one each")
-    elif {k: v for k, v in a[0].items() if k != "parasitics"} != {k: v for k, v in b[0].items() if k != "parasitics"}:
-        out.append(f"[[cell]] {cell} (other than parasitics)")
+    elif {k: v for k, v in a[0].items() if k not in free} != {k: v for k, v in b[0].items() if k not in free}:
+        out.append(f"[[cell]] {cell} (other than {', '.join(free)})")
     for bench in benches:
         a = [x for x in sweep.get("bench", []) if x.get("name") == bench]
         b = [x for x in signoff.get("bench", []) if x.get("name") == bench]
         if len(a) != 1 or len(b) != 1 or a != b:
             out.append(f"[[bench]] {bench}")
+    if rows:
+        mine = {r.get("name"): r for r in sweep.get("spec", [])}
+        theirs = {r.get("name"): r for r in signoff.get("spec", [])}
+        out += [f"[[spec]] {name}" for name in sorted(set(mine) | set(theirs)) if mine.get(name) != theirs.get(name)]
     return out
+
+
+def spec_rows(path):
+    """Every [[spec]] row of the configuration at path and the files that it includes."""
+    data = load(path)
+    include = data.get("include", [])
+    found = []
+    for part in [include] if isinstance(include, str) else include:  # paths from the project's root
+        found += spec_rows(part)
+    return found + data.get("spec", [])
+
+
+def judged(rows, bench, corners):
+    """{(corner, figure): [row, ...]} of the rows that judge bench's figures at each of corners, and
+    the names of the rows of bench that this record leaves out (mismatch samples, `at` values)."""
+    found, left = {}, []
+    for row in rows:
+        b, _, figure = row.get("figure", "").partition(".")
+        if b != bench:
+            continue
+        if "samples" in row or "at" in row:
+            left.append(row["name"])
+            continue
+        for corner in corners:
+            if row.get("corners") is None or corner in row["corners"]:
+                found.setdefault((corner, figure), []).append(row)
+    return found, left
+
+
+def met(row, value):
+    """Whether value meets the row's min and max."""
+    return (row.get("min") is None or value >= row["min"]) and (row.get("max") is None or value <= row["max"])
+
+
+def verdicts(lines, a_found, b_found, rows, bench, names):
+    """lines (from table) each with a column of the rows that judge it (met or missed on each run),
+    the CROSSED lines, and the rows left out. A row's figure missing from both runs fails."""
+    corners = list(dict.fromkeys(corner for corner, _ in a_found))
+    rules, left = judged(rows, bench, corners)
+    for corner, figure in rules:
+        if (corner, figure) not in a_found:
+            raise MeasureError(f"{bench} {corner}: no figure {figure} for the row(s) "
+                               f"{', '.join(r['name'] for r in rules[(corner, figure)])}")
+    out, crossed = [], []
+    for line in lines:
+        _, corner, figure = line[:3]
+        a, b = a_found[(corner, figure)], b_found[(corner, figure)]
+        words = []
+        for row in rules.get((corner, figure), []):
+            ma, mb = met(row, a), met(row, b)
+            limit = " ".join(f"{w} {row[k]:g}" for w, k in ((">=", "min"), ("<=", "max")) if row.get(k) is not None)
+            verdict = "met" if ma and mb else "missed" if not ma and not mb else "CROSSED"
+            words.append(f"{row['name']} {limit}: {verdict}")
+            if ma != mb:
+                crossed.append(f"CROSSED: row {row['name']} ({limit}) at {corner}: {names[0]} {a:.5g}, "
+                               f"{'met' if ma else 'missed'}; {names[1]} {b:.5g}, {'met' if mb else 'missed'}")
+        out.append((*line, "; ".join(words) or "-"))
+    return out, crossed, left
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    p = argparse.ArgumentParser(prog="python3 -m slodrive.sidebyside")
+    sub = p.add_subparsers(dest="verb")
+    c = sub.add_parser("check")
+    c.add_argument("sweep")
+    c.add_argument("signoff")
+    c.add_argument("cell")
+    c.add_argument("benches", nargs="*")
+    c.add_argument("--except", dest="free", default="parasitics", help="CELL's keys that may differ, commas between")
+    c.add_argument("--rows", action="store_true", help="also compare SIGNOFF's own [[spec]] rows")
+    t = sub.add_parser("table")
+    t.add_argument("folder")
+    t.add_argument("benches", nargs="+")
+    t.add_argument("--runs", default="c,rc", help="the two logs' prefixes, A,B")
+    t.add_argument("--names", default="C only,RC", help="the two runs' names in the heading, A,B")
+    t.add_argument("--config", help="judge each figure against this configuration's rows")
     try:
-        if len(argv) >= 4 and argv[0] == "check":
-            diff = differences(load(argv[1]), load(argv[2]), argv[3], argv[4:])
+        args = p.parse_args(argv)
+    except SystemExit:
+        return 1
+    try:
+        if args.verb == "check":
+            diff = differences(load(args.sweep), load(args.signoff), args.cell, args.benches,
+                               tuple(args.free.split(",")), args.rows)
             if diff:
-                raise MeasureError(f"{argv[1]} differs from {argv[2]} in: " + "; ".join(diff))
+                raise MeasureError(f"{args.sweep} differs from {args.signoff} in: " + "; ".join(diff))
             return 0
-        if len(argv) >= 3 and argv[0] == "table":
-            rows = [("bench", "corner", "figure", "C only", "RC", "moved (RC - C)")]
-            for bench in argv[2:]:
-                runs = []
-                for kind in ("c", "rc"):
-                    runs.append(figures(log_text(os.path.join(argv[1], f"{kind}.{bench}.log")), bench))
-                rows += table(*runs, bench)
-            print("\n".join(aligned(rows)))
-            return 0
+        if args.verb == "table":
+            runs, names = args.runs.split(","), args.names.split(",")
+            if len(runs) != 2 or len(names) != 2:
+                raise MeasureError("--runs and --names take two entries each")
+            rows = spec_rows(args.config) if args.config else None
+            out = [("bench", "corner", "figure", names[0], names[1], f"moved ({names[1]} - {names[0]})")]
+            if rows is not None:
+                out[0] += ("rows: verdict on both",)
+            crossed, left = [], []
+            for bench in args.benches:
+                found = [figures(log_text(os.path.join(args.folder, f"{run}.{bench}.log")), bench) for run in runs]
+                lines = table(*found, bench, names)
+                if rows is not None:
+                    lines, x, l = verdicts(lines, *found, rows, bench, names)
+                    crossed += x
+                    left += l
+                out += lines
+            print("\n".join(aligned(out)))
+            if left:
+                print(f"not judged here (mismatch samples or `at` values): {', '.join(sorted(set(left)))}")
+            for line in crossed:
+                print(line)
+            return 1 if crossed else 0
         raise MeasureError("usage: python3 -m slodrive.sidebyside check SWEEP SIGNOFF CELL [BENCH...] "
                            "| table FOLDER BENCH...")
     except MeasureError as e:
