@@ -75,32 +75,47 @@ $(VENV)/installed: requirements.txt
 venv: $(VENV)/installed
 
 # $(call sim_tt,CONFIG,BENCHES,PREFIX,LABEL): CONFIG's benches side by side at tt, SIM_JOBS at once,
-# each one's output in build/sim/PREFIXBENCH.txt, printed (under LABEL) when all have ended
+# each one's output in build/sim/PREFIXBENCH.txt, printed (under LABEL) when all have ended. A bench
+# that exits non-zero with no missed row in its output (a crash, a time-out, no figure) is void: its
+# name goes to build/sim/void.txt, and make sim fails at its end, after both tables.
 define sim_tt
 echo $(2) | tr ' ' '\n' | xargs -P $(SIM_JOBS) -I{} sh -c 't0=$$(date +%s); \
   signoff sim $(1) {} -j 1 --corner tt > build/sim/$(3){}.txt 2>&1; rc=$$?; \
-  echo "-- $(4){}: exit $$rc, $$(( $$(date +%s) - t0 )) s"; exit $$rc'; st=$$?; \
-  for b in $(2); do echo "== $(4)$$b"; cat build/sim/$(3)$$b.txt; done; exit $$st
+  echo "-- $(4){}: exit $$rc, $$(( $$(date +%s) - t0 )) s"; \
+  if [ $$rc != 0 ] && ! grep -q "^row .*, missed" build/sim/$(3){}.txt; then echo "$(4){}" >> build/sim/void.txt; fi; true'; \
+  for b in $(2); do echo "== $(4)$$b"; cat build/sim/$(3)$$b.txt; done
+endef
+
+# $(call sim_table,CONFIG,VALUES,OUT,STATUS): the results table of CONFIG's rows from the values.csv files
+# VALUES, each missed row with its reason in signoff/pending; its exit status to STATUS (non-zero: a
+# missed row not pending, or a values.csv missing or garbled)
+define sim_table
+$(PYTHON) -m slodrive.results $(1) $(2) --pending signoff/pending > $(3) 2> $(3).err; echo $$? > $(4); \
+  cat $(3) $(3).err
 endef
 
 sim: netlist layout venv
-	@mkdir -p build/sim
-	@# the product's benches (compress, the longest, takes about 8 minutes on the extracted core)
+	@rm -rf build/sim; mkdir -p build/sim
+	@# the product's benches (startup_rf, the longest, takes about 2 minutes on the merged extraction)
 	@$(call sim_tt,signoff/slodrive.toml,$(BENCHES),,)
 	@# the results table: every row that the benches judged at tt, from signoff's values.csv (all digits
 	@# in build/sim/results.csv), printed with four significant digits and each mismatch row as its
-	@# worst sample, mean and sigma
+	@# worst sample, mean and sigma; then each missed row, with its reason from signoff/pending
 	@echo "row,where,value,unit,netlist" > build/sim/results.csv
-	@for b in $(BENCHES); do tail -n +2 -q build/signoff/slodrive.sim.$$b/spec/values.csv >> build/sim/results.csv; done
-	@echo "== results at tt"; set -o pipefail; \
-	  $(PYTHON) -m slodrive.results signoff/slodrive.toml $(BENCHES:%=build/signoff/slodrive.sim.%/spec/values.csv) | tee build/sim/results.txt
+	@for b in $(BENCHES); do tail -n +2 -q build/signoff/slodrive.sim.$$b/spec/values.csv >> build/sim/results.csv 2>/dev/null; done; true
+	@echo "== results at tt"; $(call sim_table,signoff/slodrive.toml,$(BENCHES:%=build/signoff/slodrive.sim.%/spec/values.csv),build/sim/results.txt,build/sim/results.status)
 	@echo "(netlist is signoff's word: it says schematic while any cell of the bench, here the coils', has no layout;"
-	@echo " the core in every run is its C-only extraction, as each run's cells.spice shows)"
+	@echo " the core in every run is its C-only extraction with equal fingers merged into nf devices, as each run's"
+	@echo " cells.spice shows)"
 	@# Slodrive HV's benches at tt (signoff/slodrive_hv.toml; its leaves are schematics, none drawn yet),
 	@# side by side as above, and its results table; each takes under a minute
 	@$(call sim_tt,signoff/slodrive_hv.toml,$(HV_BENCHES),hv_,Slodrive HV )
-	@echo "== Slodrive HV results at tt (schematic)"; set -o pipefail; \
-	  $(PYTHON) -m slodrive.results signoff/slodrive_hv.toml $(HV_BENCHES:%=build/signoff/slodrive_hv.sim.%/spec/values.csv) | tee build/sim/results_hv.txt
+	@echo "== Slodrive HV results at tt (schematic)"; $(call sim_table,signoff/slodrive_hv.toml,$(HV_BENCHES:%=build/signoff/slodrive_hv.sim.%/spec/values.csv),build/sim/results_hv.txt,build/sim/results_hv.status)
+	@# the verdict: a void bench, or a table that failed (a missed row not pending, an unusable values.csv)
+	@st=0; if [ -s build/sim/void.txt ]; then echo "== make sim: void benches (no figure): $$(tr '\n' ' ' < build/sim/void.txt)"; st=1; fi; \
+	for t in results results_hv; do if [ "$$(cat build/sim/$$t.status)" != 0 ]; then \
+	  echo "== make sim: build/sim/$$t.txt: a missed row not in signoff/pending, or a values.csv missing or garbled"; st=1; fi; done; \
+	if [ $$st = 0 ]; then echo "== make sim: every bench ran; every missed row is in signoff/pending"; fi; exit $$st
 
 # A recorded sweep, too long for CI: IMD3 asymmetry on transistors at 1, 5 and 10 MHz tone spacing
 # (the replica loop hands over to the follower near 5-8 MHz), at tt and ss_hot, from the asymmetry

@@ -1,16 +1,23 @@
 """The results table of `make sim`: signoff's values.csv of each bench, one line a row and condition.
 
-    python3 -m slodrive.results CONFIG VALUES.csv [VALUES.csv ...]
+    python3 -m slodrive.results CONFIG VALUES.csv [VALUES.csv ...] [--pending signoff/pending]
 
 Values print with four significant digits, or more where four would put a value on the other side
 of its limit (|delta| = 0.999964 prints as 0.99996, not as 1). A row run over mismatch samples
 prints its worst sample (the greatest for a row with a max, the least for one with a min), the mean
-and the sample sigma. Each row's limit comes from CONFIG and the files it includes. A missing file,
-a file with no value, a row that CONFIG does not hold or a value that is no number exits 1 with one
-line on stderr.
+and the sample sigma. Each row's limit comes from CONFIG and the files it includes. Each line says
+whether the row is met or missed (a stretch row's miss gates nothing); the whole table is printed
+first, then each missed row with the reason that the pending file gives it under NAME:spec:ROW (NAME
+the configuration's name, `*` allowed in NAME and ROW, NAME:spec alone covering every row), or as not
+pending. Exit 0 when every missed row is pending or stretch, 1 when one is not. A missing file, a file
+with no value, a row that CONFIG does not hold or a value that is no number exits 1 with one line on
+stderr and no table.
 """
 
+import argparse
 import csv
+import fnmatch
+import os
 import re
 import statistics
 import sys
@@ -22,20 +29,59 @@ from .cli import print_lines
 SAMPLE = re.compile(r"^(?P<where>.*?)\s+sample\s+(?P<n>\d+)$")
 
 
-def limits(config):
-    """{row: (min, max)} of every [[spec]] row in config and the files that it includes."""
+def load(config):
     try:
         with open(config, "rb") as f:
-            data = tomllib.load(f)
+            return tomllib.load(f)
     except (OSError, tomllib.TOMLDecodeError) as e:
         raise MeasureError(f"{config}: cannot read ({e})") from None
-    found = {}
+
+
+def spec(config):
+    """{row: its [[spec]] table} of every row in config and the files that it includes."""
+    data, found = load(config), {}
     include = data.get("include", [])
     for part in [include] if isinstance(include, str) else include:  # paths from the project's root
-        found |= limits(part)
+        found |= spec(part)
     for row in data.get("spec", []):
-        found[row["name"]] = (row.get("min"), row.get("max"))
+        found[row["name"]] = row
     return found
+
+
+def limits(config):
+    """{row: (min, max)} of every [[spec]] row in config and the files that it includes."""
+    return {name: (row.get("min"), row.get("max")) for name, row in spec(config).items()}
+
+
+def config_name(config):
+    """The configuration's name as signoff and the pending file use it: its name key, or the file's name."""
+    return load(config).get("name") or os.path.splitext(os.path.basename(config))[0]
+
+
+def pending(path, name):
+    """{row pattern: reason} of the pending file's NAME:spec[:ROW] keys whose NAME matches name."""
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        raise MeasureError(f"{path}: cannot read ({e.strerror})") from None
+    found = {}
+    for line in text.splitlines():
+        key, _, reason = line.strip().partition(" ")
+        parts = key.split(":")
+        if len(parts) in (2, 3) and parts[1] == "spec" and fnmatch.fnmatchcase(name, parts[0]):
+            found[parts[2] if len(parts) == 3 else "*"] = reason.strip()
+    return found
+
+
+def reason(row, waived):
+    """The pending reason of row (a pattern may match it), or None."""
+    return next((text for pattern, text in waived.items() if fnmatch.fnmatchcase(row, pattern)), None)
+
+
+def met(value, bounds):
+    low, high = bounds
+    return (low is None or value >= low) and (high is None or value <= high)
 
 
 def read_values(paths):
@@ -75,8 +121,9 @@ def worst(values, bounds):
     return min(values, key=margin)
 
 
-def lines(rows, table):
-    """The table's lines: one a row and condition; mismatch samples as worst, mean and sigma."""
+def lines(rows, table, stretch=(), missed=None):
+    """The table's lines: one a row and condition; mismatch samples as worst, mean and sigma; each
+    with its verdict. Each missed row is appended to missed (a list) as (row, where, text, limit)."""
     groups = {}
     for name, where, value, unit, netlist in rows:
         if name not in table:
@@ -84,7 +131,7 @@ def lines(rows, table):
         sample = SAMPLE.match(where)
         key = (name, sample["where"] if sample else where, bool(sample))
         groups.setdefault(key, []).append((value, sample["n"] if sample else None, unit, netlist))
-    out = [("row", "where", "value", "unit", "limit", "netlist")]
+    out = [("row", "where", "value", "unit", "limit", "netlist", "verdict")]
     for (name, where, samples), found in groups.items():
         bounds, unit, netlist = table[name], found[0][2], found[0][3]
         limit = " ".join(f"{word} {b:g}" for word, b in zip((">=", "<="), bounds) if b is not None)
@@ -100,20 +147,61 @@ def lines(rows, table):
         elif len(values) > 1:
             raise MeasureError(f"the row {name} has {len(values)} values at {where}")
         else:
-            text = digits(values[0], bounds)
-        out.append((name, where, text, unit, limit, netlist))
+            bad = values[0]
+            text = digits(bad, bounds)
+        verdict = "met" if met(bad, bounds) else "missed (stretch)" if name in stretch else "MISSED"
+        if verdict != "met" and missed is not None:
+            missed.append((name, where, text, unit, limit, name in stretch))
+        out.append((name, where, text, unit, limit, netlist, verdict))
     widths = [max(len(line[i]) for line in out) for i in range(len(out[0]))]
     return ["  ".join(cell.ljust(w) for cell, w in zip(line, widths)).rstrip() for line in out]
 
 
+def report(config, paths, pending_file=None):
+    """(lines, ok): the table, then each missed row with its pending reason; ok unless a missed row
+    that is neither stretch nor pending."""
+    table = spec(config)
+    stretch = {name for name, row in table.items() if row.get("stretch")}
+    missed = []
+    out = lines(read_values(paths), limits(config), stretch, missed)
+    waived = pending(pending_file, config_name(config)) if pending_file else {}
+    ok = True
+    for name, where, text, unit, limit, is_stretch in missed:
+        why = reason(name, waived)
+        head = f"missed: {name} at {where}: {text} {unit} ({limit})".replace("  ", " ")
+        if is_stretch:
+            out.append(f"{head}; a stretch row, gating nothing")
+        elif why:
+            out.append(f"{head}; pending: {why}")
+        else:
+            out.append(f"{head}; NOT PENDING")
+            ok = False
+    if not missed:
+        out.append("every row met")
+    return out, ok
+
+
 def main(argv=None):
-    """Print the table; on any unusable input, one line on stderr and exit 1."""
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) < 2:
-        print("slodrive.results: usage: python3 -m slodrive.results CONFIG VALUES.csv [VALUES.csv ...]",
-              file=sys.stderr)
+    """Print the table and the missed rows; exit 1 on a missed row that is not pending. On any
+    unusable input, one line on stderr and exit 1."""
+    p = argparse.ArgumentParser(prog="python3 -m slodrive.results")
+    p.add_argument("config")
+    p.add_argument("values", nargs="+")
+    p.add_argument("--pending", help="the pending file (signoff/pending): its reasons for missed rows")
+    try:
+        args = p.parse_args(sys.argv[1:] if argv is None else argv)
+    except SystemExit:
         return 1
-    return print_lines("slodrive.results", lambda: lines(read_values(argv[1:]), limits(argv[0])))
+    result = {}
+
+    def make():
+        out, result["ok"] = report(args.config, args.values, args.pending)
+        return out
+    status = print_lines("slodrive.results", make)
+    if status == 0 and not result["ok"]:
+        print("slodrive.results: a missed row is not in the pending file", file=sys.stderr)
+        return 1
+    return status
 
 
 if __name__ == "__main__":

@@ -29,6 +29,11 @@ max = 25
 name = "gain_low"
 figure = "function.gain_db"
 min = 9
+[[spec]]
+name = "oip3"
+figure = "twotone.oip3_dbm"
+min = 13
+stretch = true
 '''
 
 
@@ -46,7 +51,7 @@ def values_csv(path, rows):
 
 def test_limits_follow_the_include(config):
     assert limits(config) == {"device_voltage": (None, 1.95), "op1db": (4, None), "delta": (None, 1),
-                              "zbias_mismatch": (None, 25), "gain_low": (9, None)}
+                              "zbias_mismatch": (None, 25), "gain_low": (9, None), "oip3": (13, None)}
 
 
 def test_four_significant_digits():
@@ -87,7 +92,9 @@ def test_mismatch_row_prints_worst_mean_and_sigma(tmp_path, config, order):
 def test_main_prints_the_table(tmp_path, config, capsys):
     path = values_csv(tmp_path / "v.csv", [("device_voltage", "tt", 1.779715181644974, "V")])
     assert main([str(config), str(path)]) == 0
-    assert capsys.readouterr().out.splitlines()[1].split() == ["device_voltage", "tt", "1.780", "V", "<=", "1.95", "schematic"]
+    out = capsys.readouterr().out.splitlines()
+    assert out[1].split() == ["device_voltage", "tt", "1.780", "V", "<=", "1.95", "schematic", "met"]
+    assert out[-1] == "every row met"
 
 
 @pytest.mark.parametrize("text, message", [
@@ -111,3 +118,61 @@ def test_missing_config_fails(tmp_path, capsys):
     path = values_csv(tmp_path / "v.csv", [("op1db", "tt", 8.49, "dBm")])
     assert main([str(tmp_path / "none.toml"), str(path)]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+PENDING = """hv-layout-core  a project key with no colon, ignored
+main:spec:device_voltage  the switch-on overshoot is not mended yet
+other:spec:op1db  another configuration's row, which does not cover this one
+"""
+
+
+def run(tmp_path, config, capsys, rows, pending_text=PENDING):
+    path = values_csv(tmp_path / "v.csv", rows)
+    (tmp_path / "pending").write_text(pending_text)
+    status = main([str(config), str(path), "--pending", str(tmp_path / "pending")])
+    out = capsys.readouterr()
+    return status, out.out.splitlines(), out.err
+
+
+def test_a_missed_pending_row_is_printed_with_its_reason_and_passes(tmp_path, config, capsys):
+    status, out, err = run(tmp_path, config, capsys, [("device_voltage", "tt", 2.066, "V"), ("op1db", "tt", 8.49, "dBm")])
+    assert status == 0 and err == ""
+    assert out[1].split()[-1] == "MISSED" and out[2].split()[-1] == "met"
+    assert out[-1] == "missed: device_voltage at tt: 2.066 V (<= 1.95); pending: the switch-on overshoot is not mended yet"
+
+
+def test_a_missed_row_not_pending_fails_after_the_table(tmp_path, config, capsys):
+    # op1db is pending for another configuration only; both orders of the rows
+    for rows in ([("device_voltage", "tt", 2.066, "V"), ("op1db", "tt", 3.9, "dBm")],
+                 [("op1db", "tt", 3.9, "dBm"), ("device_voltage", "tt", 2.066, "V")]):
+        status, out, err = run(tmp_path, config, capsys, rows)
+        assert status == 1 and "not in the pending file" in err
+        assert "missed: op1db at tt: 3.900 dBm (>= 4); NOT PENDING" in out
+        assert any(line.startswith("missed: device_voltage") and "pending:" in line for line in out)
+
+
+def test_a_missing_pending_key_or_wildcards(tmp_path, config, capsys):
+    rows = [("op1db", "tt", 3.9, "dBm")]
+    assert run(tmp_path, config, capsys, rows, "")[0] == 1
+    assert run(tmp_path, config, capsys, rows, "ma*:spec:op*  a reason in words\n")[0] == 0
+    assert run(tmp_path, config, capsys, rows, "main:spec  every row of this configuration\n")[0] == 0
+
+
+def test_a_missed_stretch_row_gates_nothing(tmp_path, config, capsys):
+    status, out, _ = run(tmp_path, config, capsys, [("oip3", "tt", 12.5, "dBm")])
+    assert status == 0 and out[1].split()[-2:] == ["missed", "(stretch)"]
+    assert out[-1].endswith("a stretch row, gating nothing")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_mismatch_row_is_judged_on_its_worst_sample(tmp_path, config, capsys, order):
+    z = [11.4, 25.3, 12.0][::order]
+    status, out, _ = run(tmp_path, config, capsys, [("zbias_mismatch", f"tt sample {n + 1}", v, "ohm") for n, v in enumerate(z)])
+    assert status == 1 and "MISSED" in out[1] and "worst 25.30" in out[1]
+
+
+def test_a_missing_values_file_fails_even_with_pending(tmp_path, config, capsys):
+    (tmp_path / "pending").write_text(PENDING)
+    assert main([str(config), str(tmp_path / "none.csv"), "--pending", str(tmp_path / "pending")]) == 1
+    captured = capsys.readouterr()
+    assert "cannot read" in captured.err and captured.out == ""
