@@ -64,3 +64,79 @@ def test_figures_of_runs_with_parameters():
     found = figures(text, "compress_short")
     assert found[("tt first_dbm=-18.0 nsteps=18.0", "op1db_dbm")] == 4.4448
     assert found[("ss_hot first_dbm=-18.0 nsteps=18.0", "ip1db_dbm")] == -9.3762
+
+
+# Two named runs judged against rows: the fingers' and the merged netlist's figures
+CONFIG = '''[[spec]]
+name = "s21"
+figure = "sparam.s21_min_db"
+min = 9
+[[spec]]
+name = "k"
+figure = "sparam.k_min"
+min = 1
+[[spec]]
+name = "s21_hot"
+figure = "sparam.s21_min_db"
+min = 12
+corners = ["ss_hot"]
+[[spec]]
+name = "s21_iref"
+figure = "sparam.s21_min_db"
+min = 9
+at = {iref = ["120u"]}
+'''
+FINGERS = "sparam tt: s21_min_db=16.1, k_min=1.5\nsparam ss_hot: s21_min_db=12.3, k_min=1.02\n"
+
+
+def named_runs(tmp_path, merged):
+    (tmp_path / "c.toml").write_text(CONFIG)
+    (tmp_path / "fingers.sparam.log").write_text(FINGERS)
+    (tmp_path / "merged.sparam.log").write_text(merged)
+    return ["table", str(tmp_path), "sparam", "--runs", "fingers,merged", "--names", "Magic,merged",
+            "--config", str(tmp_path / "c.toml")]
+
+
+def test_named_runs_with_rows_met_on_both(tmp_path, capsys):
+    args = named_runs(tmp_path, FINGERS.replace("16.1", "16.06").replace("1.02", "1.01"))
+    assert sidebyside.main(args) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[0].split()[:6] == ["bench", "corner", "figure", "Magic", "merged", "moved"]
+    tt = next(line for line in out if line.startswith("sparam  tt      s21_min_db"))
+    assert "16.1" in tt and "16.06" in tt and "-0.04" in tt and "s21 >= 9: met" in tt and "s21_hot" not in tt
+    hot = next(line for line in out if "ss_hot  s21_min_db" in line)
+    assert "s21 >= 9: met; s21_hot >= 12: met" in hot
+    assert "not judged here (mismatch samples or `at` values): s21_iref" in out
+
+
+@pytest.mark.parametrize("hot, k", [("11.9", "1.02"), ("12.3", "0.99")])
+def test_a_row_crossed_either_way_fails(tmp_path, capsys, hot, k):
+    # merged moves s21 at ss_hot below the row's 12 dB, or K below 1: both directions of a crossing
+    merged = f"sparam tt: s21_min_db=16.1, k_min=1.5\nsparam ss_hot: s21_min_db={hot}, k_min={k}\n"
+    assert sidebyside.main(named_runs(tmp_path, merged)) == 1
+    crossed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("CROSSED")]
+    assert len(crossed) == 1 and "at ss_hot" in crossed[0] and "Magic" in crossed[0] and "merged" in crossed[0]
+    # the other order: missed on Magic, met on merged
+    args = named_runs(tmp_path, FINGERS)
+    (tmp_path / "fingers.sparam.log").write_text(merged)
+    assert sidebyside.main(args) == 1
+    assert "Magic" in [line for line in capsys.readouterr().out.splitlines() if line.startswith("CROSSED")][0]
+
+
+def test_a_row_with_no_figure_in_either_run_fails(tmp_path, capsys):
+    args = named_runs(tmp_path, FINGERS)
+    (tmp_path / "fingers.sparam.log").write_text(FINGERS.replace(", k_min=1.02", ""))
+    (tmp_path / "merged.sparam.log").write_text(FINGERS.replace(", k_min=1.02", ""))
+    assert sidebyside.main(args) == 1
+    assert "no figure k_min for the row(s) k" in capsys.readouterr().err
+
+
+def test_check_rows_and_other_free_keys():
+    cell = {"name": "core", "layout": "a.gds", "parasitics": "c"}
+    row = {"name": "op1db", "figure": "compress.op1db_dbm", "min": 4}
+    signoff = {"library": {}, "cell": [cell | {"extracted": "m.spice"}], "spec": [row]}
+    sweep = {"library": {}, "cell": [cell], "spec": [row]}
+    assert sidebyside.differences(sweep, signoff, "core", [], ("extracted",), rows=True) == []
+    assert sidebyside.differences(sweep, signoff, "core", []) == ["[[cell]] core (other than parasitics)"]
+    sweep["spec"] = [row | {"min": 3}]
+    assert sidebyside.differences(sweep, signoff, "core", [], ("extracted",), rows=True) == ["[[spec]] op1db"]
