@@ -8,9 +8,12 @@
 #                           names, at tt and ss_hot, on Magic's netlist (sweeps/fingers.toml, checked first to
 #                           repeat signoff/slodrive.toml, `extracted` apart) and on the merged one
 #                           (signoff/slodrive.toml itself); one line a bench, corner and figure, with the rows
-#                           that judge it. A row met on one netlist and missed on the other (CROSSED), a void
-#                           run or a changed input fails the target once the record is written. Mismatch-sample
-#                           rows and rows at `at` values (device_voltage_iref) are not in it.
+#                           that judge it at their own corners. A row met on one netlist and missed on the other
+#                           (CROSSED), a void run (no figures at a corner, or a row's figure missing at its own
+#                           corner) or a changed input fails the target once the record is written. signoff sim's
+#                           --corner judges every row at both corners: its verdicts at a row's other corners (and
+#                           its 'not measured' there, as model_gain's at ss_hot) are listed, not judged. Mismatch-
+#                           sample rows and rows at `at` values (device_voltage_iref) are not in it.
 #
 # Each run is a file build/sbs/KIND.BENCH.log (KIND fingers or merged; both corners in one signoff sim,
 # side by side), remade when the layout, the netlists, the merged netlist, the deck, the configuration or
@@ -84,13 +87,13 @@ merged-sidebyside: netlist layout venv $(MERGED) sbs-check
 	    $(PYTHON) -m slodrive.sidebyside table build/sbs $$b --runs fingers,merged --names Magic,merged --config $(SBS_CONFIG) 2>&1; \
 	    [ $$? = 0 ] || { echo "== FAILED: $$b: a row crossed, or a run void; the last lines of each run:"; \
 	      for x in fingers merged; do tail -3 build/sbs/$$x.$$b.log | sed "s/^/$$x: /"; done; }; done; \
-	  echo; echo "== Rows as signoff judged them"; \
+	  echo; echo "== Rows as signoff sim judged them (--corner sets both corners for every row: unjudged above outside a row's own)"; \
 	  for f in $(SBS_LOGS); do sed -n "s/^row /$$(basename $$f .log): row /p" $$f; done; \
 	  echo; echo "== Runs"; for f in $(SBS_LOGS); do echo "$$(basename $$f .log): $$(tail -1 $$f | sed 's/^-- //')"; done; \
 	} > $$out; \
-	for f in $(SBS_LOGS); do \
-	  if ! { tail -1 $$f | grep -q ': exit 0,' || grep -q '^row .*, missed' $$f; }; then \
-	    echo "== FAILED: a run was void (a non-zero exit with no row missed): $$f" >> $$out; fi; \
+	for f in $(SBS_LOGS); do b=$$(basename $$f .log); b=$${b#*.}; \
+	  for c in $$(echo $(SBS_CORNERS) | tr , ' '); do grep -Eq "^$$b $$c: [a-z0-9_]+=" $$f \
+	    || echo "== FAILED: a run was void (no figures of $$b at $$c): $$f" >> $$out; done; \
 	  tail -1 $$f | grep -Eq 'md5 ([0-9a-f]+), then \1$$' || echo "== FAILED: the layout or netlists changed during $$f" >> $$out; done; \
 	fps=$$(for f in $(SBS_LOGS); do tail -1 $$f | sed 's/.*md5 //'; done | sort -u | wc -l); \
 	[ $$fps = 1 ] || echo "== FAILED: the runs were made on different layouts or netlists (rm -rf build/sbs and run again)" >> $$out; \
