@@ -13,7 +13,7 @@
 #                           corner) or a changed input fails the target once the record is written. signoff sim's
 #                           --corner judges every row at both corners: its verdicts at a row's other corners (and
 #                           its 'not measured' there, as model_gain's at ss_hot) are listed, not judged. Mismatch-
-#                           sample rows and rows at `at` values (device_voltage_iref) are not in it.
+#                           sample rows are not in it; device_voltage_iref is, at its own corner and iref (SBS_AT_RUNS).
 #
 # Each run is a file build/sbs/KIND.BENCH.log (KIND fingers or merged; both corners in one signoff sim,
 # side by side), remade when the layout, the netlists, the merged netlist, the deck, the configuration or
@@ -24,13 +24,13 @@ MERGED := build/extracted/slodrive_core_merged.spice
 SBS_FINGERS := sweeps/fingers.toml
 SBS_CONFIG := signoff/slodrive.toml
 SBS_BENCHES := startup_rf model compress asymmetry twotone startup loop function sparam zbias
+# (SBS_AT_RUNS below: compress_iref)
 SBS_CORNERS := tt,ss_hot
 SBS_JOBS ?= 2
 SBS_RECORD := doc/runs/merged_sidebyside.txt
 SBS_PY := $(filter-out slodrive/sidebyside.py slodrive/results.py slodrive/merge.py,$(wildcard slodrive/*.py slodrive/model/*.py))
 SBS_INPUTS := build/layout/slodrive_core.gds $(NETLISTS) spice/slodrive.spice benches/supply.inc $(SBS_PY)
 SBS_FP = cat build/layout/slodrive_core.gds build/netlist/*.spice | md5sum | cut -c1-12
-SBS_LOGS := $(foreach b,$(SBS_BENCHES),build/sbs/fingers.$(b).log build/sbs/merged.$(b).log)
 
 .PHONY: merged merged-sidebyside sbs-check sbs-logs
 merged: $(MERGED)
@@ -52,12 +52,22 @@ sim signoff crossings mismatch twotone-spacing twotone-settling follower-ab line
 sbs-check: venv
 	@$(PYTHON) -m slodrive.sidebyside check $(SBS_FINGERS) $(SBS_CONFIG) slodrive_core $(SBS_BENCHES) --except extracted --rows
 
-# one signoff sim run of bench $* at both corners: $(1) configuration, $(2) kind
+# Runs at a row's `at` values, beside the benches at SBS_CORNERS: NAME's bench, corner and values
+# (device_voltage_iref: compress with iref 120 uA at ff_cold, its own corner)
+SBS_AT_RUNS := compress_iref
+SBS_BENCH_compress_iref := compress
+SBS_CORNERS_compress_iref := ff_cold
+SBS_AT_compress_iref := iref=120u
+sbs_bench = $(or $(SBS_BENCH_$(1)),$(1))
+sbs_corners = $(or $(SBS_CORNERS_$(1)),$(SBS_CORNERS))
+
+# one signoff sim run of run $* (a bench, or one of SBS_AT_RUNS): $(1) configuration, $(2) kind
 define sbs_run
 	@mkdir -p build/sbs
 	@t0=$$(date +%s); fp0=$$($(SBS_FP)); \
-	signoff sim $(1) $* -j 2 --samples 0 --corner $(SBS_CORNERS) --out build/signoff/sbs.$(2).$* > $@.part 2>&1; st=$$?; \
-	echo "-- signoff sim $(1) $* -j 2 --samples 0 --corner $(SBS_CORNERS): exit $$st, $$(( $$(date +%s) - t0 )) s wall;" \
+	cmd="signoff sim $(1) $(call sbs_bench,$*) -j 2 --samples 0 --corner $(call sbs_corners,$*)$(if $(SBS_AT_$*), --at $(SBS_AT_$*))"; \
+	$$cmd --out build/signoff/sbs.$(2).$* > $@.part 2>&1; st=$$?; \
+	echo "-- $$cmd: exit $$st, $$(( $$(date +%s) - t0 )) s wall;" \
 	  "layout and netlists md5 $$fp0, then $$($(SBS_FP))" >> $@.part; \
 	mv $@.part $@; echo "-- $(2) $*: exit $$st, $$(( $$(date +%s) - t0 )) s"
 endef
@@ -66,7 +76,13 @@ build/sbs/fingers.%.log: $(SBS_INPUTS) $(SBS_FINGERS) | sbs-check
 	$(call sbs_run,$(SBS_FINGERS),fingers)
 build/sbs/merged.%.log: $(SBS_INPUTS) $(SBS_CONFIG) $(MERGED) | sbs-check
 	$(call sbs_run,$(SBS_CONFIG),merged)
-$(foreach b,$(SBS_BENCHES),$(eval build/sbs/fingers.$(b).log build/sbs/merged.$(b).log: $(wildcard benches/$(b).sp)))
+SBS_NAMES := $(SBS_BENCHES) $(SBS_AT_RUNS)
+$(foreach n,$(SBS_NAMES),$(eval build/sbs/fingers.$(n).log build/sbs/merged.$(n).log: $(wildcard benches/$(call sbs_bench,$(n)).sp)))
+SBS_LOGS := $(foreach n,$(SBS_NAMES),build/sbs/fingers.$(n).log build/sbs/merged.$(n).log)
+# the shell lines that fail the record where a run printed no figures at one of its corners
+SBS_VOID = $(foreach n,$(SBS_NAMES),$(foreach c,$(subst $(comma), ,$(call sbs_corners,$(n))),$(foreach k,fingers merged,\
+  grep -Eq "^$(call sbs_bench,$(n)) $(c)$(if $(SBS_AT_$(n)), $(SBS_AT_$(n))): [a-z0-9_]+=" build/sbs/$(k).$(n).log \
+  || echo "== FAILED: a run was void (no figures of $(call sbs_bench,$(n)) at $(c)$(if $(SBS_AT_$(n)), $(SBS_AT_$(n)))): build/sbs/$(k).$(n).log" >> $$out;)))
 
 sbs-logs: $(SBS_LOGS)
 
@@ -83,17 +99,16 @@ merged-sidebyside: netlist layout venv $(MERGED) sbs-check
 	  echo "# Coils and matching stay schematic. Each line: Magic's figure, the merged one, what moved (merged - Magic),"; \
 	  echo "# and the rows that judge the figure at that corner (CROSSED: met on one netlist, missed on the other)."; \
 	  echo; echo "== python3 -m slodrive.sidebyside check $(SBS_FINGERS) $(SBS_CONFIG) slodrive_core BENCHES --except extracted --rows: passed"; \
-	  for b in $(SBS_BENCHES); do echo; \
+	  for b in $(SBS_BENCHES) $(foreach n,$(SBS_AT_RUNS),$(n):$(call sbs_bench,$(n))); do echo; \
 	    $(PYTHON) -m slodrive.sidebyside table build/sbs $$b --runs fingers,merged --names Magic,merged --config $(SBS_CONFIG) 2>&1; \
 	    [ $$? = 0 ] || { echo "== FAILED: $$b: a row crossed, or a run void; the last lines of each run:"; \
-	      for x in fingers merged; do tail -3 build/sbs/$$x.$$b.log | sed "s/^/$$x: /"; done; }; done; \
+	      for x in fingers merged; do tail -3 build/sbs/$$x.$${b%%:*}.log | sed "s/^/$$x: /"; done; }; done; \
 	  echo; echo "== Rows as signoff sim judged them (--corner sets both corners for every row: unjudged above outside a row's own)"; \
 	  for f in $(SBS_LOGS); do sed -n "s/^row /$$(basename $$f .log): row /p" $$f; done; \
 	  echo; echo "== Runs"; for f in $(SBS_LOGS); do echo "$$(basename $$f .log): $$(tail -1 $$f | sed 's/^-- //')"; done; \
 	} > $$out; \
-	for f in $(SBS_LOGS); do b=$$(basename $$f .log); b=$${b#*.}; \
-	  for c in $$(echo $(SBS_CORNERS) | tr , ' '); do grep -Eq "^$$b $$c: [a-z0-9_]+=" $$f \
-	    || echo "== FAILED: a run was void (no figures of $$b at $$c): $$f" >> $$out; done; \
+	$(SBS_VOID) \
+	for f in $(SBS_LOGS); do \
 	  tail -1 $$f | grep -Eq 'md5 ([0-9a-f]+), then \1$$' || echo "== FAILED: the layout or netlists changed during $$f" >> $$out; done; \
 	fps=$$(for f in $(SBS_LOGS); do tail -1 $$f | sed 's/.*md5 //'; done | sort -u | wc -l); \
 	[ $$fps = 1 ] || echo "== FAILED: the runs were made on different layouts or netlists (rm -rf build/sbs and run again)" >> $$out; \

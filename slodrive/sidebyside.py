@@ -1,20 +1,22 @@
 """Two runs side by side: the figures of the same benches and corners from two `signoff sim` runs.
 
     python3 -m slodrive.sidebyside check SWEEP.toml SIGNOFF.toml CELL [BENCH ...] [--except KEYS] [--rows]
-    python3 -m slodrive.sidebyside table FOLDER BENCH [BENCH ...] [--runs A,B] [--names NAME_A,NAME_B]
+    python3 -m slodrive.sidebyside table FOLDER [LOG:]BENCH ... [--runs A,B] [--names NAME_A,NAME_B]
                                          [--config CONFIG.toml]
 
 check: SWEEP.toml repeats part of SIGNOFF.toml (signoff lets no included [[cell]] be overridden);
 exits 1 naming each difference in [library] cells and schematic, in CELL's [[cell]] other than the
 keys listed in --except (default parasitics), in each BENCH, and with --rows in the [[spec]] rows
 that SIGNOFF.toml itself holds.
-table: FOLDER holds A.BENCH.log and B.BENCH.log (default c and rc: the C-only and the RC extraction),
+table: FOLDER holds A.BENCH.log and B.BENCH.log (A.LOG.log and B.LOG.log where LOG: is given; default
+c and rc: the C-only and the RC extraction),
 the printed output of `signoff sim` of two runs, where each run printed `BENCH CORNER: name=value, ...`.
 Prints one line a bench, corner and figure: run A, run B under their names, and what moved (B - A;
 also in % for figures not in dB). With --config, each line also names the rows of CONFIG (and the
 files it includes) that judge the figure at that corner, met or missed on each run; a row met on one
-run and missed on the other is printed as CROSSED and exits 1 after the table. Rows run over mismatch
-samples or at `at` values are not judged here (listed at the end); a row's figure that neither run
+run and missed on the other is printed as CROSSED and exits 1 after the table. A run at a row's `at`
+values (CORNER NAME=VALUE) is judged by that row alone; rows over mismatch samples, and rows whose
+corners or `at` values the runs do not hold, are not judged (listed at the end); a row's figure that neither run
 printed at a corner of the runs exits 1. A missing log, a run with no figures, or a figure that one run
 has and the other lacks exits 1 with one line on stderr.
 """
@@ -131,19 +133,23 @@ def spec_rows(path):
 
 def judged(rows, bench, corners):
     """{(corner, figure): [row, ...]} of the rows that judge bench's figures at each of corners, and
-    the names of the rows of bench that this record leaves out (mismatch samples, `at` values)."""
-    found, left = {}, []
-    for row in rows:
-        b, _, figure = row.get("figure", "").partition(".")
-        if b != bench:
-            continue
-        if "samples" in row or "at" in row:
-            left.append(row["name"])
-            continue
-        for corner in corners:
-            if row.get("corners") is None or corner in row["corners"]:
-                found.setdefault((corner, figure), []).append(row)
-    return found, left
+    the names of the rows of bench that judge none of them. A corner with parameters ("tt iref=120u",
+    a run at a row's `at` values) is judged only by rows with those `at` values, a plain one only by
+    rows with none; rows over mismatch samples are left out (the runs have --samples 0)."""
+    found, used = {}, set()
+    mine = [row for row in rows if row.get("figure", "").partition(".")[0] == bench]
+    for corner in corners:
+        base, *params = corner.split()
+        params = dict(p.split("=", 1) for p in params)
+        for row in mine:
+            at = {k: [str(x) for x in (v if isinstance(v, list) else [v])] for k, v in row.get("at", {}).items()}
+            if "samples" in row or (row.get("corners") is not None and base not in row["corners"]):
+                continue
+            if set(params) != set(at) or any(params[k] not in at[k] for k in at):
+                continue
+            found.setdefault((corner, row["figure"].partition(".")[2]), []).append(row)
+            used.add(row["name"])
+    return found, [row["name"] for row in mine if row["name"] not in used]
 
 
 def met(row, value):
@@ -214,8 +220,9 @@ def main(argv=None):
             if rows is not None:
                 out[0] += ("rows: verdict on both",)
             crossed, left = [], []
-            for bench in args.benches:
-                found = [figures(log_text(os.path.join(args.folder, f"{run}.{bench}.log")), bench) for run in runs]
+            for entry in args.benches:
+                log, _, bench = entry.rpartition(":")
+                found = [figures(log_text(os.path.join(args.folder, f"{run}.{log or bench}.log")), bench) for run in runs]
                 lines = table(*found, bench, names)
                 if rows is not None:
                     lines, x, l = verdicts(lines, *found, rows, bench, names)
@@ -224,7 +231,7 @@ def main(argv=None):
                 out += lines
             print("\n".join(aligned(out)))
             if left:
-                print(f"not judged here (mismatch samples or `at` values): {', '.join(sorted(set(left)))}")
+                print(f"not judged here (mismatch samples, or corners or `at` values not run): {', '.join(sorted(set(left)))}")
             for line in crossed:
                 print(line)
             return 1 if crossed else 0

@@ -106,7 +106,7 @@ def test_named_runs_with_rows_met_on_both(tmp_path, capsys):
     assert "16.1" in tt and "16.06" in tt and "-0.04" in tt and "s21 >= 9: met" in tt and "s21_hot" not in tt
     hot = next(line for line in out if "ss_hot  s21_min_db" in line)
     assert "s21 >= 9: met; s21_hot >= 12: met" in hot
-    assert "not judged here (mismatch samples or `at` values): s21_iref" in out
+    assert "not judged here (mismatch samples, or corners or `at` values not run): s21_iref" in out
 
 
 @pytest.mark.parametrize("hot, k", [("11.9", "1.02"), ("12.3", "0.99")])
@@ -140,3 +140,15 @@ def test_check_rows_and_other_free_keys():
     assert sidebyside.differences(sweep, signoff, "core", []) == ["[[cell]] core (other than parasitics)"]
     sweep["spec"] = [row | {"min": 3}]
     assert sidebyside.differences(sweep, signoff, "core", [], ("extracted",), rows=True) == ["[[spec]] op1db"]
+
+
+def test_a_run_at_a_rows_at_values_is_judged_by_that_row_alone(tmp_path, capsys):
+    text = FINGERS + "sparam tt iref=120u: s21_min_db=8.5, k_min=1.4\n"
+    args = named_runs(tmp_path, text.replace("8.5,", "9.5,"))
+    (tmp_path / "fingers.sparam.log").write_text(text)
+    assert sidebyside.main(args) == 1          # s21_iref: missed on Magic (8.5), met on merged (9.5)
+    out = capsys.readouterr().out.splitlines()
+    iref = [line for line in out if "tt iref=120u" in line and "s21_min_db" in line][0]
+    assert "s21_iref >= 9: CROSSED" in iref and "s21 >=" not in iref
+    assert [line for line in out if "iref=120u" in line and "k_min" in line][0].endswith("-")
+    assert not any(line.startswith("not judged") for line in out)
