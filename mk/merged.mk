@@ -94,7 +94,7 @@ merged-sidebyside: netlist layout venv $(MERGED) sbs-check
 	  echo "# The drawn core (layout/slodrive_core.tcl) simulated from two netlists of one C-only extraction: Magic's own,"; \
 	  echo "# one device a finger (sweeps/fingers.toml), and the merged one that sign-off simulates (signoff/slodrive.toml,"; \
 	  echo "# extracted = \"$(MERGED)\"), where each group of equal MOS fingers is one device of nf fingers"; \
-	  echo "# with w, ad, as, pd, ps summed (python3 -m slodrive.merge): $$(sed -n 2p $(MERGED) | sed 's/^\* //')"; \
+	  echo "# with w, ad, as, pd, ps summed (python3 -m slodrive.merge): $$(grep -o '[0-9]* fingers in [0-9]* devices' $(MERGED))."; \
 	  echo "# Every bench that a row of $(SBS_CONFIG) names, at $(SBS_CORNERS), --samples 0, each signoff sim on two cores."; \
 	  echo "# Coils and matching stay schematic. Each line: Magic's figure, the merged one, what moved (merged - Magic),"; \
 	  echo "# and the rows that judge the figure at that corner (CROSSED: met on one netlist, missed on the other)."; \
