@@ -2,10 +2,13 @@
 #   make netlist   xschem leaf schematics to build/netlist/, and the drawn core's schematic for LVS;
 #                  Slodrive HV's bench decks, derived from the product's, to build/hv/ (mk/hv.mk)
 #   make layout    the drawn core from layout/slodrive_core.tcl (Magic) to build/layout/
-#   make sim       each bench once at tt through `signoff sim`, then the results table
+#   make sim       each bench of both products once at tt through `signoff sim`, then both results tables;
+#                  fails only on a void bench or a missed row that signoff/pending does not list
 #   make test      Python tests, then `signoff run` whole on each configuration, then signoff/pending
 #   recorded sweeps (mk/*.mk): make linearity, spacing, follower-ab, stress, datasheet-plots, model-plots,
 #   rc-extraction, stability-60g, replica-lod, reference-range, hv-m2-coupling (Slodrive HV's M2 array)
+#   make merged    the drawn core's extraction with equal fingers merged into nf devices, which sign-off
+#                  simulates (mk/merged.mk); make merged-sidebyside sets it beside Magic's own, row by row
 SHELL := /bin/bash
 # The kit: xschem's rc and signoff read PDK; without it xschem stops with a bare "Error 10" (.ci/run sets it too)
 PDK ?= sky130A

@@ -231,7 +231,7 @@ def main(argv=None):
                 out += lines
             print("\n".join(aligned(out)))
             if left:
-                print(f"not judged here (mismatch samples, or corners or `at` values not run): {', '.join(sorted(set(left)))}")
+                print(f"not judged in this table (mismatch samples, or corners or `at` values not in these runs): {', '.join(sorted(set(left)))}")
             for line in crossed:
                 print(line)
             return 1 if crossed else 0

@@ -106,7 +106,7 @@ def test_named_runs_with_rows_met_on_both(tmp_path, capsys):
     assert "16.1" in tt and "16.06" in tt and "-0.04" in tt and "s21 >= 9: met" in tt and "s21_hot" not in tt
     hot = next(line for line in out if "ss_hot  s21_min_db" in line)
     assert "s21 >= 9: met; s21_hot >= 12: met" in hot
-    assert "not judged here (mismatch samples, or corners or `at` values not run): s21_iref" in out
+    assert "not judged in this table (mismatch samples, or corners or `at` values not in these runs): s21_iref" in out
 
 
 @pytest.mark.parametrize("hot, k", [("11.9", "1.02"), ("12.3", "0.99")])
