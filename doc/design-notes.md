@@ -994,3 +994,36 @@ read on issue 13's staircase):
   at re-enable (startup_rf at five corners), 100.8 % at ff_cold with 120 uA.
 - Left as it was (no row reads it): at ss_cold vb sits at 0.32 V in power-down and at 1.0 V through
   the supply ramp with iref off, charge left on Cvb from the on state that MS drains slowly there.
+
+### NH3. CI near its limit on two cores: the extraction simulated finger by finger
+- What failed: CI on a clean clone took 3053 s on 8 cores and 5845 s pinned to two cores (design
+  review HV15; aim 30 minutes, bar 90 on two cores), most of it the product's startup_rf deck on
+  the drawn core's C-only extraction, which Magic writes one device a finger (596 MOS fingers then,
+  689 with the doubled follower of note NH2), about 20 to 25 minutes a corner on one thread.
+- Cause: ngspice's time grows with the device count; the fingers are equal groups of the same nets
+  and size.
+- Fix: `make merged` writes build/extracted/slodrive_core_merged.spice, Magic's own C-only netlist
+  with each group of equal MOS fingers (one model, gate and bulk, the same drain and source in either
+  order, the same w and l) written as one device with nf the finger count and w, ad, as, pd and ps
+  summed (`python3 -m slodrive.merge`, tests/test_merge.py); never m, whose copies share one mismatch
+  draw. Capacitors, resistors and Magic's wiring capacitances stay as Magic wrote them.
+  signoff/slodrive.toml signs off on it through `extracted` (signoff checks that it matches the
+  schematic and holds at least half of Magic's capacitance; scratch copies without the wiring
+  capacitance, and with one device dropped, were refused). startup_rf at tt: 57 s against about 20
+  minutes; compress at two corners 28 s against 574 s.
+- The side-by-side (`make merged-sidebyside`, doc/runs/merged_sidebyside.txt): every bench that a
+  row names, at tt and ss_hot, on Magic's netlist and on the merged one; no row changes its verdict.
+  Merged less Magic's at tt on the design of commit e5a668a: gain -0.078 dB, OP1dB -0.096 dB (ss_hot
+  -0.119), the switch-on device voltage -0.0075 V, zbias at ss_hot -0.15 ohm; but K, whose least
+  lies at 9.3 to 10 GHz, reads higher on the merged netlist: 2.003 against 1.612 at tt, 2.369
+  against 1.800 at ss_hot, and 1.477 against 1.336 at ff_cold, the corner of least K (`signoff sim
+  ... sparam --corner ff_cold` on both, a check beside the record). Cause, found on one device: the
+  kit's MOS cards carry a body-resistance network (rbodymod = 1) of fixed resistances for each
+  device, not scaled by nf; four fingers written as four devices put four networks in parallel, one
+  device of nf 4 has one. A bench of one nfet_01v8 (w 8, l 0.15, at 0.8 V gate and 1 V drain, the
+  sign-off's continuous models at tt) gives the gate's input conductance at 10 GHz 16 % apart between
+  the two, its DC current and its capacitance equal to eight digits; with the junction areas set to
+  zero the gap stays, so it is the gate-to-body path through that network. The schematic's devices
+  are one device of nf fingers each, as the merged netlist is; Magic's finger-by-finger netlist is
+  the pessimistic one for K. K is met on both at every corner run (least 1.336, Magic's, ff_cold);
+  the RC record (`make rc-extraction`) stays on Magic's own netlist.
