@@ -82,48 +82,71 @@ N 720 150 720 240 {lab=vcas}
 N 720 240 720 270 {lab=vcas}
 N 720 240 680 240 {lab=vcas}
 N 680 240 680 300 {lab=vcas}
-N 720 150 1250 150 {lab=vcas}
+N 720 150 1170 150 {lab=vcas}
+N 1170 150 1250 150 {lab=vcas}
 N 1250 150 1300 150 {lab=vcas}
 N 1250 150 1250 300 {lab=vcas}
 N 1250 300 1980 300 {lab=vcas}
-C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MP3 L=1 W=120 nf=12 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-T {0.24 mA into MC: M2 density, 30 uA/um} 835 -15 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=MC L=0.15 W=8 nf=4 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MP3 L=1 W=240 nf=24 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {0.48 mA into MC: M2 density, 30 uA/um;
+twice 0.24 mA, so that Ccas charges
+at about 22 V/us at switch-on} 835 -15 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 300 0 0 {name=MC L=0.15 W=16 nf=8 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 N 720 300 730 300 {lab=vss}
 N 730 300 730 340 {lab=vss}
 C {devices/gnd.sym} 730 340 0 0 {name=l15 lab=vss global=false}
 T {M2 replica diode at M2 density
-(240 uA, 30 uA/um)} 835 285 0 0 0.15 0.15 {}
+(480 uA, 30 uA/um)} 835 285 0 0 0.15 0.15 {}
 N 720 330 720 480 {lab=vs}
 N 720 480 720 730 {lab=vs}
 N 720 480 1050 480 {lab=vs}
 N 1050 430 1050 480 {lab=vs}
 N 1050 480 1050 530 {lab=vs}
 C {devices/lab_wire.sym} 900 480 0 0 {name=l16 lab=vs}
-C {sky130_fd_pr/res_high_po.sym} 1050 400 0 0 {name=Rt W=0.69 L=20 model=res_high_po spiceprefix=X mult=1}
+N 1170 120 1170 150 {lab=vcas}
+N 1170 40 1170 50 {lab=vdd}
+N 1170 50 1170 60 {lab=vdd}
+N 1130 50 1170 50 {lab=vdd}
+N 1130 50 1130 90 {lab=vdd}
+C {devices/vdd.sym} 1170 40 0 0 {name=l50 lab=vdd global=false}
+N 1170 90 1190 90 {lab=vss}
+N 1190 90 1190 110 {lab=vss}
+C {devices/gnd.sym} 1190 110 0 0 {name=l51 lab=vss global=false}
+C {sky130_fd_pr/nfet_01v8.sym} 1150 90 0 0 {name=MNU L=0.5 W=4 nf=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch-on pull-up: vcas follows
+vdd - Vgs while it lags (M2's s1
+up before vb brings the current);
+off at rest (Vgs = vdd - vcas,
+0.1-0.2 V); L=0.5 for low leakage} 845 45 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1050 400 0 0 {name=Rt W=1.41 L=20.38 model=res_high_po spiceprefix=X mult=1}
 C {devices/vdd.sym} 1050 370 0 0 {name=l17 lab=vdd global=false}
 N 1030 400 1010 400 {lab=vss}
 C {devices/gnd.sym} 1010 400 0 0 {name=l18 lab=vss global=false}
-T {about 9.8 kohm (W=0.69, a
-drawable width, as Rb); L 25.62
-before: s1 now 0.11 V higher,
+T {about 5.0 kohm (W=1.41, a
+drawable width, as Rb): half of
+W=0.69 L=20 (9.96 kohm), so that
+vcas settles with half the time
+constant, Ccas (1/gm(MC) + Rt||Rb),
+at switch-on (about 70 ns); L 25.62
+at W=0.69 before: s1 0.11 V higher,
 so that M2's device voltage at
 the 1 dB step holds 1.95 V at
 ff_cold with iref 120 uA (vs
 falls 74 mV per +20 uA)} 1165 345 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1050 560 0 0 {name=Rb W=0.69 L=34.17 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1050 560 0 0 {name=Rb W=1.41 L=34.87 model=res_high_po spiceprefix=X mult=1}
 C {devices/gnd.sym} 1050 590 0 0 {name=l19 lab=vss global=false}
 N 1030 560 1010 560 {lab=vss}
 C {devices/gnd.sym} 1010 560 0 0 {name=l20 lab=vss global=false}
-T {about 16.6 kohm (W=0.69); vs =
-0.63 vdd - 6.2 kohm x 0.6 iref:
+T {about 8.3 kohm (W=1.41), half of
+W=0.69 L=34.17; vs = 0.63 vdd
+- 3.1 kohm x 1.2 iref (as before):
 s1 0.52 V at ss_hot, 0.65 at
 tt, 0.78 at ff_cold (100 uA,
 schematic)} 1165 545 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 760 0 0 {name=MN2 L=2 W=60 nf=12 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
-T {12 fingers: 300 uA sink at vs,
+C {sky130_fd_pr/nfet_01v8.sym} 700 760 0 0 {name=MN2 L=2 W=120 nf=24 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+T {24 fingers: 600 uA sink at vs,
 the negative offset of the
-vcas divider} 835 745 0 0 0.15 0.15 {}
+vcas divider (twice, with MC)} 835 745 0 0 0.15 0.15 {}
 N 1420 90 1420 180 {lab=q}
 N 1420 180 1420 730 {lab=q}
 N 1420 180 1630 180 {lab=q}
@@ -231,25 +254,27 @@ N 3520 130 3720 130 {lab=x}
 N 3520 130 3520 230 {lab=x}
 N 3720 130 3720 230 {lab=x}
 C {devices/lab_wire.sym} 3640 130 0 0 {name=l39 lab=x}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MP2 L=0.5 W=168 nf=24 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
-T {about 0.8 mA into X (MF, MS): more
+C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MP2 L=0.5 W=336 nf=48 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+T {about 1.6 mA into X (MF, MS): more
 gm in MF and MS for the FVF's gain
-at ss_hot (zbias);
+at ss_hot (zbias); twice 0.8 mA so
+that vb slews at about 9 V/us, above
+r's 8 V/us: no wind-up at switch-on;
 L=0.5 halves its drain capacitance
 on X (X pole)} 3635 -15 0 0 0.15 0.15 {}
 N 3440 260 3440 330 {lab=vfc}
 N 3440 330 3660 330 {lab=vfc}
 N 3660 330 3660 260 {lab=vfc}
 N 3660 260 3680 260 {lab=vfc}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 3500 260 0 0 {name=MFC L=0.5 W=100 nf=10 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3500 260 0 0 {name=MFC L=0.5 W=200 nf=20 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 N 3520 260 3530 260 {lab=vss}
 N 3530 260 3530 300 {lab=vss}
 C {devices/gnd.sym} 3530 300 0 0 {name=l40 lab=vss global=false}
 T {native cascode of MF: native
 gm/gds is only about 7, the
 cascode lifts the X-node
-resistance 3x} 3290 275 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 3700 260 0 0 {name=MFCb L=0.5 W=100 nf=10 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+resistance 3x; W=200 as MF} 3290 275 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3700 260 0 0 {name=MFCb L=0.5 W=200 nf=20 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 N 3720 260 3730 260 {lab=vss}
 N 3730 260 3730 300 {lab=vss}
 C {devices/gnd.sym} 3730 300 0 0 {name=l41 lab=vss global=false}
@@ -267,15 +292,16 @@ N 3440 460 3480 460 {lab=r}
 N 3440 530 3660 530 {lab=r}
 N 3660 530 3660 460 {lab=r}
 N 3660 460 3680 460 {lab=r}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 3500 460 0 0 {name=MF L=0.5 W=100 nf=10 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3500 460 0 0 {name=MF L=0.5 W=200 nf=20 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 N 3520 460 3530 460 {lab=vss}
 N 3530 460 3530 500 {lab=vss}
 C {devices/gnd.sym} 3530 500 0 0 {name=l43 lab=vss global=false}
 T {follower, native: Vgs
 -0.05..0.2 V so r = 0.85-1.2 V;
-two draws of W=100 (model max)
-for gm} 3290 475 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 3700 460 0 0 {name=MFb L=0.5 W=100 nf=10 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
+two draws of W=200 (10 um
+fingers) for gm, twice the
+width with MP2's current} 3290 475 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 3700 460 0 0 {name=MFb L=0.5 W=200 nf=20 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 mult=1 model=nfet_03v3_nvt spiceprefix=X}
 N 3720 460 3730 460 {lab=vss}
 N 3730 460 3730 500 {lab=vss}
 C {devices/gnd.sym} 3730 500 0 0 {name=l44 lab=vss global=false}
