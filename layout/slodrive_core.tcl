@@ -9,7 +9,7 @@
 #
 # Floor plan (um, origin at the lower left; 536 x 332.6):
 #   y   0-167   Cvb (10 x 5 stacked units) and Cr (5 x 5), their signal bars on top
-#   y 172-183   lower row: NMOS mirror (L = 2), MS, MC, Mpd, the long poly resistors lying flat
+#   y 172-183   lower row: NMOS mirror (L = 2), MS, MC, Mpd, MNU, the long poly resistors lying flat
 #   y 184-202   the channel: one met2 track a net; each terminal drops to its track on met3
 #   y 203-222   upper row: Rq, the gain array (x 38-115: M1 with the replica MR abutted in its
 #               diffusion, M2 with MRC in line; every finger contacted at both ends), natives,
@@ -499,40 +499,44 @@ for {set x 110.0} {$x < 534.0} {set x [expr {$x + 10.0}]} { V via4 $x 331.5 1.18
 set yu 205.5
 # (the gain array grew by 5 um with its 0.54 um finger pitch: the row right of it moves by dU)
 if {![info exists dU]} { set dU 5.0 }
-# natives (nfet_03v3_nvt, L 0.5, at most 100 um a device): MD, MF, MFb, MFC, MFCb in one row,
-# one thick-oxide native region, its own MV substrate tap below
+# natives (nfet_03v3_nvt, L 0.5, 10 um fingers): MD, MF, MFb, MFC, MFCb (20 fingers each, 200 um,
+# the follower's bias doubled against the switch-on wind-up) in one row, one thick-oxide native
+# region, its own MV substrate tap below; each device 17.1 um on (15.8 um of fingers, 1.3 um apart)
 mos xmd   nat 8  0.5 1  [expr {113.0+$dU}] $yu r
 lassign [diode xmd] xv yv
-mos xmf   nat 10 0.5 10 [expr {115.6+$dU}] $yu l
-mos xmfb  nat 10 0.5 10 [expr {124.8+$dU}] $yu l
-mos xmfc  nat 10 0.5 10 [expr {134.0+$dU}] $yu l
-mos xmfcb nat 10 0.5 10 [expr {143.2+$dU}] $yu l
-tap mvp [expr {112.5+$dU}] [expr {152.0+$dU}] 203.8
+mos xmf   nat 10 0.5 20 [expr {115.6+$dU}] $yu l
+mos xmfb  nat 10 0.5 20 [expr {132.7+$dU}] $yu l
+mos xmfc  nat 10 0.5 20 [expr {149.8+$dU}] $yu l
+mos xmfcb nat 10 0.5 20 [expr {166.9+$dU}] $yu l
+# (the PMOS row right of the natives moves by dN, the natives' growth)
+set dN 31.6
+tap mvp [expr {112.5+$dU}] [expr {152.0+$dU+$dN}] 203.8
 # (MD's source joins MF's source bus on met2; the drops' offsets keep clear of the lower row's)
 R metal2 [mget xmd x1] [expr {$yu + 0.44}] [mget xmf x0] [expr {$yu + 1.0}]
 drop vd $xv $yv
 foreach {dev ds dd} {xmf 2.0 2.85 xmfb 0.55 1.4} { mdrop $dev g r 0 bo; mdrop $dev s vbf $ds; mdrop $dev d m $dd }
-foreach {dev ds dd} {xmfc 0.55 1.4 xmfcb 0.55 6.87} { mdrop $dev g vfc 0 bo; mdrop $dev s m $ds; mdrop $dev d x $dd }
+foreach {dev ds dd} {xmfc 7.0 7.85 xmfcb 0.55 6.87} { mdrop $dev g vfc 0 bo; mdrop $dev s m $ds; mdrop $dev d x $dd }
 # the native tap joins the array's vss rail on met1 (no LV tap inside the native region)
 R metal1 [expr {$xa1+0.5}] 203.95 [expr {112.8+$dU}] 204.25
 VS 1 4 [expr {$xa1+0.7}] 204.1
 # PMOS mirror (L 1, 10 um fingers): MP1 (Ir), MP3 (vcas), MP0 (the diode), MP4 (vfc) interdigitated
-# in one row with a dummy at each end; MP2 (L 0.5, 7 um fingers) in the same well with its dummies
-set x [expr {156.0+$dU}]
-set PROW {dpl 1 - mp1a 12 r mp3a 6 vcas mp0a 2 pg mp1b 13 r mp0b 3 pg mp3b 6 vcas mp1c 12 r mp4 1 vfc dpr 1 -}
+# in one row with a dummy at each end; MP2 (L 0.5, 7 um fingers, 48 of them) in the same well with
+# its dummies; MP3 (24 fingers) as two halves of 12
+set x [expr {156.0+$dU+$dN}]
+set PROW {dpl 1 - mp1a 12 r mp3a 12 vcas mp0a 2 pg mp1b 13 r mp0b 3 pg mp3b 12 vcas mp1c 12 r mp4 1 vfc dpr 1 -}
 foreach {dev nf dn} $PROW {
     set x [mos x$dev p 10 1 $nf $x $yu l]
     set x [expr {$x + 0.56}]
 }
 set x [expr {$x + 0.6}]
-foreach {dev nf dn} {dp2l 1 - mp2 24 x dp2r 1 -} {
+foreach {dev nf dn} {dp2l 1 - mp2 48 x dp2r 1 -} {
     set x [mos x$dev p 7 0.5 $nf $x $yu l]
     set x [expr {$x + 0.56}]
 }
 set xpe $x
-R nwell [expr {154.9+$dU}] 205.0 [expr {$xpe + 0.6}] 218.2
-tap n [expr {156.0+$dU}] [expr {$xpe - 0.3}] 216.9
-foreach {dev nf dn} [concat $PROW {dp2l 1 - mp2 24 x dp2r 1 -}] {
+R nwell [expr {154.9+$dU+$dN}] 205.0 [expr {$xpe + 0.6}] 218.2
+tap n [expr {156.0+$dU+$dN}] [expr {$xpe - 0.3}] 216.9
+foreach {dev nf dn} [concat $PROW {dp2l 1 - mp2 48 x dp2r 1 -}] {
     if {$dn eq "-"} {
         # dummy: all on vdd, its met1 joined up to the n-well tap
         R metal1 [expr {[mget x$dev gx]-0.15}] [lindex [mget x$dev bar] 0] [expr {[mget x$dev x1]+0.15}] 217.3
@@ -557,11 +561,13 @@ for {set k 0} {$k < 4} {incr k} {
     drop vdd   [expr {$xr0 + 4.0 + 36.0*$k}] [expr {$yu + 4.7}] m1
 }
 
-# ================================================================= lower row: NMOS mirror, MS, MC, Mpd
+# ================================================================= lower row: NMOS mirror, MS, MC, Mpd, MNU
 set yl 176.0
-tap p 20.5 155.0 174.0
-set x 47.5
-set NROW {dnl 1 - mn2a 4 vs mn0a 2 iref mn1a 2 pg mn2b 4 vs mn5 1 q mn1b 2 pg mn0b 2 iref mn2c 4 vs dnr 1 -}
+# (the tap runs on under MS, MC, Mpd and MNU; the row starts at 48.5 so that its gate drops keep
+# clear of MR's gate drop above it)
+tap p 20.5 190.0 174.0
+set x 48.5
+set NROW {dnl 1 - mn2a 8 vs mn0a 2 iref mn1a 2 pg mn2b 8 vs mn5 1 q mn1b 2 pg mn0b 2 iref mn2c 8 vs dnr 1 -}
 foreach {dev nf dn} $NROW {
     set x [mos x$dev n 5 2 $nf $x $yl l]
     set x [expr {$x + 0.56}]
@@ -576,12 +582,15 @@ foreach {dev nf dn} $NROW {
     mdrop x$dev g iref 0 to
     mdrop x$dev d $dn 1.4
 }
-set x 118.6
-# MS (shunt of the follower, 120/0.15 in 2 um fingers), MC (M2 replica diode), Mpd (power-down)
+# (MN2's 24 fingers, twice the vcas branch, move the rest of the row right by dL)
+set dL 27.5
+set x [expr {118.6 + $dL}]
+# MS (shunt of the follower, 120/0.15 in 2 um fingers), MC (M2 replica diode), Mpd (power-down),
+# MNU (vcas's switch-on pull-up from vdd, a diode)
 mos xms  n 2 0.15 60 $x $yl l
 mdrop xms g xg 0 to; mdrop xms s vss 2.0; mdrop xms d vb 3.0
 mdrop xms s vss 13.0; mdrop xms d vb 14.0
-mos xmc  n 2 0.15 4 [expr {[mget xms x1] + 1.0}] $yl l
+mos xmc  n 2 0.15 8 [expr {[mget xms x1] + 1.0}] $yl l
 diode xmc
 mdrop xmc s vs 0.55; mdrop xmc d vcas 1.4
 mos xmpd n 2 0.15 1 [expr {[mget xmc x1] + 1.0}] $yl l
@@ -591,29 +600,38 @@ R metal2 $xp1 [expr {[lindex [mget xmpd s] 0]-0.3}] [expr {$xp1+1.8}] [expr {[li
 mdrop xmpd g q 0 to
 drop r [expr {$xp1+0.6}] [lindex [mget xmpd d] 0]
 drop vss [expr {$xp1+1.5}] [lindex [mget xmpd s] 0]
+# MNU (4/0.5): gate and drain on vdd, source on vcas; its buses carried right to the drops as Mpd's
+mos xmnu n 4 0.5 1 [expr {$xp1 + 2.8}] $yl l
+diode xmnu
+set xu1 [mget xmnu x1]
+R metal2 $xu1 [expr {[lindex [mget xmnu d] 0]-0.3}] [expr {$xu1+0.9}] [expr {[lindex [mget xmnu d] 0]+0.3}]
+R metal2 $xu1 [expr {[lindex [mget xmnu s] 0]-0.3}] [expr {$xu1+1.8}] [expr {[lindex [mget xmnu s] 0]+0.3}]
+drop vdd [expr {$xu1+0.6}] [lindex [mget xmnu d] 0]
+drop vcas [expr {$xu1+1.5}] [lindex [mget xmnu s] 0]
 # the lower tap to the vss track
 VS 1 2 37.0 174.3
 drop vss 37.0 174.3
 
-# ---- the long poly resistors, lying along x in two lines
-set ya1 176.5; set yb1 179.5
+# ---- the long poly resistors, lying along x in two lines (moved right by dR with the row; 38 um
+# puts their end drops clear of the PMOS row's drops above)
+set ya1 176.5; set yb1 179.5; set dR 38.0
 foreach {nm w l x nets} {
     xrpd 0.35 100   161.0 {q vdd}
     xrx  0.35 65    267.0 {x vdd}
 } {
-    lassign [resx $nm $w $l $x $ya1] e1 e2
+    lassign [resx $nm $w $l [expr {$x + $dR}] $ya1] e1 e2
     drop [lindex $nets 0] [lindex $e1 0] [lindex $e1 1] m1
     drop [lindex $nets 1] [lindex $e2 0] [lindex $e2 1] m1
 }
 foreach {nm w l x nets} {
-    xrb  0.69 34.17 159.0 {vss vs}
-    xrt  0.69 20    201.5 {vs vdd}
+    xrb  1.41 34.87 159.0 {vss vs}
+    xrt  1.41 20.38 201.5 {vs vdd}
     xrls 0.35 24.3  230.5 {xg x}
     xrg  0.35 29    260.5 {xg vss}
     xrc  0.69 15.55 295.5 {vd vfc}
     xrf  1.41 3.26  317.5 {vbr vb}
 } {
-    lassign [resx $nm $w $l $x $yb1] e1 e2
+    lassign [resx $nm $w $l [expr {$x + $dR}] $yb1] e1 e2
     drop [lindex $nets 0] [lindex $e1 0] [lindex $e1 1] m1
     drop [lindex $nets 1] [lindex $e2 0] [lindex $e2 1] m1
 }
@@ -644,7 +662,8 @@ drop vss 440.0 230.0 m3
 R metal3 112.0 203.0 115.0 231.0
 V via3 113.5 204.0 2.0 1.6
 # signal bars to their tracks
-foreach {stk net x} {cvb vb 156.5 cr r 400.0 cd vdamp 300.0 cvdd vdd 330.0 ccas vcas 436.0} {
+# (Cd's drop at x 297, between MP2's drops)
+foreach {stk net x} {cvb vb 156.5 cr r 400.0 cd vdamp 297.0 cvdd vdd 330.0 ccas vcas 436.0} {
     set yb [dict get $STK($stk) yn]
     V via4 $x $yb 1.18 1.18
     V via3 $x $yb 1.0 1.0
