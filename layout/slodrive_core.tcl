@@ -638,12 +638,12 @@ foreach {nm w l x nets} {
 
 # ================================================================= MIM stacks
 # Cvb (182 pF, 50 + 50 units) and Cr (91 pF, 25 + 25) below the rows, their signal bars on top;
-# Cd (65 pF, 18 + 18), Cvdd (33 pF, 9 + 9), Ccas (22 pF, 6 + 6) above, their signal bars below
+# Cd (65 pF, 18 + 18), Cvdd (33 pF, 9 + 9), Ccas (11 pF, 3 + 3) above, their signal bars below
 stack cvb 10 5 19.5 21.0 top
 stack cr   5 5 374.0 21.0 top
 stack cd   6 3 130.0 245.0 bottom
 stack cvdd 3 3 342.0 245.0 bottom
-stack ccas 3 2 449.0 245.0 bottom
+stack ccas 3 1 449.0 245.0 bottom
 # vss: the two lower sheets joined, the three upper sheets joined, the spine from the lower sheet
 # to the array's vss rail and the lower tap; the upper sheets down to the vss track
 R metal3 351.0 10.0 356.0 150.0

@@ -72,11 +72,13 @@ T {Cvb 181.8 pF: m3_1 30 x 30 m=50 under m3_2 29.6 x 30 m=50
 (29.6: the drawn stack keeps cap2m 1.34 um from the m3_1 unit's
 bottom-plate strip); below the follower's crossover it holds vb (R1)} -340 -75 0 0 0.2 0.2 {}
 C {devices/gnd.sym} -640 -100 0 0 {name=l2 lab=vss global=false}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -580 90 0 0 {name=Ccas1 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_2.sym} -380 90 2 1 {name=Ccas2 model=cap_mim_m3_2 W=29.6 L=30 MF=6 spiceprefix=X}
-T {Ccas 21.8 pF: m3_1 m=6 under m3_2 m=6. M2's gate must be a good
+C {sky130_fd_pr/cap_mim_m3_1.sym} -580 90 0 0 {name=Ccas1 model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -380 90 2 1 {name=Ccas2 model=cap_mim_m3_2 W=29.6 L=30 MF=3 spiceprefix=X}
+T {Ccas 10.9 pF: m3_1 m=3 under m3_2 m=3. M2's gate must be a good
 RF ground to 10 GHz: 5.5 pF left K at 1.16 (ff_cold, 6.3 GHz) with the
-bias's output impedance on vcas; 21.8 pF gives K >= 1.35} -240 65 0 0 0.2 0.2 {}
+bias's output impedance on vcas; 10.9 pF keeps K 1.43 at ff_cold (21.8 pF:
+1.48, merged extraction); not more, so that vcas settles before vb brings
+the current at switch-on (M2 within 1.95 V at ff_cold, 120 uA: NH2)} -240 65 0 0 0.2 0.2 {}
 C {devices/gnd.sym} -640 160 0 0 {name=l3 lab=vss global=false}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -580 350 0 0 {name=Cvdd1 model=cap_mim_m3_1 W=30 L=30 MF=9 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_2.sym} -380 350 2 1 {name=Cvdd2 model=cap_mim_m3_2 W=29.6 L=30 MF=9 spiceprefix=X}
