@@ -1027,3 +1027,46 @@ read on issue 13's staircase):
   are one device of nf fingers each, as the merged netlist is; Magic's finger-by-finger netlist is
   the pessimistic one for K. K is met on both at every corner run (least 1.336, Magic's, ff_cold);
   the RC record (`make rc-extraction`) stays on Magic's own netlist.
+
+### NH2. Slodrive: the wind-up mended with a stronger follower; vcas brought up before vb
+- What failed: the stage current's switch-on peak was 1.837 (tt) to 2.115 (ff_cold) times its
+  settled value on the schematic leaves (1.867 to 2.130 on the extraction), and M1 and M2 saw
+  2.317 V at ff_cold over switch-on with -6 dBm in (note NE1; design review HV7, HV11). With the
+  wind-up mended M2 still saw 2.03 V there (design review HV16): vb and g at their targets while vcas
+  was at 1.14 to 1.36 V of its 1.678 V, so s1 sat low while d swung.
+- Cause: MP2's 0.82 mA slews vb at about 5 V/us while Ir winds r up at about 8 V/us (wind-up); vcas
+  is charged by MP3's 0.24 mA into Ccas (about 12 V/us), then settles with a tail of about 140 ns
+  through MC and Rt parallel Rb.
+- Fix, in three parts:
+  1. The follower's bias at twice its width: MP2 336/0.5 (nf 48); MF, MFb, MFC, MFCb 200/0.5 (nf 20),
+     the cut of design review HV11. Schematic leaves, scratch copy of signoff/slodrive.toml without
+     the layout key, signoff sim at commit 899fee4: peak_ratio 1.0009 tt, 1.0025 ss_cold, 1.0019
+     ss_hot, 1.0008 ff_cold, 1.0011 ff_hot, 1.0015 at sf, 1.71 V, -40 C; bias_pm 71.2, 83.6, 84.1,
+     67.7, 70.4 deg; zbias 10.03 ohm (tt) and 15.19 ohm (ss_hot), zbias_mismatch at most 16.05 ohm;
+     DC power 31.93 mW at tt (29.90 before); OP1dB at ss_hot 6.853 dBm (6.880).
+  2. The vcas branch at twice its current with the same densities (MP3 240 nf 24, MC 16 nf 8, MN2 120
+     nf 24, Rt and Rb at W 1.41, L 20.38 and 34.87, half the resistance at the same ratio), which
+     halves vcas's time constant, and MNU (nfet_01v8 4/0.5, a diode from vdd to vcas), which pulls
+     vcas to vdd - Vgs while it lags and is off at rest (Vgs 0.1 to 0.2 V); MNU also takes away the
+     1.91 V that M2 saw while the supply ramps with the branch doubled alone. Tries on the schematic
+     at ff_cold (switch-on device voltage): a pull-down on r gated by a sense of vcas's lag 2.001 V;
+     the branch doubled alone 1.796 V; MNU alone 1.88 to 1.90 V; both 1.764 V (adopted).
+  3. Ccas from 21.8 to 10.9 pF (3 + 3 stacked units). The row added in this issue,
+     device_voltage_switchon_iref (120 uA at ff_cold), missed on the extraction after parts 1 and 2:
+     1.966 V at ff_cold finger by finger and 1.9596 V merged (signoff sim startup_rf, commit 368a0ef
+     and its merge), of which 1.933 to 1.937 V stays once settled (the absolute-maximum input is
+     chosen there); the rest came at about 340 ns, with vcas still 46 mV short. Attempts (ff_cold,
+     120 uA, -6 dBm): on the schematic MNU as nfet_01v8_lvt 1.891 V and MNU at W 16 1.891 V against
+     1.895 V (the schematic meets the row; the extraction's vcas is slower); on scratch copies of the
+     merged extraction (ngspice on the run's deck): MNU at W 16 1.954 V; the vcas branch doubled
+     again (MP3, MC, MN2 and the resistors' conductance, the same vcas) 1.933 V, with 0.6 mA more;
+     Ccas halved 1.929 V, K at ff_cold 1.427 against 1.476. Adopted: Ccas halved, the smaller change
+     to the drawn core (one line of the layout script) and no more current. On the drawn change
+     (merged extraction, signoff sim, commit aa0c7de): 1.920 V at ff_cold with 120 uA (1.830 tt,
+     1.837 ss_cold), 1.788 V with 100 uA; K 1.378 at ff_cold (1.476 before; limit 1; the sheet's
+     5.5 pF gave 1.16), slodrive_core DRC 0 in both tools, LVS match.
+- Drawn (layout/slodrive_core.tcl): the natives at 20 fingers in their one region, MP2 at 48, MP3 at
+  24 and MN2 at 24 interdigitated in their mirrors as before, MC at 8, Rt and Rb at W 1.41, MNU in the
+  lower row; Ccas's stack 3 x 1. signoff run signoff/slodrive_core.toml: DRC 0 in KLayout's deck and
+  Magic's full rules, LVS match, core_idd 17.45 to 18.02 mA (16.41 to 16.87 before; 14 to 19), the
+  layout fault caught.
