@@ -3,12 +3,13 @@ Slodrive: the review table
 
 Every finding of the design reviews, in one table: the plan's first review (R1-R11), the second
 review's cases (C1, C2), the review of the first circuit (R12-R22) and the review of the drawn core
-and the model (R23-R29), the review of Slodrive HV's plan (HV1-HV4) and of its first circuit
-(HV5-HV10). Each row gives the failing
+and the model (R23-R29), the review of Slodrive HV's plan (HV1-HV4), of its first circuit
+(HV5-HV10) and of the first part of its drawn-core work (HV11, HV14-HV16; HV12 and HV13 come with the
+variant's drawn core). Each row gives the failing
 case, its severity (high: a row or sign-off would be void or wrong; medium: a margin, a record or a
 check is missing; low: readability), the fix, and the bench, row, test or recorded run that covers
 it. "Row" means a row of ``signoff/slodrive.toml`` (with the locked limits it includes) or
-``signoff/slodrive_core.toml`` (for HV1-HV10, of ``signoff/slodrive_hv.toml``); whether a row is met is
+``signoff/slodrive_core.toml`` (for HV1-HV10, of ``signoff/slodrive_hv.toml``; HV11-HV16 name the configuration); whether a row is met is
 in the last ``signoff run`` report and in ``signoff/pending``. Recorded runs are in ``doc/runs/``, each
 with the line that generated it.
 
@@ -375,3 +376,49 @@ with the line that generated it.
      - not built yet: the variant's core is not drawn, so CI still runs its schematic leaves; the nf
        merge through ``extracted`` comes with the drawn core
      - CI time in the closing note
+   * - HV11
+     - the switch-on overshoot is integrator wind-up in the replica loop, and the attempt that looked
+       best (design note NE1's attempt 4) breaks the gate-bias impedance
+     - r winds up while the follower is open and only its bias current charges Cvb: peak stage
+       current 2.28 to 2.63 times settled (variant), 1.84 to 2.22 (product); attempt 4 gives zbias
+       55 ohm
+     - high
+     - the variant: a class-AB pull-up that senses x - vb and is off at rest (MAS, MP5, MAB onto vb,
+       MAC onto vcas; 3-15 pA at rest), in ``xschem/slodrive_hv_bias.sch`` (design note NH1); the
+       product: the follower's bias at twice its width (MP2, MF, MFb, MFC, MFCb), drawn in
+       ``layout/slodrive_core.tcl`` (design note NH2); NE1 corrected (attempt 4 is no fix)
+     - rows ``startup_peak_ratio``, ``startup``, ``bias_pm``, ``zbias``, ``zbias_mismatch`` in
+       ``signoff/slodrive.toml`` and ``signoff/slodrive_hv.toml`` at every corner (met: peak at most
+       1.0028 in the product on its merged extraction, 1.0032 in the variant on its schematic);
+       ``make crossings`` and ``make crossings-hv`` (``doc/runs/crossings.txt``,
+       ``doc/runs/crossings_hv.txt``)
+   * - HV14
+     - the switch-on device-voltage rows ran at 100 uA only
+     - the variant's 5 V devices reached 5.948 V at ff_cold with 120 uA
+     - medium
+     - rows at ff_cold with ``at = {iref = ["120u"]}``, the 100 uA rows kept; the product's needed
+       Ccas halved to 10.9 pF so that vcas settles before vb brings the current (design note NH2)
+     - rows ``device_voltage_switchon_iref`` (product: 1.920 V, merged extraction),
+       ``device_voltage_thin_switchon_iref`` and ``device_voltage_5v_switchon_iref`` (variant: 1.588 V
+       and 5.359 V, schematic)
+   * - HV15
+     - CI had little room left on a two-core machine
+     - 3053 s on 8 cores, 5845 s pinned to two cores, most of it startup_rf on the finger-by-finger
+       extraction
+     - high
+     - ``make merged``: Magic's C-only netlist with each group of equal fingers as one nf device
+       (``python3 -m slodrive.merge``), signed off through ``extracted`` in ``signoff/slodrive.toml``;
+       ``make merged-sidebyside`` compares every row's figures at tt and ss_hot on both netlists (no
+       row changes its verdict; K reads higher on the merged one, design note NH3)
+     - ``doc/runs/merged_sidebyside.txt``; CI's time on 8 cores and pinned to two cores in the
+       README and the closing note
+   * - HV16
+     - with the wind-up mended, the product's switch-on with RF still overstressed M2, because vcas
+       lagged vb
+     - M2's Vds 2.03 V at ff_cold with -6 dBm in, vcas at 1.14-1.36 V of its 1.678 V when vb arrived
+     - high
+     - the vcas branch at twice its current with the same densities, MNU (a diode from vdd to vcas,
+       off at rest), and Ccas 10.9 pF (design note NH2); checked in the variant, where the lag stressed
+       nothing, and MAC lifts vcas with vb (design note NH1)
+     - rows ``device_voltage_switchon`` (five corners) and ``device_voltage_switchon_iref`` (ff_cold,
+       120 uA) in both products
