@@ -13,7 +13,8 @@
 #                           corner) or a changed input fails the target once the record is written. signoff sim's
 #                           --corner judges every row at both corners: its verdicts at a row's other corners (and
 #                           its 'not measured' there, as model_gain's at ss_hot) are listed, not judged. Mismatch-
-#                           sample rows are not in it; device_voltage_iref is, at its own corner and iref (SBS_AT_RUNS).
+#                           sample rows are not in it; device_voltage_iref and device_voltage_switchon_iref are, at their own corner
+#                           and iref (SBS_AT_RUNS).
 #
 # Each run is a file build/sbs/KIND.BENCH.log (KIND fingers or merged; both corners in one signoff sim,
 # side by side), remade when the layout, the netlists, the merged netlist, the deck, the configuration or
@@ -24,7 +25,7 @@ MERGED := build/extracted/slodrive_core_merged.spice
 SBS_FINGERS := sweeps/fingers.toml
 SBS_CONFIG := signoff/slodrive.toml
 SBS_BENCHES := startup_rf model compress asymmetry twotone startup loop function sparam zbias
-# (SBS_AT_RUNS below: compress_iref)
+# (SBS_AT_RUNS below: startup_rf_iref, compress_iref)
 SBS_CORNERS := tt,ss_hot
 SBS_JOBS ?= 2
 SBS_RECORD := doc/runs/merged_sidebyside.txt
@@ -54,7 +55,10 @@ sbs-check: venv
 
 # Runs at a row's `at` values, beside the benches at SBS_CORNERS: NAME's bench, corner and values
 # (device_voltage_iref: compress with iref 120 uA at ff_cold, its own corner)
-SBS_AT_RUNS := compress_iref
+SBS_AT_RUNS := startup_rf_iref compress_iref
+SBS_BENCH_startup_rf_iref := startup_rf
+SBS_CORNERS_startup_rf_iref := ff_cold
+SBS_AT_startup_rf_iref := iref=120u
 SBS_BENCH_compress_iref := compress
 SBS_CORNERS_compress_iref := ff_cold
 SBS_AT_compress_iref := iref=120u
