@@ -421,4 +421,6 @@ with the line that generated it.
        off at rest), and Ccas 10.9 pF (design note NH2); checked in the variant, where the lag stressed
        nothing, and MAC lifts vcas with vb (design note NH1)
      - rows ``device_voltage_switchon`` (five corners) and ``device_voltage_switchon_iref`` (ff_cold,
-       120 uA) in both products
+       120 uA) in both products; ``make crossings`` runs startup_rf at each crossing: the 120 uA row
+       misses by 2 mV at ff, -40 C, 1.89 V, passives high (pending ``crossing-switchon-iref``, design
+       note NH5)

@@ -18,7 +18,7 @@ core at the same corner), or **schematic**. No figure here is from silicon.
 rfin ──────┤├──────┬── g ───────────┐                  ┌── d ───┬────┤├──────── rfout
 50 ohm             │   Rq 243 ohm   └──► M1 ──── M2 ───┤        Rsn-Csn        50 ohm
               Lg 4.5 nH (coil)       240/0.15  480/0.15  Ld 5.5 nH (coil, drain choke)
-                   │                   vcas ─► M2 (Ccas 21.8 pF)  │
+                   │                   vcas ─► M2 (Ccas 10.9 pF)  │
    Cvb 182 pF ──── vb ─┬── MS drain, MR gate (through Rf-Cf)     vdd ── Cvdd + Rd-Cd ── supply
                        │   vbf: the follower's output, joined to vb
              bias: replica MR+MRC (1:20), FVF (MF, MS), vcas, power-down  ◄── iref 100 uA (80-120)
@@ -31,7 +31,7 @@ KLayout's deck and Magic's full rules, LVS match).
 
 | pin | function | rating (the kit's 1.8 V devices) |
 |---|---|---|
-| rfin | RF input, 50 ohm, DC blocked by Cin | absolute maximum -6 dBm available, 2.45 GHz (device voltage 1.937 V there at ff_cold with iref 120 uA; see "Reference range and absolute-maximum input"); the recorded overdrive test went to IP1dB + 4 dB (-3.2 dBm at tt) |
+| rfin | RF input, 50 ohm, DC blocked by Cin | absolute maximum -6 dBm available, 2.45 GHz (device voltage 1.920 V there at ff_cold with iref 120 uA, 1.920 V over switch-on; see "Reference range and absolute-maximum input"); the recorded overdrive test went to IP1dB + 4 dB (-3.2 dBm at tt) |
 | rfout | RF output, 50 ohm, DC blocked by Cout | into 50 ohm; stable into any passive load (K > 1, \|delta\| < 1) from 10 MHz to 60 GHz on the RC extraction at every corner, and from 10 MHz to 10 GHz on the C-only one (the rows k, delta); see "Wiring resistance and stability"; 2:1 VSWR at 8 phases recorded |
 | vdd | supply, 1.71-1.89 V | device voltages <= 1.95 V at the 1 dB step (project rows device_voltage, and device_voltage_iref at 120 uA) |
 | iref | reference current in, 100 uA nominal, 80-120 uA accepted | an untrimmed on-chip reference (100 uA +- 20 %); iref off powers the stage down: vb pulled to vss (row switch_off) |
@@ -51,47 +51,54 @@ KLayout's deck and Magic's full rules, LVS match).
 
 ## Every row at every corner
 
-From one run of `.ci/run` on a clean clone of commit cf99224 with an empty HOME and no other simulation
-running (2026-12-24, 1286 s on 8 cores for both products; `signoff run signoff/slodrive.toml` ended
-**SIGNOFF PASS**, `signoff/slodrive_core.toml` SIGNOFF PASS), copied from signoff's values.csv. Its
-compress runs use CI's staircase of 24 steps of 12 ns from -20 dBm, which reads OP1dB 0.08-0.15 dB
-higher than the older one from -25 dBm that the plots below were made with (design note ND4). "extracted": the drawn
-core's C-only extraction with the coils' schematic models (signoff's table words these "met on the
+From one run of `.ci/run` on a clean clone of commit aa0c7de with an empty HOME and no other simulation
+running (2026-12-24, 293 s on 8 cores for both products; `signoff run signoff/slodrive.toml` ended
+**SIGNOFF PASS**, `signoff/slodrive_core.toml` SIGNOFF PASS), copied from signoff's values.csv (table
+generated from it by a few lines of Python run by hand, not committed). Its compress runs use CI's
+staircase of 24 steps of 12 ns from -20 dBm, which reads OP1dB 0.08-0.15 dB higher than the older one
+from -25 dBm that the plots below were made with (design note ND4); the plots are of an older design
+(before the follower, vcas branch and Ccas of issue 21, design note NH2). "extracted": the drawn
+core's C-only extraction, its equal fingers merged into nf devices as sign-off simulates it (`make
+merged`; design note NH3), with the coils' schematic models (signoff's table words these "met on the
 schematic" because the coils are never drawn); "model": the behavioural model, its parameters from
 block simulations of the same extracted core at the corner. Reference current 100 uA unless the row
 says otherwise. Limits: function and function_tt >= 9 dB, s21 >= 9 dB, s11 <= -7 dB, k > 1, delta < 1,
 op1db >= 4 dBm, zbias and zbias_mismatch <= 25 ohm, imd3_symmetry <= 1 dB, pdc <= 45 mW, bias_pm >= 45
 deg, startup <= 2 us, model_gain <= 0.5 dB; stretch: oip3 >= 13 dBm, pae >= 10 %; the project's own:
-device_voltage and device_voltage_iref <= 1.95 V, switch_off <= 2 us, imd3_symmetry_transistors <= 1
-dB, model_op1db >= 4 dBm. A dash: the row runs at the corners it names only. Every row is met at
+device_voltage, device_voltage_iref, device_voltage_switchon and device_voltage_switchon_iref <= 1.95
+V, switch_off <= 2 us, imd3_symmetry_transistors <= 1 dB, startup_peak_ratio <= 1.25, model_op1db >= 4
+dBm. A dash: the row runs at the corners it names only. Every row is met at
 every corner it runs at.
 
 | row | unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
 |---|---|---|---|---|---|---|---|
-| function_tt | dB | 16.32 | - | - | - | - | extracted |
-| function | dB | 16.32 | 16.8 | 14.9 | 17.51 | 16.32 | extracted |
-| s21 | dB | 16.24 | 16.72 | 14.81 | 17.45 | 16.25 | extracted |
-| s11 | dB | -10.16 | -9.292 | -9.325 | -9.717 | -10.06 | extracted |
-| k |  | 1.612 | 1.533 | 1.799 | 1.336 | 1.487 | extracted |
+| function_tt | dB | 16.19 | - | - | - | - | extracted |
+| function | dB | 16.19 | 16.69 | 14.78 | 17.36 | 16.17 | extracted |
+| s21 | dB | 16.10 | 16.61 | 14.69 | 17.30 | 16.10 | extracted |
+| s11 | dB | -10.03 | -9.181 | -9.233 | -9.563 | -9.918 | extracted |
+| k |  | 1.889 | 1.860 | 2.303 | 1.378 | 1.552 | extracted |
 | delta |  | 0.99996 | 0.99995 | 0.99995 | 0.99997 | 0.99997 | extracted |
-| op1db | dBm | 8.632 | 8.249 | 7.058 | 9.164 | 8.648 | extracted |
-| zbias | ohm | 11.75 | 13.52 | 15.55 | 9.794 | 13.54 | extracted |
-| zbias_mismatch | ohm | 11.92 (worst of 30) | 14.38 (worst of 30) | 15.84 (worst of 30) | 9.927 (worst of 30) | 14.19 (worst of 30) | extracted |
-| imd3_symmetry | dB | 0.1025 | 0.1031 | 0.09504 | 0.09418 | 0.09507 | model |
-| pdc | mW | 29.93 | - | - | - | - | extracted |
-| bias_pm | deg | 60.6 | 69.69 | 69.27 | 56.48 | 65.13 | extracted |
-| startup | us | 0.4499 | 0.5366 | 0.5378 | 0.384 | 0.3804 | extracted |
-| model_gain | dB | 0.02546 | - | - | - | - | model |
-| oip3 | dBm | 18.76 | - | - | - | - | extracted |
-| pae | % | 20.94 | - | - | - | - | extracted |
-| device_voltage | V | 1.719 | 1.706 | 1.63 | 1.766 | 1.722 | extracted |
-| device_voltage_iref | V | - | - | - | 1.937 (120 uA) | - | extracted |
-| switch_off | us | 0.1414 | 0.1446 | 0.1867 | 0.1111 | 0.1463 | extracted |
-| imd3_symmetry_transistors | dB | 0.089 | 0.08911 | 0.08559 | 0.08062 | 0.07717 | extracted |
-| model_op1db | dBm | - | - | 6.878 | - | - | model |
+| op1db | dBm | 8.500 | 8.083 | 6.827 | 9.113 | 8.549 | extracted |
+| zbias | ohm | 10.26 | 14.90 | 15.36 | 8.729 | 10.16 | extracted |
+| zbias_mismatch | ohm | 10.36 (worst of 30) | 16.20 (worst of 30) | 16.27 (worst of 30) | 8.773 (worst of 30) | 10.25 (worst of 30) | extracted |
+| imd3_symmetry | dB | 0.1053 | 0.1066 | 0.09957 | 0.09756 | 0.09762 | model |
+| pdc | mW | 31.97 | - | - | - | - | extracted |
+| bias_pm | deg | 66.42 | 83.07 | 82.39 | 61.74 | 65.44 | extracted |
+| startup | us | 0.3042 | 0.3491 | 0.3424 | 0.2716 | 0.2563 | extracted |
+| model_gain | dB | 0.02527 | - | - | - | - | model |
+| oip3 | dBm | 18.60 | - | - | - | - | extracted |
+| pae | % | 19.19 | - | - | - | - | extracted |
+| device_voltage | V | 1.709 | 1.697 | 1.620 | 1.753 | 1.709 | extracted |
+| device_voltage_iref | V | - | - | - | 1.920 (120 uA) | - | extracted |
+| switch_off | us | 0.1428 | 0.1447 | 0.1858 | 0.1129 | 0.1462 | extracted |
+| imd3_symmetry_transistors | dB | 0.1081 | 0.1029 | 0.09678 | 0.1096 | 0.1040 | extracted |
+| startup_peak_ratio | x | 1.0003 | 1.0018 | 1.0013 | 1.0001 | 1.0003 | extracted |
+| device_voltage_switchon | V | 1.709 | 1.726 | 1.621 | 1.788 | 1.709 | extracted |
+| device_voltage_switchon_iref | V | - | - | - | 1.920 (120 uA) | - | extracted |
+| model_op1db | dBm | - | - | 6.687 | - | - | model |
 
-The drawn core alone (`signoff/slodrive_core.toml`, the same run): core_idd 16.63 mA at tt, 16.41 at
-ss_hot, 16.87 at ff_cold (limit 14-19 mA); DRC clean, LVS match, the LEF abstract passes the lef check,
+The drawn core alone (`signoff/slodrive_core.toml`, the same run): core_idd 17.76 mA at tt, 17.45 at
+ss_hot, 18.02 at ff_cold (limit 14-19 mA); DRC clean, LVS match, the LEF abstract passes the lef check,
 the layout fault caught.
 
 ## Wiring resistance and stability
@@ -180,6 +187,11 @@ The absolute-maximum input is the greatest input step of the compress deck (1 dB
 | ss_hot | 120 uA | 6.89 | 1.694 | at least +3 (1.890 V) | - |
 | ss_hot | 100 uA | 6.96 | 1.630 | at least +3 (1.842 V) | - |
 | ss_hot | 80 uA | 6.32 | 1.490 | at least +3 (1.793 V) | - |
+
+This table is of the design of commit 7b40762, before the follower, the vcas branch and Ccas of issue
+21 (design note NH2); `make reference-range` was not run again. On the current design the CI run of
+aa0c7de gives 1.920 V at ff_cold with 120 uA at CI's 1 dB step and 1.920 V over switch-on with -6 dBm
+in (rows device_voltage_iref and device_voltage_switchon_iref), so -6 dBm stays within 1.95 V there.
 
 (`make reference-range`, doc/runs/reference_range.txt, commit 7b40762, 2026-12-24: `signoff sim
 signoff/slodrive.toml compress --corner tt,ss_hot,ff_cold --at iref=80u,100u,120u` on the extracted

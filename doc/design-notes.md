@@ -1070,3 +1070,35 @@ read on issue 13's staircase):
   lower row; Ccas's stack 3 x 1. signoff run signoff/slodrive_core.toml: DRC 0 in KLayout's deck and
   Magic's full rules, LVS match, core_idd 17.45 to 18.02 mA (16.41 to 16.87 before; 14 to 19), the
   layout fault caught.
+
+### NH4. The README's first command stopped at the first missed row, and without PDK at once
+- What failed: on a fresh clone with an empty HOME, `make sim` stopped after 486 s at the product's
+  startup bench with Error 123 (its pending switch-on row missed), printed neither results table and
+  never reached the variant; in a shell without PDK, make stopped at once with xschem's bare
+  "Error 10".
+- Cause: the benches ran under one xargs whose status stopped make, and the tables were printed only
+  after every bench passed; the Makefile took PDK from the shell, which .ci/run sets and a user's shell
+  may not.
+- Fix: `make sim` runs every bench of both products, prints both tables whatever a bench's rows did,
+  with a verdict column; `python3 -m slodrive.results --pending signoff/pending` prints each missed row
+  with its pending reason (or NOT PENDING) and exits non-zero only for a missed row that is not pending,
+  a void bench or an unreadable values.csv (tests/test_results.py); the Makefile sets `PDK ?= sky130A`
+  and exports it. From a fresh clone (commit 7c2eb17, env -i with an empty HOME) make sim took 174 s
+  and printed both tables.
+
+### NH5. The switch-on at 120 uA misses by 2 mV at the fast, cold crossing with passives high
+- What failed: `make crossings`, now with startup_rf at each crossing (doc/runs/crossings.txt, merged
+  extraction, commit a16a082): device_voltage_switchon_iref is 1.9521 V at ff, -40 C, 1.89 V,
+  passives high (limit 1.95 V); every other crossing and every sign-off corner meet it (1.920 V at
+  ff_cold), and device_voltage_switchon (100 uA) is 1.811 V at worst over the crossings.
+- Cause: at that crossing the settled swing at the absolute-maximum input (-6 dBm, 120 uA) is already
+  about 1.949 V (the re-enable window reads 1.9490 V): -6 dBm was chosen at the five sign-off corners,
+  and passives high with fast, cold devices raise the gain. The 3 mV more at power-on is what is left
+  of vcas's lag (Ccas high there: a slower vcas).
+- Scratch runs on that crossing's deck (ngspice on the run's own deck with the merged netlist edited,
+  not drawn): the vcas branch doubled again with the same vcas (MP3 480, MC 32, MN2 240, Rt and Rb
+  halved) 1.9485 V, met by 1.5 mV at 0.6 mA more; Ccas at 7.3 pF 1.9387 V, with K lower. Not adopted
+  within this issue: the first is a redraw of both mirror rows for 1.5 mV of margin, and the margin is
+  really the absolute-maximum input's, which the next issue on the datasheet should state over the
+  crossings (for example -6 dBm with 120 uA at the sign-off corners and the stated figure at the
+  crossing). Pending as crossing-switchon-iref.
