@@ -130,9 +130,17 @@ layout`) and the amplifier's xschem symbol `xschem/slodrive.sym`, which netlists
 includes `build/netlist/slodrive.spice` (`make netlist`; `tests/test_symbol.py`).
 
 Recorded runs outside CI, in `doc/runs/` (each with its generating line):
-- `make merged-sidebyside` (doc/runs/merged_sidebyside.txt, SBS_RECORD_LINE): every bench that a row of
+- `make merged-sidebyside` (doc/runs/merged_sidebyside.txt, the circuit of commit aa0c7de, record written at d5bad4a, 2026-12-24;
+  72 minutes at SBS_JOBS=3 beside other runs, nearly all of it Magic's finger-by-finger startup_rf): every bench that a row of
   `signoff/slodrive.toml` names, at tt and ss_hot (and compress and startup_rf at ff_cold with 120 uA),
-  on Magic's own finger-by-finger netlist and on the merged one that sign-off simulates. SBS_SUMMARY
+  on Magic's own finger-by-finger netlist and on the merged one that sign-off simulates. No row
+  changes its verdict. Merged less Magic's: gain -0.08 dB, OP1dB -0.10 dB (tt) and -0.12 dB (ss_hot),
+  the switch-on device voltage -0.004 V (1.9201 against 1.9241 V at ff_cold with 120 uA), bias phase
+  margin -1.8 deg at ss_hot; but two figures read less pessimistic on the merged netlist: K, 1.889
+  against 1.564 at tt and 2.303 against 1.767 at ss_hot (least K lies at 9-10 GHz), and the gate-bias
+  impedance at ss_hot, 15.36 against 16.12 ohm. The kit's MOS cards give each device one fixed
+  body-resistance network, so Magic's fingers carry one each and a merged device one (design note
+  NH3); the schematic's devices are merged as sign-off's are. Both netlists meet every row with margin.
 - `make crossings` (doc/runs/crossings.txt, eleven crossings of process, supply, temperature and
   passives, each block's shortest bench and startup_rf, merged extraction, commit a16a082, 2026-12-24,
   about 10 minutes at JOBS=3): **one row missed**, device_voltage_switchon_iref 1.9521 V at ff, -40 C,

@@ -1025,8 +1025,17 @@ read on issue 13's staircase):
   the two, its DC current and its capacitance equal to eight digits; with the junction areas set to
   zero the gap stays, so it is the gate-to-body path through that network. The schematic's devices
   are one device of nf fingers each, as the merged netlist is; Magic's finger-by-finger netlist is
-  the pessimistic one for K. K is met on both at every corner run (least 1.336, Magic's, ff_cold);
-  the RC record (`make rc-extraction`) stays on Magic's own netlist.
+  the pessimistic one for K. K is met on both at every corner run (least 1.336, Magic's, ff_cold,
+  before Ccas was halved); the RC record (`make rc-extraction`) stays on Magic's own netlist.
+- The record on the final circuit (commit aa0c7de's, written at d5bad4a; startup_rf also at ff_cold
+  with 120 uA): no row changes its verdict; K 1.889 against 1.564 at tt and 2.303 against 1.767 at
+  ss_hot; the gate-bias impedance at ss_hot 15.36 against 16.12 ohm (merged lower; at tt equal to
+  0.003 ohm); OP1dB -0.10 and -0.12 dB; the switch-on device voltage at ff_cold with 120 uA 1.9201
+  against 1.9241 V. The same body network is the likely cause of the zbias gap at ss_hot (not
+  isolated). Time on the same tree: Magic's startup_rf 1873 s at ff_cold, the merged one 56 s.
+- CI after the fix, clean clones with an empty HOME and shared/ beside them: 293 s on 8 cores (commit
+  aa0c7de) and 687 s pinned to two cores (`taskset -c 0,1`, commit a16a082, the same circuit, with
+  recorded runs pinned to the other six cores), both green with the same verdicts.
 
 ### NH2. Slodrive: the wind-up mended with a stronger follower; vcas brought up before vb
 - What failed: the stage current's switch-on peak was 1.837 (tt) to 2.115 (ff_cold) times its
