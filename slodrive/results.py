@@ -48,9 +48,14 @@ def spec(config):
     return found
 
 
+def row_bounds(table):
+    """{row: (min, max)} of the [[spec]] rows in table (as spec gives them)."""
+    return {name: (row.get("min"), row.get("max")) for name, row in table.items()}
+
+
 def limits(config):
     """{row: (min, max)} of every [[spec]] row in config and the files that it includes."""
-    return {name: (row.get("min"), row.get("max")) for name, row in spec(config).items()}
+    return row_bounds(spec(config))
 
 
 def config_name(config):
@@ -80,6 +85,7 @@ def reason(row, waived):
 
 
 def met(value, bounds):
+    """Whether value lies within bounds, (min, max), either None for no bound."""
     low, high = bounds
     return (low is None or value >= low) and (high is None or value <= high)
 
@@ -163,7 +169,7 @@ def report(config, paths, pending_file=None):
     table = spec(config)
     stretch = {name for name, row in table.items() if row.get("stretch")}
     missed = []
-    out = lines(read_values(paths), limits(config), stretch, missed)
+    out = lines(read_values(paths), row_bounds(table), stretch, missed)
     waived = pending(pending_file, config_name(config)) if pending_file else {}
     ok = True
     for name, where, text, unit, limit, is_stretch in missed:

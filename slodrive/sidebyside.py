@@ -25,9 +25,9 @@ import argparse
 import os
 import re
 import sys
-import tomllib
 
 from . import MeasureError
+from .results import load, met, spec  # the configuration reader and a row's test, shared with make sim's table
 
 RUN_LINE = re.compile(r"^(?P<bench>[A-Za-z_]\w*) (?P<corner>[A-Za-z_]\w*(?: \w+=[\w.+-]+)*): (?P<pairs>\w+=\S+(?:, \w+=\S+)*)$")
 
@@ -88,14 +88,6 @@ def aligned(rows):
     return ["  ".join(cell.ljust(w) for cell, w in zip(r, widths)).rstrip() for r in rows]
 
 
-def load(path):
-    try:
-        with open(path, "rb") as f:
-            return tomllib.load(f)
-    except (OSError, tomllib.TOMLDecodeError) as e:
-        raise MeasureError(f"{path}: cannot read ({e})") from None
-
-
 def differences(sweep, signoff, cell, benches, free=("parasitics",), rows=False):
     """What the sweep's repeated part does not share with signoff's (CELL's keys in free apart; with
     rows, also the [[spec]] rows of signoff's own file): a list of short texts."""
@@ -121,16 +113,6 @@ def differences(sweep, signoff, cell, benches, free=("parasitics",), rows=False)
     return out
 
 
-def spec_rows(path):
-    """Every [[spec]] row of the configuration at path and the files that it includes."""
-    data = load(path)
-    include = data.get("include", [])
-    found = []
-    for part in [include] if isinstance(include, str) else include:  # paths from the project's root
-        found += spec_rows(part)
-    return found + data.get("spec", [])
-
-
 def judged(rows, bench, corners):
     """{(corner, figure): [row, ...]} of the rows that judge bench's figures at each of corners, and
     the names of the rows of bench that judge none of them. A corner with parameters ("tt iref=120u",
@@ -152,11 +134,6 @@ def judged(rows, bench, corners):
     return found, [row["name"] for row in mine if row["name"] not in used]
 
 
-def met(row, value):
-    """Whether value meets the row's min and max."""
-    return (row.get("min") is None or value >= row["min"]) and (row.get("max") is None or value <= row["max"])
-
-
 def verdicts(lines, a_found, b_found, rows, bench, names):
     """lines (from table) each with a column of the rows that judge it (met or missed on each run),
     the CROSSED lines, and the rows left out. A row's figure missing from both runs fails."""
@@ -172,7 +149,8 @@ def verdicts(lines, a_found, b_found, rows, bench, names):
         a, b = a_found[(corner, figure)], b_found[(corner, figure)]
         words = []
         for row in rules.get((corner, figure), []):
-            ma, mb = met(row, a), met(row, b)
+            bounds = (row.get("min"), row.get("max"))
+            ma, mb = met(a, bounds), met(b, bounds)
             limit = " ".join(f"{w} {row[k]:g}" for w, k in ((">=", "min"), ("<=", "max")) if row.get(k) is not None)
             verdict = "met" if ma and mb else "missed" if not ma and not mb else "CROSSED"
             words.append(f"{row['name']} {limit}: {verdict}")
@@ -215,7 +193,7 @@ def main(argv=None):
             runs, names = args.runs.split(","), args.names.split(",")
             if len(runs) != 2 or len(names) != 2:
                 raise MeasureError("--runs and --names take two entries each")
-            rows = spec_rows(args.config) if args.config else None
+            rows = list(spec(args.config).values()) if args.config else None
             out = [("bench", "corner", "figure", names[0], names[1], f"moved ({names[1]} - {names[0]})")]
             if rows is not None:
                 out[0] += ("rows: verdict on both",)
