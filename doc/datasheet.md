@@ -31,7 +31,7 @@ KLayout's deck and Magic's full rules, LVS match).
 
 | pin | function | rating (the kit's 1.8 V devices) |
 |---|---|---|
-| rfin | RF input, 50 ohm, DC blocked by Cin | absolute maximum -6 dBm available, 2.45 GHz (device voltage 1.920 V there at ff_cold with iref 120 uA, 1.920 V over switch-on; see "Reference range and absolute-maximum input"); the recorded overdrive test went to IP1dB + 4 dB (-3.2 dBm at tt) |
+| rfin | RF input, 50 ohm, DC blocked by Cin | absolute maximum -6 dBm available, 2.45 GHz (device voltage 1.920 V there at ff_cold with iref 120 uA, 1.920 V over switch-on, extracted, CI run of aa0c7de; see "Reference range and absolute-maximum input"); the recorded overdrive test went to IP1dB + 4 dB (-3.2 dBm at tt) |
 | rfout | RF output, 50 ohm, DC blocked by Cout | into 50 ohm; stable into any passive load (K > 1, \|delta\| < 1) from 10 MHz to 60 GHz on the RC extraction at every corner, and from 10 MHz to 10 GHz on the C-only one (the rows k, delta); see "Wiring resistance and stability"; 2:1 VSWR at 8 phases recorded |
 | vdd | supply, 1.71-1.89 V | device voltages <= 1.95 V at the 1 dB step (project rows device_voltage, and device_voltage_iref at 120 uA) |
 | iref | reference current in, 100 uA nominal, 80-120 uA accepted | an untrimmed on-chip reference (100 uA +- 20 %); iref off powers the stage down: vb pulled to vss (row switch_off) |
